@@ -1,0 +1,75 @@
+=============================
+apuring design review results
+=============================
+
+1 Review
+========
+
+The plan of the sensing oscillator was reviewed before design work by reviewers who had no part in it, who were given only the requirements and the plan and worked concrete failing cases through it. Ten findings (R1 to R10) remained after merging. The plan was then fixed without easing any limit. A second review of the plan raised four more cases (S1 to S4), each checked here by the shortest simulation that would show it.
+
+Each finding below names the test or run that covers it. Where that test does not exist yet, the row of signoff/pending that stands for it is named instead, and the finding stays open until the test lands.
+
+2 Findings of the first review
+==============================
+
+The table lists each finding with its severity (breaks: a binding row or CI fails as planned; risks: it may fail at a corner).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A minimum cross-coupled shifter with buffer draws 7 to 8 uA at ff_m40 and 278 MHz, and a ring of about 5 ns draws 8 to 14 uA, so the block totals 16.8 to 20.4 uA against 15 uA.
+     - breaks iq
+     - A slow ring of about 20 ns at tt from few stages with long channels, an optional divide-by-two before the shifter, and every part budgeted as C·VDD·f from a simulated cell at ff_m40 and ff_125.
+     - The stage sign-off sizes start from long channels (L 1.8 um, doc/apuring.rst). Open: plan:sizing:ring, plan:sizing:budget, plan:sense_osc:spec:iq.
+   * - R2
+     - With START low the follower has no load, its phase margin drops to 14 to 19 degrees, and after START the first 64 periods are 6.5 to 10.6 % long.
+     - breaks tD
+     - An idle load on VREG while START is low and a standing bleed. Timed benches start from the idle operating point. Own rows retrigger (0.1 %) and phase_margin (45 degrees).
+     - Open: plan:sense_osc:idle_load, plan:sense_osc:spec:retrigger, plan:sense_osc:spec:phase_margin.
+   * - R3
+     - The native follower conducts 0.14 to 0.48 mA with gate and source at VSS, so pulling VREG low in power-down shorts the supply.
+     - breaks disabled mode
+     - EN low pulls the follower gate to VSS and lets VREG fall. Own row disabled (1 uA).
+     - Open: plan:sense_osc:spec:disabled.
+   * - R4
+     - The follower's own rejection, 20.6 to 25 dB, sets the PSRR above the loop bandwidth, and a quarter COUT changes the minimum by less than 0.1 dB.
+     - risks psrr, breaks the COUT fault
+     - An nvt cascode (or a dominant pole at VREG) to reach 26 dB at every corner on the schematic. The fault stays as an entry and is listed as a miss if it does not fail.
+     - Open: plan:sizing:regulator, plan:sense_osc:spec:psrr, plan:fault:cout_quarter.
+   * - R5
+     - The stack divided to 1.2 V at tt gives 1.417 V at ss_m40, which leaves the OTA pair 0.08 V and moves the period +1.3 % at VDD 1.62 V.
+     - breaks period_vdd
+     - VREG about 1.15 V at tt and at most 1.30 V at ss_m40, with the headroom table held by the sizing script at ss_m40 and 1.62 V.
+     - The stage bench fixes the rail at 1.15 V (signoff/apuring.toml). Open: plan:sizing:reference, plan:sizing:regulator, plan:sense_osc:spec:period_vdd.
+   * - R6
+     - A ring on a fixed 1.2 V rail misses the residual row (+1.8 °C at 45 °C), while on the falling stack it gives -0.6 °C.
+     - risks residual
+     - The rail's temperature coefficient is a design variable, the ring and reference are sized together, and the ring is never signed off against a fixed rail.
+     - Open: plan:sizing:reference, plan:sense_osc:spec:residual. The stage rows on a fixed rail judge the stages alone, not the ring's residual.
+   * - R7
+     - At ss_m40 a 0.66 uA tail slews a 2 pF gate by 1.5 V in 4.5 us, leaving 0.7 us of the 5 us for bias and reference.
+     - risks settle
+     - A tail of at least 2 uA at -40 °C, or a start-up switch that precharges the gate, with start-up measured from EN.
+     - Open: plan:sense_osc:spec:settle.
+   * - R8
+     - pfet_01v8_lvt has no model below L 0.35 um, so the L 0.15 um fault stops ngspice and cannot fail the residual row.
+     - breaks CI as planned
+     - The fault fails drc. The residual half is a listed miss.
+     - Fault ring_pfet_short in signoff/apuring.toml (drc of the inverter stage). The residual half: plan:fault:ring_pfet_residual.
+   * - R9
+     - The benches as planned need about 3.9 hours of simulation on one core.
+     - breaks the 60 minute CI
+     - Timed benches start from the idle operating point, start-up runs with START low, Monte Carlo uses the five-point bench, and pre-extraction and make mc run outside CI.
+     - make check prints each stage's time, and .ci/run prints the total.
+   * - R10
+     - In ngspice, reset after option temp runs at 27 °C again, so a temperature loop can measure one temperature ten times.
+     - risks residual
+     - The control loop sets the temperature after every reset, and the tempco post script refuses a log whose temperatures are not the ones asked for.
+     - Open: plan:check:residual_fit, plan:sense_osc:spec:residual.

@@ -1,0 +1,239 @@
+# ===========================================================================
+# common.tcl  Shared geometry and argument helpers
+# ===========================================================================
+
+namespace eval apuring {
+    variable grid 0.005
+
+    # Stage template, in um.  Every ring stage shares these rows so that
+    # stages of different sizes abut with their rails and pins in line.
+    variable stage
+    array set stage {
+        wn_max   1.5
+        wp_max   2.0
+        rail     0.48
+        tap_lo   0.19
+        tap_hi   0.46
+        edge     0.18
+        yn0      0.73
+    }
+    set stage(ypin) [expr {$stage(yn0) + $stage(wn_max) + 0.3}]
+    set stage(yp0)  [expr {$stage(ypin) + 0.64}]
+    set stage(height) [expr {$stage(yp0) + $stage(wp_max) + 0.73}]
+
+    # Kit limits of the devices used here
+    variable wmin     0.42
+    variable lmin_n   0.15
+    variable lmin_p   0.35
+    variable lmax     20.0
+}
+
+# ---------------------------------------------------------------------------
+# Argument parsing
+# ---------------------------------------------------------------------------
+
+# Parse "-name value" pairs into a dict.  Each name of required must be
+# given once; names in defaults may be left out.
+proc apuring::options {procname required arguments {defaults {}}} {
+    if {[llength $arguments] % 2 != 0} {
+        error "$procname: options come in pairs, got \"$arguments\""
+    }
+    set result [dict create]
+    foreach {key value} $arguments {
+        set name [string range $key 1 end]
+        set known [concat $required [dict keys $defaults]]
+        if {[string index $key 0] ne "-" || $name ni $known} {
+            error "$procname: unknown option \"$key\", expected -[join $known { -}]"
+        }
+        if {[dict exists $result $name]} {
+            error "$procname: option \"$key\" given twice"
+        }
+        dict set result $name $value
+    }
+    foreach name $required {
+        if {![dict exists $result $name]} {
+            error "$procname: missing option -$name"
+        }
+    }
+    return [dict merge $defaults $result]
+}
+
+proc apuring::number {procname name value} {
+    if {![string is double -strict $value]} {
+        error "$procname: -$name must be a number in um, got \"$value\""
+    }
+}
+
+proc apuring::on_grid {procname name value} {
+    variable grid
+    number $procname $name $value
+    set steps [expr {$value / $grid}]
+    if {abs($steps - round($steps)) > 1e-6} {
+        error "$procname: -$name $value um is off the $grid um grid"
+    }
+}
+
+proc apuring::in_range {procname name value low high {why ""}} {
+    number $procname $name $value
+    if {$value < $low - 1e-9 || $value > $high + 1e-9} {
+        set text "$procname: -$name $value um is outside $low to $high um"
+        if {$why ne ""} {
+            append text " ($why)"
+        }
+        error $text
+    }
+}
+
+# Check the widths and lengths shared by both ring stages
+proc apuring::check_stage_sizes {procname sizes} {
+    variable stage
+    variable wmin
+    variable lmin_n
+    variable lmin_p
+    variable lmax
+
+    dict for {name value} $sizes {
+        on_grid $procname $name $value
+    }
+    in_range $procname wn [dict get $sizes wn] $wmin $stage(wn_max) \
+        "kit minimum width to the stage template's nfet row"
+    in_range $procname wp [dict get $sizes wp] $wmin $stage(wp_max) \
+        "kit minimum width to the stage template's pfet row"
+    in_range $procname ln [dict get $sizes ln] $lmin_n $lmax \
+        "nfet_01v8_lvt lengths with a model"
+    in_range $procname lp [dict get $sizes lp] $lmin_p $lmax \
+        "pfet_01v8_lvt lengths with a model"
+}
+
+# ---------------------------------------------------------------------------
+# Drawing
+# ---------------------------------------------------------------------------
+
+proc apuring::rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc apuring::pin {name layer x1 y1 x2 y2 {use signal} {direction inout}} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    port make
+    port use $use
+    port class $direction
+}
+
+# Stop unless Magic is loaded with an edit cell to draw into
+proc apuring::need_magic {procname} {
+    if {[info commands ::box] eq "" || [info commands ::paint] eq ""} {
+        error "$procname: must run inside Magic with an edit cell"
+    }
+}
+
+# Name a cell from its sizes: 0.42 becomes 0p42
+proc apuring::size_tag {value} {
+    return [string map {. p} [format %g $value]]
+}
+
+# ---------------------------------------------------------------------------
+# Ring stage template
+# ---------------------------------------------------------------------------
+
+# Rails, taps and n-well of a stage of the given width
+proc apuring::stage_frame {width} {
+    variable stage
+    set h    $stage(height)
+    set e    $stage(edge)
+    set lo   $stage(tap_lo)
+    set hi   $stage(tap_hi)
+    set cut0 [expr {$lo + 0.05}]
+    set cut1 [expr {$hi - 0.05}]
+
+    # n-well over the pfet row and the n-tap
+    rect nwell 0 [expr {$stage(yp0) - 0.18}] $width $h
+
+    # p-tap under VSS
+    rect psd $e $lo [expr {$width - $e}] $hi
+    rect li  [expr {$e + 0.04}] $cut0 [expr {$width - $e - 0.04}] $cut1
+    rect psc [expr {$e + 0.12}] $cut0 [expr {$width - $e - 0.12}] $cut1
+    rect mcon [expr {$e + 0.12}] $cut0 [expr {$width - $e - 0.12}] $cut1
+    rect m1 0 0 $width $stage(rail)
+
+    # n-tap under VREG
+    rect nsd $e [expr {$h - $hi}] [expr {$width - $e}] [expr {$h - $lo}]
+    rect li  [expr {$e + 0.04}] [expr {$h - $cut1}] [expr {$width - $e - 0.04}] [expr {$h - $cut0}]
+    rect nsc [expr {$e + 0.12}] [expr {$h - $cut1}] [expr {$width - $e - 0.12}] [expr {$h - $cut0}]
+    rect mcon [expr {$e + 0.12}] [expr {$h - $cut1}] [expr {$width - $e - 0.12}] [expr {$h - $cut0}]
+    rect m1 0 [expr {$h - $stage(rail)}] $width $h
+}
+
+# Diffusion rows from x0 to x1, with contact columns at the given left
+# edges.  Columns listed in nsource/psource run to VSS/VREG.
+proc apuring::stage_rows {x0 x1 wn wp ncolumns pcolumns nsource psource} {
+    variable stage
+    set h   $stage(height)
+    set yn0 $stage(yn0)
+    set yp0 $stage(yp0)
+    set ncut0 [expr {$yn0 + 0.04}]
+    set ncut1 [expr {$yn0 + $wn - 0.04}]
+    set pcut0 [expr {$yp0 + 0.04}]
+    set pcut1 [expr {$yp0 + $wp - 0.04}]
+    set railcut0 [expr {$stage(tap_lo) + 0.05}]
+
+    rect ndiff $x0 $yn0 $x1 [expr {$yn0 + $wn}]
+    rect pdiff $x0 $yp0 $x1 [expr {$yp0 + $wp}]
+    foreach x $nsource {
+        rect li $x $railcut0 [expr {$x + 0.17}] $ncut1
+    }
+    foreach x $psource {
+        rect li $x $pcut0 [expr {$x + 0.17}] [expr {$h - $railcut0}]
+    }
+    foreach x $ncolumns {
+        rect li [expr {$x - 0.08}] $ncut0 [expr {$x + 0.25}] $ncut1
+        rect ndc $x $ncut0 [expr {$x + 0.17}] $ncut1
+    }
+    foreach x $pcolumns {
+        rect li [expr {$x - 0.08}] $pcut0 [expr {$x + 0.25}] $pcut1
+        rect pdc $x $pcut0 [expr {$x + 0.17}] $pcut1
+    }
+}
+
+# A gate column at x with its poly contact on the pin row
+proc apuring::stage_gate {x wn wp ln lp} {
+    variable stage
+    set yn0 $stage(yn0)
+    set yp0 $stage(yp0)
+    set y   $stage(ypin)
+
+    rect poly $x [expr {$yn0 - 0.13}] [expr {$x + $ln}] $y
+    rect poly $x $y [expr {$x + $lp}] [expr {$yp0 + $wp + 0.13}]
+    rect poly $x [expr {$y - 0.165}] [expr {$x + 0.27}] [expr {$y + 0.165}]
+    rect nfetlvt $x $yn0 [expr {$x + $ln}] [expr {$yn0 + $wn}]
+    rect pfetlvt $x $yp0 [expr {$x + $lp}] [expr {$yp0 + $wp}]
+    rect pc [expr {$x + 0.05}] [expr {$y - 0.085}] [expr {$x + 0.22}] [expr {$y + 0.085}]
+}
+
+# Input A on the left edge, to the first gate at x
+proc apuring::stage_input {x} {
+    variable stage
+    set y $stage(ypin)
+    rect li 0.30 [expr {$y - 0.165}] [expr {$x + 0.22}] [expr {$y + 0.165}]
+    rect mcon 0.30 [expr {$y - 0.085}] 0.47 [expr {$y + 0.085}]
+    rect m1 0 [expr {$y - 0.145}] 0.53 [expr {$y + 0.145}]
+    pin A m1 0 [expr {$y - 0.145}] 0.53 [expr {$y + 0.145}] signal input
+}
+
+# Output Y from the contact column at x to the right edge
+proc apuring::stage_output {x width} {
+    variable stage
+    set y $stage(ypin)
+    rect mcon $x [expr {$y - 0.085}] [expr {$x + 0.17}] [expr {$y + 0.085}]
+    rect m1 [expr {$x - 0.06}] [expr {$y - 0.145}] $width [expr {$y + 0.145}]
+    pin Y m1 [expr {$x - 0.06}] [expr {$y - 0.145}] $width [expr {$y + 0.145}] signal output
+}
+
+proc apuring::stage_rails {width} {
+    variable stage
+    set h $stage(height)
+    pin VREG m1 0 [expr {$h - $stage(rail)}] $width $h power inout
+    pin VSS m1 0 0 $width $stage(rail) ground inout
+}

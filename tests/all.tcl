@@ -1,0 +1,51 @@
+# ===========================================================================
+# all.tcl  Run every tcltest suite and sum the results
+# ===========================================================================
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+
+set magicrc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+set suites [list \
+    args.test [list tclsh tests/args.test] \
+    draw.test [list env APURING_SUITE=tests/draw.test \
+        magic -dnull -noconsole -rcfile $magicrc tests/magic_suite.tcl] \
+]
+
+# A suite counts only through its own summary line, so a crash, a
+# missing tool or a lost summary fails the run.
+set passed 0
+set failed 0
+set broken {}
+foreach {suite command} $suites {
+    set status [catch {exec {*}$command < /dev/null 2>@1} output]
+    set lines [split $output \n]
+    foreach line $lines {
+        if {[regexp {FAILED|^(Test file error|magic_suite)} $line]} {
+            puts $line
+        }
+    }
+    set pattern "^$suite:\\s+Total\\s+(\\d+)\\s+Passed\\s+(\\d+)\\s+Skipped\\s+(\\d+)\\s+Failed\\s+(\\d+)"
+    set summary [lsearch -regexp -inline $lines $pattern]
+    if {$summary eq ""} {
+        lappend broken $suite
+        puts "$suite: no summary (status $status)"
+        puts [join [lrange $lines end-20 end] \n]
+        continue
+    }
+    regexp $pattern $summary - total pass skip fail
+    puts $summary
+    incr passed $pass
+    incr failed [expr {$fail + $skip}]
+}
+
+foreach suite $broken {
+    incr failed
+}
+set summary "$passed passed, $failed failed"
+file mkdir build/tests
+set handle [open build/tests/summary w]
+puts $handle $summary
+close $handle
+puts $summary
+exit [expr {$failed > 0}]

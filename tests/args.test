@@ -1,0 +1,132 @@
+# ===========================================================================
+# args.test  Argument checks of the apuring procedures
+# ===========================================================================
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require apuring
+
+# The checks run before any drawing, so outside Magic a call with good
+# arguments stops at the Magic check and one with bad arguments before it.
+proc try_stage {procedure args} {
+    catch {apuring::$procedure {*}$args} message
+    return $message
+}
+
+set good {-wn 0.42 -wp 0.84 -ln 1.8 -lp 1.8}
+
+# ---------------------------------------------------------------------------
+# Stage sizes at and just past each limit
+# ---------------------------------------------------------------------------
+
+foreach procedure {inv_stage nand_stage} {
+    test $procedure-good "good sizes pass the checks" -body {
+        try_stage $procedure {*}$good
+    } -match glob -result "*must run inside Magic*"
+
+    foreach {name value verdict} {
+        lp 0.345  {*-lp 0.345 um is outside 0.35 to 20.0 um*}
+        lp 0.35   {*must run inside Magic*}
+        ln 0.145  {*-ln 0.145 um is outside 0.15 to 20.0 um*}
+        ln 0.15   {*must run inside Magic*}
+        ln 20.005 {*-ln 20.005 um is outside*}
+        ln 20.0   {*must run inside Magic*}
+        wn 0.415  {*-wn 0.415 um is outside 0.42 to 1.5 um*}
+        wn 1.5    {*must run inside Magic*}
+        wn 1.505  {*-wn 1.505 um is outside*}
+        wp 0.415  {*-wp 0.415 um is outside 0.42 to 2.0 um*}
+        wp 2.0    {*must run inside Magic*}
+        wp 2.005  {*-wp 2.005 um is outside*}
+        wn 0.4225 {*-wn 0.4225 um is off the 0.005 um grid*}
+        lp 1.802  {*-lp 1.802 um is off the 0.005 um grid*}
+        wp abc    {*-wp must be a number in um, got "abc"*}
+        wp {}     {*-wp must be a number in um*}
+    } {
+        set sizes [dict merge $good [list -$name $value]]
+        test $procedure-$name-$value "-$name $value" -body {
+            try_stage $procedure {*}$sizes
+        } -match glob -result $verdict
+    }
+
+    test $procedure-missing "a missing option fails" -body {
+        try_stage $procedure -wn 0.42 -wp 0.84 -ln 1.8
+    } -result "$procedure: missing option -lp"
+
+    test $procedure-unknown "an unknown option fails" -body {
+        try_stage $procedure {*}$good -nf 2
+    } -match glob -result "$procedure: unknown option \"-nf\"*"
+
+    test $procedure-twice "an option given twice fails" -body {
+        try_stage $procedure {*}$good -wn 0.5
+    } -result "$procedure: option \"-wn\" given twice"
+
+    test $procedure-odd "an odd argument count fails" -body {
+        try_stage $procedure {*}$good -wn
+    } -match glob -result "$procedure: options come in pairs*"
+}
+
+# ---------------------------------------------------------------------------
+# Tap ring
+# ---------------------------------------------------------------------------
+
+set ring {-type p -box {0 0 20 10} -port VSS}
+
+test tap_ring-good "good arguments pass the checks" -body {
+    try_stage tap_ring {*}$ring
+} -match glob -result "*must run inside Magic*"
+
+test tap_ring-type "an unknown tap type fails" -body {
+    try_stage tap_ring {*}[dict merge $ring {-type q}]
+} -result {tap_ring: unknown tap type "q", expected p or n}
+
+foreach {arguments verdict} {
+    {-box {0 0 20}}             {*-box needs four numbers*}
+    {-box {0 0 20.002 10}}      {*-box 20.002 um is off the 0.005 um grid*}
+    {-box {0 0 x 10}}           {*-box must be a number in um, got "x"*}
+    {-box {0 0 0.995 10}}       {*-box of an p-tap ring must be at least 1.0 um*}
+    {-box {0 0 1.0 10}}         {*must run inside Magic*}
+    {-type n -box {0 0 1.265 10}} {*-box of an n-tap ring must be at least 1.27 um*}
+    {-type n -box {0 0 1.27 10}}  {*must run inside Magic*}
+    {-width 0.24}               {*-width 0.24 um is outside 0.25 to 5.0 um*}
+    {-width 0.25}               {*must run inside Magic*}
+    {-width 0.415}              {*-width 0.415 um is off the 0.01 um grid*}
+    {-width 5.01}               {*-width 5.01 um is outside*}
+    {-port {V SS}}              {*-port must be a plain net name*}
+    {-port {}}                  {*-port must be a plain net name*}
+} {
+    test tap_ring-[join $arguments _] "tap ring $arguments" -body {
+        try_stage tap_ring {*}[dict merge $ring $arguments]
+    } -match glob -result $verdict
+}
+
+test tap_ring-missing "a missing -box fails" -body {
+    try_stage tap_ring -type p -port VSS
+} -result "tap_ring: missing option -box"
+
+# ---------------------------------------------------------------------------
+# Names
+# ---------------------------------------------------------------------------
+
+test names-stage "stage cell names follow the sizes" -body {
+    list [apuring::inv_stage_name {*}$good] \
+        [apuring::nand_stage_name -wn 0.84 -wp 0.84 -ln 1.8 -lp 0.35]
+} -result {inv_stage_n0p42x1p8_p0p84x1p8 nand_stage_n0p84x1p8_p0p84x0p35}
+
+test names-instances "sign-off instance names match their sizes" -body {
+    source [file join $root layout instances.tcl]
+    set wrong {}
+    foreach {cell procedure arguments} $apuring_instances {
+        if {$procedure in {inv_stage nand_stage}} {
+            set expected [apuring::${procedure}_name {*}$arguments]
+            if {$expected ne $cell} {
+                lappend wrong $cell $expected
+            }
+        }
+    }
+    set wrong
+} -result {}
+
+cleanupTests

@@ -1,0 +1,181 @@
+# ===========================================================================
+# wrappers.tcl  Schematic wrappers of the sign-off instances
+# ===========================================================================
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname [file dirname $here]]
+source [file join $root layout instances.tcl]
+
+# ---------------------------------------------------------------------------
+# Reading the cell symbols
+# ---------------------------------------------------------------------------
+
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Pins of a symbol in netlist order, as {name direction x y}
+proc symbol_pins {path} {
+    set text [read_text $path]
+    set pins {}
+    foreach {-> x1 y1 x2 y2 name direction} [regexp -all -inline -line \
+            {^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\w+) dir=(\w+)} $text] {
+        lappend pins [list $name $direction \
+            [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+    }
+    if {$pins eq {}} {
+        error "wrappers.tcl: no pins in $path"
+    }
+    return $pins
+}
+
+# Parameter names of a symbol's template, less the instance name
+proc symbol_parameters {path} {
+    set text [read_text $path]
+    if {![regexp {template="([^"]*)"} $text -> template]} {
+        return {}
+    }
+    set names {}
+    foreach {-> name} [regexp -all -inline {(\w+)=} $template] {
+        if {$name ne "name"} {
+            lappend names $name
+        }
+    }
+    return $names
+}
+
+# ---------------------------------------------------------------------------
+# Writing the wrappers
+# ---------------------------------------------------------------------------
+
+proc banner {file description} {
+    set rule [string repeat = 75]
+    return "v {xschem version=3.4.7 file_version=1.2\n* $rule\n* $file  $description\n* $rule\n}\nG {}\n"
+}
+
+proc coordinate {value} {
+    return [expr {$value == round($value) ? int($value) : $value}]
+}
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# One instance of the cell's symbol, each of its pins wired out to a port
+proc write_schematic {path procedure values pins ports} {
+    set text [banner [file tail $path] "Sign-off wrapper, written by wrappers.tcl"]
+    append text "K {}\nV {}\nS {}\nE {}\n"
+    set settings [list name=x1]
+    foreach {name value} $values {
+        lappend settings $name=$value
+    }
+    append text "C {apuring/$procedure.sym} 0 0 0 0 {[join $settings]}\n"
+
+    set kinds {in ipin out opin inout iopin}
+    set index 0
+    foreach pin $pins port $ports {
+        lassign $pin -> direction x y
+        set x [coordinate $x]
+        set y [coordinate $y]
+        set kind [dict get $kinds $direction]
+        incr index
+
+        # pins on the top or bottom edge get a stub first, then all run sideways
+        if {$x == 0} {
+            set stub [expr {$y < 0 ? $y - 20 : $y + 20}]
+            append text "N $x $y $x $stub {lab=$port}\n"
+            set y $stub
+        }
+        set outer [expr {$x > 0 ? $x + 40 : $x - 40}]
+        set flip [expr {($outer < $x) != ($kind eq "ipin")}]
+        append text "N $x $y $outer $y {lab=$port}\n"
+        append text "C {$kind.sym} $outer $y 0 $flip {name=p$index lab=$port}\n"
+    }
+    write_file $path $text
+}
+
+# A box with outputs on the right and the other ports on the left.  It is
+# a primitive so that a bench's netlist holds no copy of the cell: signoff
+# brings its own, and a deck run by hand includes build/xschem.
+proc write_symbol {path pins ports} {
+    set rows [expr {max(1, [llength $ports] - 1)}]
+    set bottom [expr {20 * $rows}]
+    set text [banner [file tail $path] "Sign-off wrapper, written by wrappers.tcl"]
+    append text "K {type=primitive\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}\n"
+    append text "V {}\nS {}\nE {}\n"
+    append text "L 4 -40 -20 40 -20 {}\n"
+    append text "L 4 40 -20 40 $bottom {}\n"
+    append text "L 4 40 $bottom -40 $bottom {}\n"
+    append text "L 4 -40 $bottom -40 -20 {}\n"
+
+    set left 0
+    set right 0
+    foreach pin $pins port $ports {
+        set direction [lindex $pin 1]
+        if {$direction eq "out"} {
+            set y $right
+            incr right 20
+            append text "L 4 40 $y 60 $y {}\n"
+            append text "B 5 57.5 [expr {$y - 2.5}] 62.5 [expr {$y + 2.5}] {name=$port dir=$direction}\n"
+            append text "T {$port} 35 [expr {$y - 7.5}] 0 1 0.15 0.15 {}\n"
+        } else {
+            set y $left
+            incr left 20
+            append text "L 4 -60 $y -40 $y {}\n"
+            append text "B 5 -62.5 [expr {$y - 2.5}] -57.5 [expr {$y + 2.5}] {name=$port dir=$direction}\n"
+            append text "T {$port} -35 [expr {$y - 7.5}] 0 0 0.15 0.15 {}\n"
+        }
+    }
+    append text "T {@symname} -40 [expr {$bottom + 5}] 0 0 0.2 0.2 {}\n"
+    append text "T {@name} -40 -40 0 0 0.2 0.2 {}\n"
+    write_file $path $text
+}
+
+# ---------------------------------------------------------------------------
+# Each sign-off instance
+# ---------------------------------------------------------------------------
+
+# Symbol parameters and the layout options that set them.  The lengths
+# can't be ln and lp in a schematic, since ngspice reads ln as its
+# natural logarithm.
+set layout_names {
+    wn     wn
+    wp     wp
+    lnfet  ln
+    lpfet  lp
+}
+
+foreach {cell procedure arguments} $apuring_instances {
+    set symbol [file join $root xschem apuring $procedure.sym]
+    set pins [symbol_pins $symbol]
+
+    set values {}
+    foreach name [symbol_parameters $symbol] {
+        set option -[dict get $layout_names $name]
+        if {![dict exists $arguments $option]} {
+            error "wrappers.tcl: $cell has no $option for $name of $procedure.sym"
+        }
+        lappend values $name [dict get $arguments $option]
+    }
+
+    # A tap ring's one pin takes the net that the layout labels it with
+    set ports {}
+    foreach pin $pins {
+        lappend ports [lindex $pin 0]
+    }
+    if {[dict exists $arguments -port]} {
+        if {[llength $pins] != 1} {
+            error "wrappers.tcl: $cell has -port but $procedure.sym has [llength $pins] pins"
+        }
+        set ports [list [dict get $arguments -port]]
+    }
+
+    write_schematic [file join $here $cell.sch] $procedure $values $pins $ports
+    write_symbol [file join $here $cell.sym] $pins $ports
+    puts "wrote $cell"
+}

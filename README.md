@@ -1,0 +1,44 @@
+# apuring
+
+apuring is a Tcl library of Magic layout procedures for the SkyWater SKY130 process (sky130A), and the blocks drawn with it. The first block is the sensing oscillator of a time-domain temperature sensor: a retriggerable ring of one NAND stage and inverter stages on a regulated rail. Every cell is drawn by one procedure in lib/apuring, has an xschem schematic and symbol of the same name, and is signed off on its extracted netlist.
+
+## 1 Tools
+
+The build uses the tools below. All but GNU Make, Tcl and patch come with the machine image, and CI stops with the tool's name when one is missing.
+
+| Tool | Use |
+|---|---|
+| Magic 8.3 with sky130A under PDK_ROOT | draws every layout in batch |
+| xschem 3.4 | schematics, symbols and testbenches, netlisted in batch |
+| ngspice 45 | benches, with the kit's combined sky130.lib.spice |
+| netgen and KLayout | LVS and DRC, run by signoff |
+| tclsh 8.6 with tcltest | the library's test suites |
+| signoff | sign-off of every configuration in signoff/ |
+
+`signoff` is the project's sign-off. It runs the kit's DRC and LVS, extracts parasitics and runs the benches on the extracted netlists at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+
+## 2 Use
+
+`make` draws every layout, netlists every schematic and runs the sign-off. `make check` is what CI runs: the build, the tcltest suites, every `signoff run`, and then the list of open items in signoff/pending. Each stage prints its time. `make clean` removes build/.
+
+In Magic, the library is loaded with
+
+```
+lappend auto_path /path/to/apuring/lib
+package require apuring
+apuring::inv_stage -wn 0.42 -wp 0.84 -ln 1.8 -lp 1.8
+```
+
+The procedures and their sign-off figures are described in doc/apuring.rst, and the review of the design in doc/design_review.rst.
+
+## 3 Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| lib/apuring | the Tcl package, one procedure a file |
+| layout | Magic scripts that draw the sign-off instances |
+| xschem | schematics and symbols, with the project's xschemrc |
+| benches | testbench schematics |
+| signoff | configurations, locked limits and the pending list |
+| tests | tcltest suites, cases/, fixtures/ and faults/ |
+| doc | datasheets and the design review |
