@@ -28,7 +28,7 @@ N -340 -330 -340 -350 {lab=drive}
 C {lab_pin.sym} -340 -350 0 0 {name=l7 lab=drive}
 N -340 -270 -340 -250 {lab=0}
 C {gnd.sym} -340 -250 0 0 {name=l8 lab=0}
-C {signoff/inv_stage_n0p42x1p8_p0p84x1p8.sym} 0 -320 0 0 {name=xinv}
+C {signoff/inv_stage_n0p42x1p8_p1x1p8.sym} 0 -320 0 0 {name=xinv}
 N -60 -320 -80 -320 {lab=sweep}
 C {lab_pin.sym} -80 -320 0 0 {name=l9 lab=sweep}
 N -60 -300 -80 -300 {lab=vreg}
@@ -50,7 +50,7 @@ N -80 -120 -80 -100 {lab=0}
 C {gnd.sym} -80 -100 0 0 {name=l16 lab=0}
 N 60 -180 80 -180 {lab=nand_out}
 C {lab_pin.sym} 80 -180 2 0 {name=l17 lab=nand_out}
-C {signoff/inv_stage_n0p42x1p8_p0p84x1p8.sym} 0 0 0 0 {name=xshape}
+C {signoff/inv_stage_n0p42x1p8_p1x1p8.sym} 0 0 0 0 {name=xshape}
 N -60 0 -80 0 {lab=drive}
 C {lab_pin.sym} -80 0 0 0 {name=l18 lab=drive}
 N -60 20 -80 20 {lab=vreg}
@@ -61,7 +61,7 @@ C {gnd.sym} -80 60 0 0 {name=l20 lab=0}
 N 60 0 120 0 {lab=dut_in}
 N 120 0 180 0 {lab=dut_in}
 C {lab_pin.sym} 120 0 0 0 {name=l21 lab=dut_in}
-C {signoff/inv_stage_n0p42x1p8_p0p84x1p8.sym} 240 0 0 0 {name=xdut}
+C {signoff/inv_stage_n0p42x1p8_p1x1p8.sym} 240 0 0 0 {name=xdut}
 N 180 20 160 20 {lab=vreg}
 C {lab_pin.sym} 160 20 0 0 {name=l23 lab=vreg}
 N 180 40 160 40 {lab=0}
@@ -70,7 +70,7 @@ C {gnd.sym} 160 60 0 0 {name=l24 lab=0}
 N 300 0 360 0 {lab=dut_out}
 N 360 0 420 0 {lab=dut_out}
 C {lab_pin.sym} 360 0 0 0 {name=l25 lab=dut_out}
-C {signoff/inv_stage_n0p42x1p8_p0p84x1p8.sym} 480 0 0 0 {name=xload}
+C {signoff/inv_stage_n0p42x1p8_p1x1p8.sym} 480 0 0 0 {name=xload}
 N 420 20 400 20 {lab=vreg}
 C {lab_pin.sym} 400 20 0 0 {name=l27 lab=vreg}
 N 420 40 400 40 {lab=0}

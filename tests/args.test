@@ -129,4 +129,43 @@ test names-instances "sign-off instance names match their sizes" -body {
     set wrong
 } -result {}
 
+# ---------------------------------------------------------------------------
+# Committed wrappers
+# ---------------------------------------------------------------------------
+
+proc read_file {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+test wrappers-current "committed wrappers are what wrappers.tcl writes now" -body {
+    set copy [file join [makeDirectory wrappers] tree]
+    file delete -force $copy
+    file mkdir [file join $copy layout] [file join $copy xschem]
+    file copy [file join $root layout instances.tcl] [file join $copy layout]
+    file copy [file join $root xschem apuring] [file join $root xschem signoff] \
+        [file join $copy xschem]
+    foreach file [glob -directory [file join $copy xschem signoff] *.sch *.sym] {
+        file delete $file
+    }
+    exec tclsh [file join $copy xschem signoff wrappers.tcl]
+
+    set differ {}
+    set written [lsort [glob -tails -directory [file join $copy xschem signoff] *.sch *.sym]]
+    set committed [lsort [glob -tails -directory [file join $root xschem signoff] *.sch *.sym]]
+    if {$written ne $committed} {
+        lappend differ "files: $committed against $written"
+    }
+    foreach file $written {
+        set path [file join $root xschem signoff $file]
+        if {![file exists $path] ||
+                [read_file $path] ne [read_file [file join $copy xschem signoff $file]]} {
+            lappend differ $file
+        }
+    }
+    set differ
+} -result {}
+
 cleanupTests

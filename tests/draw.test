@@ -101,7 +101,7 @@ test helper-drc "drc_errors reports a poly sliver" -body {
 # ---------------------------------------------------------------------------
 
 set expected {
-    inv_stage_n0p42x1p8_p0p84x1p8   {{A Y VREG VSS}        {0.000 0.000 2.730 5.900}}
+    inv_stage_n0p42x1p8_p1x1p8   {{A Y VREG VSS}        {0.000 0.000 2.730 5.900}}
     nand_stage_n0p84x1p8_p0p84x1p8  {{A START Y VREG VSS}  {0.000 0.000 4.810 5.900}}
     tap_ring_p_20x10                {{VSS}                 {0.000 0.000 20.820 10.820}}
     tap_ring_n_20x10                {{VREG}                {0.000 0.000 21.680 11.680}}

@@ -31,7 +31,7 @@ proc apuring::inv_stage {args} {
     return [format %.3f $width]
 }
 
-# Cell name from the sizes, such as inv_stage_n0p42x1p8_p0p84x1p8
+# Cell name from the sizes, such as inv_stage_n0p42x1p8_p1x1p8
 proc apuring::inv_stage_name {args} {
     set sizes [options inv_stage_name {wn wp ln lp} $args]
     dict with sizes {}

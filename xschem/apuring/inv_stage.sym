@@ -8,7 +8,7 @@ v {xschem version=3.4.7 file_version=1.2
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname wn=@wn wp=@wp lnfet=@lnfet lpfet=@lpfet"
-template="name=x1 wn=0.42 wp=0.84 lnfet=1.8 lpfet=1.8"
+template="name=x1 wn=0.42 wp=1.0 lnfet=1.8 lpfet=1.8"
 }
 V {}
 S {}

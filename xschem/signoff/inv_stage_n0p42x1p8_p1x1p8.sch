@@ -1,6 +1,6 @@
 v {xschem version=3.4.7 file_version=1.2
 * ===========================================================================
-* inv_stage_n0p42x1p8_p0p84x1p8.sch  Sign-off wrapper, written by wrappers.tcl
+* inv_stage_n0p42x1p8_p1x1p8.sch  Sign-off wrapper, written by wrappers.tcl
 * ===========================================================================
 }
 G {}
@@ -8,7 +8,7 @@ K {}
 V {}
 S {}
 E {}
-C {apuring/inv_stage.sym} 0 0 0 0 {name=x1 wn=0.42 wp=0.84 lnfet=1.8 lpfet=1.8}
+C {apuring/inv_stage.sym} 0 0 0 0 {name=x1 wn=0.42 wp=1.0 lnfet=1.8 lpfet=1.8}
 N -60 0 -100 0 {lab=A}
 C {ipin.sym} -100 0 0 0 {name=p1 lab=A}
 N 60 0 100 0 {lab=Y}

@@ -1,6 +1,6 @@
 v {xschem version=3.4.7 file_version=1.2
 * ===========================================================================
-* inv_stage_n0p42x1p8_p0p84x1p8.sym  Sign-off wrapper, written by wrappers.tcl
+* inv_stage_n0p42x1p8_p1x1p8.sym  Sign-off wrapper, written by wrappers.tcl
 * ===========================================================================
 }
 G {}
