@@ -88,4 +88,51 @@ port     a plain net name                   the label
 4 Sign-off instances
 ====================
 
-The sign-off instances are listed in layout/instances.tcl, drawn by layout/signoff_cells.tcl, and judged by ``signoff run signoff/apuring.toml`` at the seven corners of the library's limits.
+The sign-off instances are listed in layout/instances.tcl, drawn by layout/signoff_cells.tcl, and judged by ``signoff run signoff/apuring.toml``. The stage sizes are starting values toward a slow ring of about 20 ns at tt from few stages with long channels. A schematic ring of the NAND stage and four inverter stages at 0.84 um pfets ran at 23 ns and drew 4.6 uA at tt, 27 °C and 1.15 V (ngspice, one transient). The sizing scripts will move these sizes.
+
+The instances are listed in this table.
+
+=================================  ==========  ============================  ==========
+Cell                               Procedure   Sizes (um)                    Area (um2)
+=================================  ==========  ============================  ==========
+inv_stage_n0p42x1p8_p1x1p8         inv_stage   wn 0.42, wp 1.0, L 1.8        16.1
+nand_stage_n0p84x1p8_p0p84x1p8     nand_stage  wn 0.84, wp 0.84, L 1.8       28.4
+tap_ring_p_20x10                   tap_ring    p, box 20 x 10, width 0.41    233.2
+tap_ring_n_20x10                   tap_ring    n, box 20 x 10, width 0.41    253.2
+=================================  ==========  ============================  ==========
+
+The cells are judged at the seven corners of the library's limits and at five more that the configuration adds: sf and fs at -40 °C and 125 °C, which move the stage thresholds furthest, and ff at 125 °C with VDD at 1.62 V, which holds START at the lowest supply of the specification.
+
+4.1 Stage figures
+-----------------
+
+The stage bench (benches/stage.sch) runs on the extracted stages with the rail fixed at 1.15 V and START at VDD. The thresholds come from a DC sweep of each stage's input, and the delay is the mean of the rising and falling delays at half the rail of an inverter that drives one inverter and is driven by one. The figures in this table are those of ``signoff run signoff/apuring.toml`` (signoff 1.6c, 2026-12-24), on netlists extracted with "c" parasitics.
+
+==================  ==================  ========  =========  ==========  ======================================
+Row                 Limit               tt        Least      Greatest    Status
+==================  ==================  ========  =========  ==========  ======================================
+inv_threshold       0.40 to 0.60        0.496     0.402      0.594       met, least sf_m40, greatest fs_125
+nand_threshold      0.35 to 0.65        0.464     0.389      0.529       met, least sf_m40, greatest fs_125
+stage_delay         stretch, no limit   2211 ps   1664 ps    2946 ps     measured, least ff_m40, greatest ss_125
+==================  ==================  ========  =========  ==========  ======================================
+
+The inverter's threshold rises with temperature at every process corner, by about 0.05 of the rail from -40 °C to 125 °C, and the mixed corners move it by about 0.07 either way. Together they use 0.19 of the row's 0.20 window, so the pfet was widened from 0.84 um to 1.0 um to centre it. At 0.84 um the threshold was 0.398 at sf_m40 (schematic, ngspice), just below the row.
+
+The stage delay rises with temperature at the 1.15 V rail, so ss_125 and not ss_m40 is the slowest corner. As a check of the bench's delay, a hand estimate at tt, 27 °C from the devices' mean drive currents (11.4 uA nfet, 6.4 uA pfet) and the load inverter's gate capacitance (16.6 fF with 0.84 um pfets) gave 0.84 ns falling and 1.49 ns rising. The same cells driven by a 10 ps step simulated at 0.80 ns and 1.50 ns. The bench's larger figure (1.88 ns on the schematic at 0.84 um pfets) comes from its shaped input edge, whose 20 to 80 % times are 0.77 ns and 1.54 ns.
+
+4.2 Tap rings
+-------------
+
+The tap rings have no device, and signoff's LVS refuses a schematic without one, so their LVS items stand open in signoff/pending with a reason starting 'tool:'. In their place, tests/draw.test extracts each ring in Magic and requires one net on its labelled port: the substrate node VSS for the p-tap ring and the n-well node VREG for the n-tap ring. A ring cut through on two sides extracts as two nets there, which shows that the test can fail. Both rings pass Magic's full rules and the kit's KLayout deck in signoff's drc.
+
+5 Faults
+========
+
+The planted faults are listed in this table. Each is a patch under tests/faults, applied by signoff to a copy of the project.
+
+================  ============================================  ==========================================
+Fault             Patch                                         Caught by
+================  ============================================  ==========================================
+ring_pfet_short   the inverter's pfet drawn at L 0.15 um after  drc of the inverter stage, Magic rule
+                  the procedure's checks                        poly.1b (LVT PMOS gate length < 0.35 um)
+================  ============================================  ==========================================
