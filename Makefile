@@ -16,7 +16,7 @@ CONFIGS   := signoff/apuring.toml
 timed = ( start=$$(date +%s); $(2); status=$$?; \
 	echo "time $(1): $$(( $$(date +%s) - start )) s"; exit $$status )
 
-.PHONY: all layout netlists benches test signoff check pending clean
+.PHONY: all layout netlists benches test signoff check pending review clean
 
 all: layout netlists benches signoff
 
@@ -58,6 +58,28 @@ check:
 	@$(MAKE) --no-print-directory test
 	@$(MAKE) --no-print-directory signoff
 	@$(MAKE) --no-print-directory pending
+
+# ---------------------------------------------------------------------------
+# Review runs, outside CI
+# ---------------------------------------------------------------------------
+
+REVIEW := $(patsubst benches/review/%.sp,build/review/%/run.log,$(wildcard benches/review/*/*.sp))
+
+review: $(REVIEW)
+	@grep -H -E '^[a-z_0-9]+ *= ' $(REVIEW) | sed 's#build/review/##; s#/run.log:#: #'
+
+build/review/case2/divider_state/run.log: benches/review/case2/gen_ring.tcl
+
+# One folder a deck, with the kit's ngspice settings beside it
+build/review/%/run.log: benches/review/%.sp
+	@rm -rf $(@D) && mkdir -p $(@D)
+	@cp $(PDK_ROOT)/sky130A/libs.tech/ngspice/spinit $(@D)/.spiceinit
+	@if [ -f $(dir $<)gen_ring.tcl ]; then \
+		for edges in 40 41; do $(TCLSH) $(dir $<)gen_ring.tcl $$edges > $(@D)/ring_$$edges.inc || exit 1; done; \
+	fi
+	@cd $(@D) && ngspice -b $(abspath $<) > run.out 2>&1 || { tail -20 run.out; false; }
+	@mv $(@D)/run.out $@
+	@echo "ran $*"
 
 clean:
 	rm -rf build

@@ -73,3 +73,38 @@ The table lists each finding with its severity (breaks: a binding row or CI fail
      - risks residual
      - The control loop sets the temperature after every reset, and the tempco post script refuses a log whose temperatures are not the ones asked for.
      - Open: plan:check:residual_fit, plan:sense_osc:spec:residual.
+
+3 Cases of the second review
+============================
+
+Each case was run as the shortest simulation that shows it, with ngspice 45 and the kit's combined models. The decks are in benches/review and run with ``make review``, outside CI, one folder a deck. Parts that are not designed yet were idealised, as the table says. None of these parts is built yet, so each case stands in signoff/pending with the rule that the part must follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case and run
+     - Verdict
+     - Rule for the design
+     - Covered by
+   * - S1
+     - The startup bench as planned compares VREG with its own mean over 5 to 6 us. On synthetic rails (case1/settle_measure.sp, no device models) a rail that never starts reads 0 us, and so does one stuck at 0.6 V. A 5 % tail with a 5 us time constant reads 3.17 us, while it leaves the 1 % band for the last time at 8.05 us. An RC step of 1 us reads 4.25 us instead of 4.61 us.
+     - holds
+     - settle_us is the last time within 6 us that VREG is more than 1 % from the enabled, START-low operating point, and the run fails when VREG is outside the band at 6 us. That operating point must lie inside the VREG window that the sizing expects, because the self-biased bias has a zero-current solution that an operating point can return. The post script's cross-checks are a 1 us RC step (4.61 us) and a flat rail, which must fail.
+     - plan:sense_osc:spec:settle, plan:check:settling
+   * - S2
+     - A divide-by-two that is not reset while START is low starts each run in the state the last run left. With an ideal 20 ns ring and the kit's dfrbp_1 as divider on a 1.15 V rail at tt (case2/divider_state.sp), tD to the 32nd CLK rise is 1250.66 ns after a first run of 40 ring edges and 1270.66 ns after 41, one ring period or 1.60 % apart. Held in reset while START is low, it is 1250.66 ns after both.
+     - holds
+     - The divider is held in reset while START is low. Its release before the first ring edge is checked at ff_m40, which was not simulated here. The retrigger bench raises START twice in one transient, after stops at an odd and at an even ring count, and compares tD from START.
+     - plan:sense_osc:shifter, plan:sense_osc:spec:retrigger
+   * - S3
+     - The undivided lvt stack on an ideal 0.5 uA is 1.593 V at ss_m40, 1.348 V at tt and 1.046 V at ff_125 (case3/stack_*.sp). A nine-stage lvt ring on a fixed rail at ff_125 has its zero temperature coefficient at 0.735 V (case3/ring_ff_fine.sp). VREG of at most 1.30 V at ss_m40 needs a ratio of at most 0.816, and 0.2 V above that point at ff_125 needs at least 0.894, so no ratio serves both. A pfet mirror feeding the stack at ss_m40 and VDD 1.62 V has 0.098 V across it and loses 31 % of its current, and the stack moves 69 mV over the supply range (case3/headroom_ss.sp).
+     - holds
+     - The reference's spread from ss_m40 to ff_125 stays within 1.30 V over (the ring's zero-coefficient supply at ff_125 plus 0.2 V), 1.39 for this ring, and its source stays saturated at ss_m40 and VDD 1.62 V. A diode with a res_xhigh_po drop met both limits in ngspice (case3/alt_*.sp), but res_xhigh_po showed no temperature coefficient there (case3/res_tc.sp) although its model card gives -2.47e-3 /K. With the card's coefficient on an ideal resistor the drop reaches 1.312 V at ss_m40, so a reference using res_xhigh_po is also checked with that coefficient, or uses res_high_po, whose coefficient ngspice applies.
+     - plan:sense_osc:reference, plan:sizing:reference
+   * - S4
+     - The locked corners are all at VDD 1.8 V. With an ideal amplifier holding VREG at 1.15 V and an ideal cascode gate (case4/follower_ss.sp), the nvt cascode and follower both stay saturated at ss_m40 and 1.62 V (0.231 V and 0.239 V at a 1.45 V cascode gate), and the cascoded rejection falls from 41.7 dB to 37.8 dB. At ff_125 and 1.62 V (case4/follower_ff.sp) a follower without a cascode gives 19.5 dB, under the 20 dB limit, and the only cascode gate that serves both corners (1.30 V) leaves the ff_125 cascode 0.086 V.
+     - partly holds
+     - The cascode gate tracks the nvt VGS rather than a fixed tap of the reference. The sizing script prints both VDS and the rejection at ss_m40 and ff_125 with VDD 1.62 V. psrr, startup, loop and retrigger run at ss_m40 and ff_125 with VDD 1.62 V as rows of the project's own configuration.
+     - plan:sense_osc:supply_low, plan:sizing:regulator

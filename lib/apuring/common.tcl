@@ -84,14 +84,16 @@ proc apuring::in_range {procname name value low high {why ""}} {
     }
 }
 
-# Check the widths and lengths shared by both ring stages
-proc apuring::check_stage_sizes {procname sizes} {
+# Parse and check the sizes shared by both ring stages, then make sure
+# Magic is there to draw them
+proc apuring::stage_sizes {procname arguments} {
     variable stage
     variable wmin
     variable lmin_n
     variable lmin_p
     variable lmax
 
+    set sizes [options $procname {wn wp ln lp} $arguments]
     dict for {name value} $sizes {
         on_grid $procname $name $value
     }
@@ -103,6 +105,8 @@ proc apuring::check_stage_sizes {procname sizes} {
         "nfet_01v8_lvt lengths with a model"
     in_range $procname lp [dict get $sizes lp] $lmin_p $lmax \
         "pfet_01v8_lvt lengths with a model"
+    need_magic $procname
+    return $sizes
 }
 
 # ---------------------------------------------------------------------------

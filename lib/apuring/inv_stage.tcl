@@ -6,9 +6,7 @@
 # Draws at the origin of the edit cell and returns the cell's width in um.
 proc apuring::inv_stage {args} {
     variable stage
-    set sizes [options inv_stage {wn wp ln lp} $args]
-    check_stage_sizes inv_stage $sizes
-    need_magic inv_stage
+    set sizes [stage_sizes inv_stage $args]
     dict with sizes {}
 
     set length [expr {max($ln, $lp)}]

@@ -7,9 +7,7 @@
 # Draws at the origin of the edit cell and returns the cell's width in um.
 proc apuring::nand_stage {args} {
     variable stage
-    set sizes [options nand_stage {wn wp ln lp} $args]
-    check_stage_sizes nand_stage $sizes
-    need_magic nand_stage
+    set sizes [stage_sizes nand_stage $args]
     dict with sizes {}
 
     set length [expr {max($ln, $lp)}]

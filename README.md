@@ -21,6 +21,8 @@ The build uses the tools below. All but GNU Make, Tcl and patch come with the ma
 
 `make` draws every layout, netlists every schematic and runs the sign-off. `make check` is what CI runs: the build, the tcltest suites, every `signoff run`, and then the list of open items in signoff/pending. Each stage prints its time. `make clean` removes build/.
 
+Two more targets run outside CI. `make wrappers` types out the schematic wrappers of the sign-off instances in xschem/signoff from layout/instances.tcl, after a change to that list (a test fails while the committed wrappers differ). `make review` runs the decks of the design review in benches/review, each in its own folder under build/review.
+
 In Magic, the library is loaded with
 
 ```
