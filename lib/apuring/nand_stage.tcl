@@ -18,8 +18,9 @@ proc apuring::nand_stage {args} {
     set width  [expr {$right + 0.41}]
     set y      $stage(ypin)
 
-    # A sits next to VSS in the nfet stack, so START, which is held
-    # high while the ring runs, keeps its nfet on between A and Y.
+    # A's gate is the one beside its pin, so A is the nfet next to VSS.
+    # The node between the nfets then follows Y while START is high,
+    # which adds its small diffusion to the falling edge's load.
     stage_frame $width
     stage_rows $stage(edge) [expr {$right + 0.23}] $wn $wp \
         [list 0.24 $right] [list 0.24 $middle $right] \
