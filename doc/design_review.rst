@@ -5,9 +5,9 @@ apuring design review results
 1 Review
 ========
 
-The plan of the sensing oscillator was reviewed before design work by reviewers who had no part in it, who were given only the requirements and the plan and worked concrete failing cases through it. Ten findings (R1 to R10) remained after merging. The plan was then fixed without easing any limit. A second review of the plan raised four more cases (S1 to S4), each checked here by the shortest simulation that would show it.
+Before design work, concrete failing cases were worked through the sensing oscillator's architecture ("apuring architecture", sections 2 to 4), starting from the requirements and the architecture alone: headroom, range, stability and start-up at the worst corner, with real loads and parasitics. Ten findings (R1 to R10) remained after merging, and the architecture was then changed without easing any limit. A second round raised four more cases (S1 to S4), each checked here by the shortest simulation that would show it.
 
-Each finding below names the test or run that covers it. Where that test does not exist yet, the row of signoff/pending that stands for it is named instead, and the finding stays open until the test lands.
+The figures quoted for R1 to R10 come from the short ngspice runs of that first round, which are not part of the project and were not repeated here. Each finding below names the test or run that covers it. Where that test does not exist yet, the row of signoff/pending that stands for it is named instead, and the finding stays open until the test lands.
 
 2 Findings of the first review
 ==============================

@@ -101,7 +101,7 @@ proc write_schematic {path procedure values pins ports} {
 
 # A box with outputs on the right and the other ports on the left.  It is
 # a primitive so that a bench's netlist holds no copy of the cell: signoff
-# brings its own, and a deck run by hand includes build/xschem.
+# brings its own, and a deck run alone in ngspice includes build/xschem.
 proc write_symbol {path pins ports} {
     set rows [expr {max(1, [llength $ports] - 1)}]
     set bottom [expr {20 * $rows}]

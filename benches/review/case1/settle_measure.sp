@@ -20,13 +20,13 @@ set rndseed=1
 let vop = 1.15
 tran 1n 12u 0 1n
 
-* plan method, mean over 5 to 6 us
+* own-mean method, mean over 5 to 6 us
 foreach node flat stuck tail rc
   meas tran vmean avg v($node) from=5u to=6u
   let dev = abs(v($node) - vmean)
   let outside = (dev gt 0.01*abs(vmean)) and (time le 6u)
   let tlast = vecmax(time*outside)*1e6
-  echo "plan $node mean $&vmean settle_us $&tlast"
+  echo "own_mean $node mean $&vmean settle_us $&tlast"
 end
 
 * band method, settled operating point
