@@ -88,7 +88,7 @@ port     a plain net name                   the label
 4 Sign-off instances
 ====================
 
-The sign-off instances are listed in layout/instances.tcl, drawn by layout/signoff_cells.tcl, and judged by ``signoff run signoff/apuring.toml``. The stage sizes are starting values toward a slow ring of about 20 ns at tt from few stages with long channels. A schematic ring of the NAND stage and four inverter stages at these sizes, without wiring, runs at 23.1 ns and draws 4.9 uA at tt, 27 °C and 1.15 V (benches/review/stage/ring_start.sp, run by ``make review``). The sizing scripts will move these sizes.
+The sign-off instances are listed in layout/instances.tcl, drawn by layout/signoff_cells.tcl, and judged by ``signoff run signoff/apuring.toml``. The stage sizes are starting values toward a slow ring of about 20 ns at tt from few stages with long channels. A schematic ring of the NAND stage and four inverter stages at these sizes, without wiring, runs at 23.1 ns and draws 4.9 uA at tt, 27 °C and 1.15 V (benches/review/stage/ring_start.sp, run by ``make review``). As a check, 2k·tp with k = 5 and the stage bench's delay at tt (2211 ps, section 4.1) gives 22.1 ns, within 5 % of the ring, whose NAND stage is slower than an inverter. The sizing scripts will move these sizes.
 
 The instances are listed in this table.
 
