@@ -26,7 +26,7 @@ all: layout netlists benches signoff
 
 layout: build/layout/.stamp
 
-build/layout/.stamp: $(LIBRARY) layout/instances.tcl layout/signoff_cells.tcl
+build/layout/.stamp: $(LIBRARY) layout/instances.tcl layout/fixtures.tcl layout/signoff_cells.tcl
 	@mkdir -p build/layout
 	@$(call timed,layout,$(MAGIC) layout/signoff_cells.tcl < /dev/null > build/layout/magic.out 2>&1 || { cat build/layout/magic.out; false; })
 	@touch $@

@@ -5,7 +5,7 @@ apuring primitive datasheet
 1 Description
 =============
 
-apuring draws SKY130 (sky130A) layout cells from Tcl procedures in Magic. Each procedure draws one cell into the current edit cell, takes its sizes as options, and checks every option before it paints anything, so a bad call stops with a Tcl error and leaves the cell empty. Coordinates are in microns on the 5 nm grid, and every port is labelled on metal1 in the cell's top level. Each cell has an xschem schematic and symbol of the same name in xschem/apuring.
+apuring draws SKY130 (sky130A) layout cells from Tcl procedures in Magic. Each procedure draws one cell into the current edit cell, takes its sizes as options, and checks every option before it paints anything, so a bad call stops with a Tcl error and leaves the cell empty. Coordinates are in microns on the 5 nm grid, and every port is labelled on metal in the cell's top level, on metal1 but for the ring's Y on metal2. The stages and the tap ring have an xschem schematic and symbol of the same name in xschem/apuring. A ring's schematic depends on its stage count, so it is typed out for each sign-off ring by xschem/signoff/wrappers.tcl, and mos is drawn as the kit's own transistor symbol.
 
 The library is loaded in Magic with ``package require apuring`` once lib/ is on auto_path.
 
@@ -31,7 +31,9 @@ pfet row               3.17          up to wp 2.0
 side margin            0.18          n-well enclosure of the pfet diffusion
 =====================  ============  =========================================
 
-A is a metal1 pin on the left edge and Y one on the right edge, both on the pin row, so that the Y of one stage lands on the A of the next when they abut. Where the nfet and pfet lengths differ, the drain contacts follow the longer gate and the shorter device has a longer drain diffusion.
+A is a metal1 pin on the left edge and Y one on the right edge, both on the pin row, so that the Y of one stage lands on the A of the next when they abut.
+
+Where the nfet and pfet lengths differ, each row's contacts are drawn to its own gate. The cell's columns are set by the longer gate, and the shorter one sits at the side of its column that faces the output, so that the drain diffusion is the contact pitch, 0.285 um, in both rows. The source contact of the shorter device moves in with it, and the diffusion left of it is not drawn. Below a gate of 0.22 um the source contact steps back to 0.445 um from the gate's far edge, because the li over the two contacts would otherwise face each other closer than 0.17 um.
 
 2.2 inv_stage
 -------------
@@ -54,6 +56,8 @@ VSS      supply     ground, nfet bodies
 
 ``apuring::nand_stage -wn W -wp W -ln L -lp L`` draws a NAND2 whose nfet stack has A next to VSS and START next to Y, with both pfets in parallel. START is a metal1 pin inside the cell, on the pin row. It is driven from 1.8 V logic, which the thin-oxide gates tolerate. The ports are A, START, Y, VREG and VSS, in that order.
 
+A's gates share their right edge and START's gates their left edge, so the node between the nfets is 0.28 um long and the pfet drain between the gates is one contact column, whatever ln and lp. The nfet drain beyond START's gate keeps 0.39 um of clearance for START's contact pad, so below ln 0.335 um it is longer than the contact pitch by the difference.
+
 2.4 Option limits
 -----------------
 
@@ -68,8 +72,13 @@ ln       0.15     20       nfet_01v8_lvt model range
 lp       0.35     20       pfet_01v8_lvt model range (no model below 0.35)
 =======  =======  =======  ==============================================
 
-3 Tap ring
-==========
+2.5 ring
+--------
+
+``apuring::ring -stages K -nand {OPTIONS} -inverter {OPTIONS}`` places one NAND stage and K-1 inverter stages side by side as subcells, Y on A, and returns the ring's width and height. K must be odd, from 3 to 31, so that the ring inverts. The stage cells are named by their sizes and drawn unless they exist. The last Y runs back to the NAND's A on a metal2 line over the pin row, with a via on each end pin, and the metal2 line carries the Y port. The rails and START are copied to metal1 in the ring's top level for its ports, START, Y, VREG and VSS in that order. ``apuring::ring_name`` gives the cell name.
+
+3 Tap ring and transistor
+=========================
 
 ``apuring::tap_ring -type p|n -box {x1 y1 x2 y2} -port NAME ?-width W?`` draws a closed p-tap or n-tap ring around the box, with licon, local interconnect, mcon and metal1 all round, labels the port on the metal1 ring's lower left corner, and returns the ring's outer box. The box is kept clear: the tap of a p-tap ring, or the n-well of an n-tap ring, starts on its edge. The n-tap ring sits in an n-well band of at least 0.84 um.
 
@@ -85,28 +94,46 @@ width    0.25 to 5.0 um, on a 0.01 um grid  contact enclosure; centred contacts
 port     a plain net name                   the label
 =======  =================================  ============================================
 
+A ring is always drawn around the devices whose body it ties. A p-tap ring makes its port the substrate node, and an n-tap ring joins any n-well drawn up to the box's edge.
+
+``apuring::mos -type n|p -w W -l L`` draws one nfet_01v8_lvt or pfet_01v8_lvt of one finger, with the diffusion's lower left corner at the origin, and returns its bounding box. The drain, gate and source are metal1 ports D, G and S, in that order, and the gate contact sits above the diffusion. A pfet gets its own n-well. The body is left to the caller. W runs from 0.42 to 10 um, and L over the model's range (0.15 or 0.35 to 20 um).
+
 4 Sign-off instances
 ====================
 
-The sign-off instances are listed in layout/instances.tcl, drawn by layout/signoff_cells.tcl, and judged by ``signoff run signoff/apuring.toml``. The stage sizes are starting values toward a slow ring of about 20 ns at tt from few stages with long channels. A schematic ring of the NAND stage and four inverter stages at these sizes, without wiring, runs at 23.1 ns and draws 4.9 uA at tt, 27 °C and 1.15 V (benches/review/stage/ring_start.sp, run by ``make review``). As a check, 2k·tp with k = 5 and the stage bench's delay at tt (2211 ps, section 4.1) gives 22.1 ns, within 5 % of the ring, whose NAND stage is slower than an inverter. The sizing scripts will move these sizes.
+The sign-off instances are listed in layout/instances.tcl, drawn by layout/signoff_cells.tcl, and judged by ``signoff run signoff/apuring.toml``. The stage sizes are starting values toward a slow ring from few stages with long channels, and the sizing scripts will move them. A tap ring is signed off around a transistor whose body it ties, drawn by guarded_mos in layout/fixtures.tcl with 0.4 um of clearance, because an LVS of a ring alone would compare nothing.
 
-The instances are listed in this table.
+The instances are listed in this table, with the areas of that run.
 
-=================================  ==========  ============================  ==========
-Cell                               Procedure   Sizes (um)                    Area (um2)
-=================================  ==========  ============================  ==========
-inv_stage_n0p42x1p8_p1x1p8         inv_stage   wn 0.42, wp 1.0, L 1.8        16.1
-nand_stage_n0p84x1p8_p0p84x1p8     nand_stage  wn 0.84, wp 0.84, L 1.8       28.4
-tap_ring_p_20x10                   tap_ring    p, box 20 x 10, width 0.41    233.2
-tap_ring_n_20x10                   tap_ring    n, box 20 x 10, width 0.41    253.2
-=================================  ==========  ============================  ==========
+=================================================================  ===========  ========================================  ==========
+Cell                                                               Procedure    Sizes (um)                                Area (um2)
+=================================================================  ===========  ========================================  ==========
+inv_stage_n0p42x1p8_p1x1p8                                         inv_stage    wn 0.42, wp 1.0, L 1.8                    16.1
+nand_stage_n0p84x1p8_p0p84x1p8                                     nand_stage   wn 0.84, wp 0.84, L 1.8                   28.4
+ring_k5_nand_stage_n0p84x1p8_p0p84x1p8_inv_stage_n0p42x1p8_p1x1p8  ring         the two stages above, k 5                 92.8
+inv_stage_n0p42x0p35_p0p42x0p35                                    inv_stage    smallest with equal lengths               7.6
+inv_stage_n0p42x0p15_p0p42x0p35                                    inv_stage    shortest nfet                             7.6
+inv_stage_n1p5x0p5_p2x0p5                                          inv_stage    widest                                    8.4
+inv_stage_n0p42x1_p0p84x0p5                                        inv_stage    ln 1.0, lp 0.5                            11.4
+inv_stage_n0p42x0p5_p0p84x4                                        inv_stage    ln 0.5, lp 4.0                            29.1
+nand_stage_n0p42x0p35_p0p42x0p35                                   nand_stage   smallest with equal lengths               11.3
+nand_stage_n0p42x0p15_p0p42x0p35                                   nand_stage   shortest nfet                             11.3
+nand_stage_n1p5x0p5_p2x0p5                                         nand_stage   widest                                    13.0
+nand_stage_n0p84x4_p0p84x0p5                                       nand_stage   ln 4.0, lp 0.5                            54.3
+nand_stage_n0p84x0p5_p0p84x4                                       nand_stage   ln 0.5, lp 4.0                            54.3
+tap_ring_p0p41_nfet_1x0p5                                          guarded_mos  p ring 0.41, nfet W 1.0 L 0.5, body VSS   10.2
+tap_ring_p0p25_nfet_0p42x0p15                                      guarded_mos  p ring 0.25, nfet W 0.42 L 0.15           5.9
+tap_ring_n0p41_pfet_1x0p5                                          guarded_mos  n ring 0.41, pfet W 1.0 L 0.5, well VREG  16.2
+tap_ring_n0p25_pfet_0p42x0p35                                      guarded_mos  n ring 0.25, pfet W 0.42 L 0.35           13.4
+tap_ring_n1_pfet_2x1                                               guarded_mos  n ring 1.0, pfet W 2.0 L 1.0              33.7
+=================================================================  ===========  ========================================  ==========
 
 The cells are judged at the seven corners of the library's limits and at five more that the configuration adds: sf and fs at -40 °C and 125 °C, which move the stage thresholds furthest, and ff at 125 °C with VDD at 1.62 V, which holds START at the lowest supply of the specification.
 
 4.1 Stage figures
 -----------------
 
-The stage bench (benches/stage.sch) runs on the extracted stages with the rail fixed at 1.15 V and START at VDD. The thresholds come from a DC sweep of each stage's input, and the delay is the mean of the rising and falling delays at half the rail of an inverter that drives one inverter and is driven by one. The figures in this table are those of ``signoff run signoff/apuring.toml`` (signoff 1.6c, 2026-12-24), on netlists extracted with "c" parasitics.
+The stage bench (benches/stage.sch) runs on the extracted stages with the rail fixed at 1.15 V and START at VDD. The thresholds come from a DC sweep of each stage's input, and the delay is the mean of the rising and falling delays at half the rail of an inverter that drives one inverter and is driven by one. The figures in this table, and those of sections 4.2 and 4.3, are those of ``signoff run signoff/apuring.toml`` (signoff 1.6c, 2026-12-24, SIGNOFF PASS), on netlists extracted with "c" parasitics.
 
 ==================  ==================  ========  =========  ==========  ======================================
 Row                 Limit               tt        Least      Greatest    Status
@@ -120,10 +147,39 @@ The inverter's threshold rises with temperature at every process corner, by abou
 
 The stage delay rises with temperature at the 1.15 V rail, so ss_125 and not ss_m40 is the slowest corner. As a check of the bench's delay, a hand estimate at tt, 27 °C from the devices' mean drive currents (11.4 uA nfet, 6.4 uA pfet) and the load inverter's gate capacitance (16.6 fF with 0.84 um pfets) gave 0.84 ns falling and 1.49 ns rising. The same cells driven by a 10 ps step simulated at 0.80 ns and 1.50 ns. The bench's larger figure (1.88 ns on the schematic at 0.84 um pfets) comes from its shaped input edge, whose 20 to 80 % times are 0.77 ns and 1.54 ns.
 
-4.2 Tap rings
+4.2 Ring row
+------------
+
+The ring bench (benches/ring.sch) runs the extracted five-stage ring on a rail fixed at 1.15 V, raises START at 1 ns, and times the ring's output at half the rail from its third to its eighth rising edge. The current is the rail's charge over the same five periods, divided by their time. The figures are given in this table.
+
+==========  ==========  ============
+Corner      Period      Current
+==========  ==========  ============
+tt          26.85 ns    4.94 uA
+tt_m40      24.91 ns    4.97 uA
+tt_125      29.22 ns    4.97 uA
+ss_m40      31.38 ns    3.73 uA
+ss_125      34.63 ns    4.00 uA
+ff_m40      20.64 ns    6.33 uA
+ff_125      25.25 ns    6.05 uA
+sf_m40      30.72 ns    3.71 uA
+sf_125      30.83 ns    4.40 uA
+fs_m40      23.11 ns    5.80 uA
+fs_125      29.30 ns    5.34 uA
+ff_125_lv   25.21 ns    6.03 uA
+==========  ==========  ============
+
+The same bench on the schematic (``signoff sim signoff/apuring.toml ring --corner tt --schematic``) gives 23.12 ns and 4.94 uA, which agrees with the review deck benches/review/stage/ring_start.sp (23.1 ns). The schematic's LVS netlist carries no drain areas, so its runs leave out the junction capacitance, and the extracted ring is 16 % slower. As a check of the current, C·V·f at tt gives 115 fF switched each period, 23 fF a node, against about 22 fF of gate capacitance of the next stage (Cox of about 8.6 fF/um2 over 1.42 um by 1.8 um) with the drains and wiring on top. A current at the 15 uA row's share for the ring is the sizing scripts' work, not this instance's.
+
+4.3 Tap rings
 -------------
 
-The tap rings have no device, and signoff's LVS refuses a schematic without one, so their LVS items stand open in signoff/pending with a reason starting 'tool:'. In their place, tests/draw.test extracts each ring in Magic and requires one net on its labelled port: the substrate node VSS for the p-tap ring and the n-well node VREG for the n-tap ring. A ring cut through on two sides extracts as two nets there, which shows that the test can fail. Both rings pass Magic's full rules and the kit's KLayout deck in signoff's drc.
+signoff's LVS judges each tap ring with the transistor inside it: the nfet's body is the p-tap ring's port (the substrate node VSS), and the pfet's well is the n-tap ring's port VREG through the n-well band. All five instances match, and pass Magic's full rules and the kit's KLayout deck in signoff's drc. tests/draw.test also extracts a ring alone as one net on its port, and a ring cut on two sides as two nets.
+
+4.4 Drain diffusion
+-------------------
+
+tests/draw.test extracts stages in Magic and sums the diffusion area on each net. The inverter's Y at W 0.84 and 1.0 um with L 4 um holds 0.5244 um2, which is 0.285 um times the sum of the widths. With one length at 0.5 um and the other at 4 um, in both orders, Y and the NAND's internal node keep the area of the equal-length stage within 5 %. With contacts at the longer gate, as drawn before, the same cases failed that test, because the shorter device's drain ran on for 3.5 um.
 
 5 Faults
 ========

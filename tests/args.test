@@ -107,6 +107,55 @@ test tap_ring-missing "a missing -box fails" -body {
 } -result "tap_ring: missing option -box"
 
 # ---------------------------------------------------------------------------
+# Transistor
+# ---------------------------------------------------------------------------
+
+foreach {arguments verdict} {
+    {-type n -w 1.0 -l 0.15}    {*must run inside Magic*}
+    {-type n -w 1.0 -l 0.145}   {*-l 0.145 um is outside 0.15 to 20.0 um*}
+    {-type p -w 1.0 -l 0.35}    {*must run inside Magic*}
+    {-type p -w 1.0 -l 0.345}   {*-l 0.345 um is outside 0.35 to 20.0 um*}
+    {-type n -w 0.415 -l 0.5}   {*-w 0.415 um is outside 0.42 to 10.0 um*}
+    {-type n -w 10.0 -l 0.5}    {*must run inside Magic*}
+    {-type n -w 10.005 -l 0.5}  {*-w 10.005 um is outside*}
+    {-type n -w 1.0 -l 0.5025}  {*-l 0.5025 um is off the 0.005 um grid*}
+    {-type n -w 1u -l 0.5}      {*-w must be a number in um, got "1u"*}
+    {-type q -w 1.0 -l 0.5}     {mos: unknown device type "q", expected n or p}
+    {-type n -w 1.0}            {mos: missing option -l}
+} {
+    test mos-[join $arguments _] "mos $arguments" -body {
+        try_stage mos {*}$arguments
+    } -match glob -result $verdict
+}
+
+# ---------------------------------------------------------------------------
+# Ring
+# ---------------------------------------------------------------------------
+
+set nand {-wn 0.84 -wp 0.84 -ln 1.8 -lp 1.8}
+foreach {stages verdict} {
+    3    {*must run inside Magic*}
+    31   {*must run inside Magic*}
+    1    {*-stages must be an odd count from 3 to 31, got "1"*}
+    4    {*-stages must be an odd count*}
+    33   {*-stages must be an odd count*}
+    5.0  {*-stages must be an odd count*}
+    five {*-stages must be an odd count*}
+} {
+    test ring-stages-$stages "a ring of $stages stages" -body {
+        try_stage ring -stages $stages -nand $nand -inverter $good
+    } -match glob -result $verdict
+}
+
+test ring-sizes "a bad inverter size names the ring" -body {
+    try_stage ring -stages 5 -nand $nand -inverter {-wn 0.42 -wp 0.84 -ln 1.8 -lp 0.3}
+} -match glob -result {ring: -lp 0.3 um is outside 0.35 to 20.0 um*}
+
+test ring-missing "a ring without inverter sizes fails" -body {
+    try_stage ring -stages 5 -nand $nand
+} -result "ring: missing option -inverter"
+
+# ---------------------------------------------------------------------------
 # Names
 # ---------------------------------------------------------------------------
 
@@ -115,11 +164,15 @@ test names-stage "stage cell names follow the sizes" -body {
         [apuring::nand_stage_name -wn 0.84 -wp 0.84 -ln 1.8 -lp 0.35]
 } -result {inv_stage_n0p42x1p8_p0p84x1p8 nand_stage_n0p84x1p8_p0p84x0p35}
 
+test names-ring "ring cell names follow the stage count and sizes" -body {
+    apuring::ring_name -stages 7 -nand {-wn 0.84 -wp 0.84 -ln 1.8 -lp 1.8} -inverter $good
+} -result ring_k7_nand_stage_n0p84x1p8_p0p84x1p8_inv_stage_n0p42x1p8_p0p84x1p8
+
 test names-instances "sign-off instance names match their sizes" -body {
     source [file join $root layout instances.tcl]
     set wrong {}
     foreach {cell procedure arguments} $apuring_instances {
-        if {$procedure in {inv_stage nand_stage}} {
+        if {$procedure in {inv_stage nand_stage ring}} {
             set expected [apuring::${procedure}_name {*}$arguments]
             if {$expected ne $cell} {
                 lappend wrong $cell $expected
@@ -128,6 +181,23 @@ test names-instances "sign-off instance names match their sizes" -body {
     }
     set wrong
 } -result {}
+
+# signoff judges only the cells that its configuration lists
+test names-configuration "signoff/apuring.toml lists every instance, in order" -body {
+    source [file join $root layout instances.tcl]
+    set handle [open [file join $root signoff apuring.toml]]
+    set text [read $handle]
+    close $handle
+    if {![regexp {\ncells\s*=\s*\[([^\]]*)\]} $text -> list]} {
+        error "no cells list in signoff/apuring.toml"
+    }
+    set listed [regexp -all -inline {[A-Za-z0-9_]+} $list]
+    set drawn {}
+    foreach {cell procedure arguments} $apuring_instances {
+        lappend drawn $cell
+    }
+    expr {$listed eq $drawn ? "same" : "listed $listed, drawn $drawn"}
+} -result same
 
 # ---------------------------------------------------------------------------
 # Committed wrappers

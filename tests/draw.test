@@ -8,6 +8,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require apuring
+source [file join $root layout fixtures.tcl]
 source [file join $root layout instances.tcl]
 
 set scratch [file join $root build tests draw]
@@ -35,22 +36,6 @@ proc bbox_um {} {
         lappend result [format %.3f [expr {$value / 200.0}]]
     }
     return $result
-}
-
-proc drc_errors {} {
-    drc style drc(full)
-    box values -100000 -100000 100000 100000
-    drc check
-    drc catchup
-    set found {}
-    foreach {why boxes} [drc listall why] {
-        lappend found "$why ([llength $boxes])"
-    }
-    set count [drc list count total]
-    if {$found eq "" && $count != 0} {
-        lappend found "$count errors with no reason listed"
-    }
-    return $found
 }
 
 proc is_empty {} {
@@ -90,58 +75,63 @@ proc port_names {name} {
     return $result
 }
 
-test helper-drc "drc_errors reports a poly sliver" -body {
-    fresh
-    apuring::rect poly 0 0 0.1 1
-    expr {[llength [drc_errors]] > 0}
-} -result 1
-
 # ---------------------------------------------------------------------------
 # Sign-off instances
 # ---------------------------------------------------------------------------
 
-set expected {
-    inv_stage_n0p42x1p8_p1x1p8   {{A Y VREG VSS}        {0.000 0.000 2.730 5.900}}
-    nand_stage_n0p84x1p8_p0p84x1p8  {{A START Y VREG VSS}  {0.000 0.000 4.810 5.900}}
-    tap_ring_p_20x10                {{VSS}                 {0.000 0.000 20.820 10.820}}
-    tap_ring_n_20x10                {{VREG}                {0.000 0.000 21.680 11.680}}
+# signoff judges their DRC and LVS; these pin down ports and outlines
+proc draw_instance {procedure arguments} {
+    if {[info commands apuring::$procedure] ne ""} {
+        return [apuring::$procedure {*}$arguments]
+    }
+    return [$procedure {*}$arguments]
+}
+
+set outlines {
+    inv_stage_n0p42x1p8_p1x1p8      {0.000 0.000 2.730 5.900}
+    nand_stage_n0p84x1p8_p0p84x1p8  {0.000 0.000 4.810 5.900}
+    ring_k5_nand_stage_n0p84x1p8_p0p84x1p8_inv_stage_n0p42x1p8_p1x1p8
+                                    {0.000 0.000 15.730 5.900}
+    tap_ring_p0p41_nfet_1x0p5       {-0.810 -0.940 1.880 2.295}
 }
 
 foreach {cell procedure arguments} $apuring_instances {
     set name [fresh]
-    apuring::$procedure {*}$arguments
+    draw_instance $procedure $arguments
     save $name.mag
-    set want [dict get $expected $cell]
+    switch -- $procedure {
+        inv_stage   {set want {A Y VREG VSS}}
+        nand_stage  {set want {A START Y VREG VSS}}
+        ring        {set want {START Y VREG VSS}}
+        guarded_mos {set want [list D G S [dict get $arguments -port]]}
+    }
 
     test instance-$cell-ports "$cell ports" -body {
         port_names $name
-    } -result [lindex $want 0]
+    } -result $want
 
-    test instance-$cell-bbox "$cell bounding box" -body {
-        bbox_um
-    } -result [lindex $want 1]
-
-    test instance-$cell-drc "$cell is clean in Magic's full rules" -body {
-        drc_errors
-    } -result {}
-
-    test instance-$cell-metal "$cell ports are on metal1" -body {
+    test instance-$cell-metal "$cell ports are on metal" -body {
         set layers {}
         foreach port [ports $name] {
             lappend layers [lindex $port 1]
         }
-        lsort -unique $layers
-    } -result metal1
+        expr {[lsort -unique $layers] in {metal1 {metal1 metal2}}}
+    } -result 1
+
+    if {[dict exists $outlines $cell]} {
+        test instance-$cell-bbox "$cell bounding box" -body {
+            bbox_um
+        } -result [dict get $outlines $cell]
+    }
 }
 
 # ---------------------------------------------------------------------------
 # Tap rings extracted
 # ---------------------------------------------------------------------------
 
-# signoff's lvs takes no schematic without a device, so this stands in for
-# the tap rings: Magic must extract each ring as one net on its port.  A
-# p-tap ring is the substrate node itself; an n-tap ring leaves the
-# substrate unnamed (VSUBS).
+# A ring alone, with no device inside: one net on its port.  A p-tap ring
+# is the substrate node itself; an n-tap ring leaves the substrate
+# unnamed (VSUBS).
 proc extracted_nodes {name} {
     extract all
     set handle [open $name.ext]
@@ -158,17 +148,16 @@ proc extracted_nodes {name} {
     return $result
 }
 
-foreach {cell procedure arguments} $apuring_instances {
-    if {$procedure ne "tap_ring"} {
-        continue
-    }
-    test extract-$cell "$cell extracts as one net on its port" -body {
+foreach {type port result} {
+    p VSS  {{} VSS VSS}
+    n VREG {VREG VSUBS VREG}
+} {
+    test extract-$type "a $type-tap ring extracts as one net on its port" -body {
         set name [fresh]
-        apuring::tap_ring {*}$arguments
+        apuring::tap_ring -type $type -box {0.84 0.84 20.84 10.84} -port $port
         save $name.mag
         extracted_nodes $name
-    } -result [expr {[dict get $arguments -type] eq "p" ?
-        {{} VSS VSS} : {VREG VSUBS VREG}}]
+    } -result $result
 }
 
 test extract-split "an n-tap ring cut twice extracts as two nets" -body {
@@ -183,35 +172,17 @@ test extract-split "an n-tap ring cut twice extracts as two nets" -body {
 } -result 2
 
 # ---------------------------------------------------------------------------
-# Limits drawn
+# Stage outlines
 # ---------------------------------------------------------------------------
-
-foreach {label procedure arguments} {
-    lp-0.35    inv_stage  {-wn 0.42 -wp 0.42 -ln 0.35 -lp 0.35}
-    ln-0.15    inv_stage  {-wn 0.42 -wp 0.42 -ln 0.15 -lp 0.35}
-    widest     inv_stage  {-wn 1.5 -wp 2.0 -ln 0.5 -lp 0.5}
-    ln-longer  inv_stage  {-wn 0.42 -wp 0.84 -ln 1.0 -lp 0.5}
-    lp-longer  inv_stage  {-wn 0.42 -wp 0.84 -ln 0.5 -lp 1.0}
-    lp-0.35    nand_stage {-wn 0.42 -wp 0.42 -ln 0.35 -lp 0.35}
-    ln-0.15    nand_stage {-wn 0.42 -wp 0.42 -ln 0.15 -lp 0.35}
-    widest     nand_stage {-wn 1.5 -wp 2.0 -ln 0.5 -lp 0.5}
-    ln-longer  nand_stage {-wn 0.84 -wp 0.84 -ln 1.0 -lp 0.5}
-    lp-longer  nand_stage {-wn 0.84 -wp 0.84 -ln 0.5 -lp 1.0}
-    narrow-p   tap_ring   {-type p -box {0 0 1 1} -port VSS -width 0.25}
-    narrow-n   tap_ring   {-type n -box {0 0 1.27 1.27} -port VREG -width 0.25}
-    wide-n     tap_ring   {-type n -box {0 0 3 2} -port VREG -width 1.0}
-} {
-    set name [fresh]
-    set widths($procedure-$label) [apuring::$procedure {*}$arguments]
-    test limit-$procedure-$label "$procedure $arguments draws clean" -body {
-        drc_errors
-    } -result {}
-}
 
 # The drain column follows the longer gate, whichever device has it
 foreach procedure {inv_stage nand_stage} {
     test order-$procedure "unequal lengths give the same width in both orders" -body {
-        expr {$widths($procedure-ln-longer) == $widths($procedure-lp-longer)}
+        fresh
+        set longer_n [apuring::$procedure -wn 0.42 -wp 0.84 -ln 1.0 -lp 0.5]
+        fresh
+        set longer_p [apuring::$procedure -wn 0.42 -wp 0.84 -ln 0.5 -lp 1.0]
+        expr {$longer_n == $longer_p}
     } -result 1
 }
 
@@ -236,6 +207,9 @@ foreach {label procedure arguments} {
     off-grid  nand_stage {-wn 0.42 -wp 0.84 -ln 1.8 -lp 1.8025}
     missing   nand_stage {-wn 0.42 -wp 0.84 -ln 1.8}
     type      tap_ring   {-type x -box {0 0 20 10} -port VSS}
+    length    mos        {-type p -w 1.0 -l 0.3}
+    even      ring       {-stages 4 -nand {-wn 0.84 -wp 0.84 -ln 1.8 -lp 1.8} -inverter {-wn 0.42 -wp 1.0 -ln 1.8 -lp 1.8}}
+    sizes     ring       {-stages 5 -nand {-wn 0.84 -wp 0.84 -ln 1.8 -lp 1.8} -inverter {-wn 0.42 -wp 1.0 -ln 1.8}}
 } {
     test empty-$label "$procedure $arguments fails and draws nothing" -body {
         fresh
@@ -245,43 +219,108 @@ foreach {label procedure arguments} {
 }
 
 # ---------------------------------------------------------------------------
-# A row of abutted stages
+# Ring
 # ---------------------------------------------------------------------------
 
-test row-abut "NAND and two inverters of other sizes abut clean, Y on A" -body {
-    set parts {}
-    foreach {procedure arguments} {
-        nand_stage {-wn 0.84 -wp 0.84 -ln 1.8 -lp 1.8}
-        inv_stage  {-wn 0.42 -wp 0.84 -ln 1.8 -lp 1.8}
-        inv_stage  {-wn 1.0 -wp 2.0 -ln 0.5 -lp 0.5}
-    } {
-        set name [fresh]
-        lappend parts $name [apuring::$procedure {*}$arguments]
-        save $name.mag
-    }
-    set row [fresh]
-    set x 0.0
-    set touching {}
-    set previous {}
-    foreach {name width} $parts {
-        box values ${x}um 0um ${x}um 0um
-        getcell $name
-        set pins [ports $name]
-        if {$previous ne ""} {
-            # Y of the cell before and A of this one, in row coordinates
-            set y [lsearch -inline -index 0 $previous Y]
-            set a [lsearch -inline -index 0 $pins A]
-            lappend touching [expr {
-                abs([lindex $y 4] - $x) < 1e-6 && [lindex $a 2] == 0.0 &&
-                [lindex $y 3] == [lindex $a 3] && [lindex $y 5] == [lindex $a 5]}]
+set nand_sizes {-wn 0.84 -wp 0.84 -ln 1.8 -lp 1.8}
+set inverter_sizes {-wn 1.0 -wp 2.0 -ln 0.5 -lp 0.5}
+
+test ring-stages "a ring of seven places one NAND and six inverters in a row" -body {
+    set ring [fresh]
+    set extent [apuring::ring -stages 7 -nand $nand_sizes -inverter $inverter_sizes]
+    fresh
+    set nand [apuring::nand_stage {*}$nand_sizes]
+    fresh
+    set inverter [apuring::inv_stage {*}$inverter_sizes]
+    load $ring
+    save $ring.mag
+    set handle [open $ring.mag]
+    set text [read $handle]
+    close $handle
+    list [expr {abs([lindex $extent 0] - $nand - 6 * $inverter) < 1e-6}] \
+        [regexp -all -line {^use nand_stage_\S+ } $text] \
+        [regexp -all -line {^use inv_stage_\S+ } $text] [lindex [bbox_um] 2] \
+        [port_names $ring]
+} -result {1 1 6 13.390 {START Y VREG VSS}}
+
+# Y on metal2 runs from the NAND's A pin to the last stage's Y pin
+test ring-feedback "the feedback spans the row over both end pins" -body {
+    set ring [fresh]
+    set extent [apuring::ring -stages 3 -nand $nand_sizes -inverter $inverter_sizes]
+    save $ring.mag
+    set y [lsearch -inline -index 0 [ports $ring] Y]
+    list [lindex $y 1] [expr {[lindex $y 2] < 0.53}] \
+        [expr {[lindex $y 4] > [lindex $extent 0] - 0.47}]
+} -result {metal2 1 1}
+
+# ---------------------------------------------------------------------------
+# Diffusion of stages with unequal lengths
+# ---------------------------------------------------------------------------
+
+# Diffusion area on each named net of a drawn stage, summed over the
+# drain and source of every device, as {net area}
+proc net_areas {name} {
+    extract all
+    ext2spice lvs
+    ext2spice -o $name.spice
+    set handle [open $name.spice]
+    set text [read $handle]
+    close $handle
+    set areas [dict create]
+    set devices 0
+    foreach {- drain source drain_area source_area} [regexp -all -inline -line \
+            {^X\S+ (\S+) \S+ (\S+) \S+ sky130_fd_pr__\S+ ad=(\S+) pd=\S+ as=(\S+) } $text] {
+        foreach net [list $drain $source] area [list $drain_area $source_area] {
+            if {![dict exists $areas $net]} {
+                dict set areas $net 0.0
+            }
+            dict set areas $net [expr {[dict get $areas $net] + $area}]
         }
-        set previous [lmap pin $pins {
-            lreplace $pin 4 4 [expr {[lindex $pin 4] + $x}]
-        }]
-        set x [expr {$x + $width}]
+        incr devices
     }
-    load $row
-    list $touching [drc_errors]
-} -result {{1 1} {}}
+    if {$devices == 0} {
+        error "net_areas: no device in $name.spice"
+    }
+    return $areas
+}
+
+# Y and the unnamed node between the NAND's nfets, if any
+proc stage_areas {procedure sizes} {
+    set name [fresh]
+    apuring::$procedure {*}$sizes
+    save $name.mag
+    set internal 0.0
+    dict for {net area} [net_areas $name] {
+        if {[string match a_* $net]} {
+            set internal [expr {$internal + $area}]
+        }
+    }
+    return [list [dict get [net_areas $name] Y] $internal]
+}
+
+# An end drain is the contact column and its spacings, 0.285 um long
+test area-hand "the inverter's drains are 0.285 um times W" -body {
+    format %.4f [lindex [stage_areas inv_stage {-wn 0.84 -wp 1.0 -ln 4.0 -lp 4.0}] 0]
+} -result [format %.4f [expr {0.285 * (0.84 + 1.0)}]]
+
+# Unequal lengths in both orders against equal ones at the longer length.
+# With contacts at the longer length, Y would grow by 3.5 um times W.
+foreach procedure {inv_stage nand_stage} {
+    set equal [stage_areas $procedure {-wn 0.84 -wp 0.84 -ln 4.0 -lp 4.0}]
+    foreach {label sizes} {
+        short-n {-wn 0.84 -wp 0.84 -ln 0.5 -lp 4.0}
+        short-p {-wn 0.84 -wp 0.84 -ln 4.0 -lp 0.5}
+    } {
+        test area-$procedure-$label "$procedure $sizes keeps the diffusion of equal lengths" -body {
+            set far {}
+            foreach net {Y internal} area $equal other [stage_areas $procedure $sizes] {
+                if {abs($other - $area) > 0.05 * max($area, 0.01)} {
+                    lappend far $net $area $other
+                }
+            }
+            set far
+        } -result {}
+    }
+}
 
 cleanupTests

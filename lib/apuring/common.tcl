@@ -85,8 +85,8 @@ proc apuring::in_range {procname name value low high {why ""}} {
 }
 
 # Parse and check the sizes shared by both ring stages, then make sure
-# Magic is there to draw them
-proc apuring::stage_sizes {procname arguments} {
+# Magic is there to draw them unless told not to
+proc apuring::stage_sizes {procname arguments {drawing 1}} {
     variable stage
     variable wmin
     variable lmin_n
@@ -105,7 +105,9 @@ proc apuring::stage_sizes {procname arguments} {
         "nfet_01v8_lvt lengths with a model"
     in_range $procname lp [dict get $sizes lp] $lmin_p $lmax \
         "pfet_01v8_lvt lengths with a model"
-    need_magic $procname
+    if {$drawing} {
+        need_magic $procname
+    }
     return $sizes
 }
 
@@ -170,9 +172,10 @@ proc apuring::stage_frame {width} {
     rect m1 0 [expr {$h - $stage(rail)}] $width $h
 }
 
-# Diffusion rows from x0 to x1, with contact columns at the given left
-# edges.  Columns listed in nsource/psource run to VSS/VREG.
-proc apuring::stage_rows {x0 x1 wn wp ncolumns pcolumns nsource psource} {
+# Diffusion rows, nfet from nrange and pfet from prange ({x0 x1}), with
+# contact columns at the given left edges.  Columns listed in
+# nsource/psource run to VSS/VREG.
+proc apuring::stage_rows {nrange prange wn wp ncolumns pcolumns nsource psource} {
     variable stage
     set h   $stage(height)
     set yn0 $stage(yn0)
@@ -183,8 +186,8 @@ proc apuring::stage_rows {x0 x1 wn wp ncolumns pcolumns nsource psource} {
     set pcut1 [expr {$yp0 + $wp - 0.04}]
     set railcut0 [expr {$stage(tap_lo) + 0.05}]
 
-    rect ndiff $x0 $yn0 $x1 [expr {$yn0 + $wn}]
-    rect pdiff $x0 $yp0 $x1 [expr {$yp0 + $wp}]
+    rect ndiff [lindex $nrange 0] $yn0 [lindex $nrange 1] [expr {$yn0 + $wn}]
+    rect pdiff [lindex $prange 0] $yp0 [lindex $prange 1] [expr {$yp0 + $wp}]
     foreach x $nsource {
         rect li $x $railcut0 [expr {$x + 0.17}] $ncut1
     }
@@ -201,19 +204,36 @@ proc apuring::stage_rows {x0 x1 wn wp ncolumns pcolumns nsource psource} {
     }
 }
 
-# A gate column at x with its poly contact on the pin row
-proc apuring::stage_gate {x wn wp ln lp} {
+# A gate column from x, length wide, with its poly contact on the pin
+# row.  Where ln and lp differ, the shorter gate sits at the column's
+# left or right edge (align), so that the diffusion on that side stays
+# at the contact pitch in both rows.
+proc apuring::stage_gate {x length align wn wp ln lp} {
     variable stage
     set yn0 $stage(yn0)
     set yp0 $stage(yp0)
     set y   $stage(ypin)
 
-    rect poly $x [expr {$yn0 - 0.13}] [expr {$x + $ln}] $y
-    rect poly $x $y [expr {$x + $lp}] [expr {$yp0 + $wp + 0.13}]
-    rect poly $x [expr {$y - 0.165}] [expr {$x + 0.27}] [expr {$y + 0.165}]
-    rect nfetlvt $x $yn0 [expr {$x + $ln}] [expr {$yn0 + $wn}]
-    rect pfetlvt $x $yp0 [expr {$x + $lp}] [expr {$yp0 + $wp}]
+    if {$align eq "right"} {
+        set xn [expr {$x + $length - $ln}]
+        set xp [expr {$x + $length - $lp}]
+    } else {
+        set xn $x
+        set xp $x
+    }
+    rect poly $xn [expr {$yn0 - 0.13}] [expr {$xn + $ln}] $y
+    rect poly $xp $y [expr {$xp + $lp}] [expr {$yp0 + $wp + 0.13}]
+    rect poly $x [expr {$y - 0.165}] [expr {$x + max($length, 0.27)}] [expr {$y + 0.165}]
+    rect nfetlvt $xn $yn0 [expr {$xn + $ln}] [expr {$yn0 + $wn}]
+    rect pfetlvt $xp $yp0 [expr {$xp + $lp}] [expr {$yp0 + $wp}]
     rect pc [expr {$x + 0.05}] [expr {$y - 0.085}] [expr {$x + 0.22}] [expr {$y + 0.085}]
+}
+
+# Left edge of the source contact before a gate that ends at x.  Below
+# 0.22 um the contacts' li would face each other closer than 0.17 um
+# across the gate, so the source steps back.
+proc apuring::source_column {x l} {
+    return [expr {$x - max($l + 0.225, 0.445)}]
 }
 
 # Input A on the left edge, to the first gate at x

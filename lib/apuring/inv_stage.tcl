@@ -13,11 +13,15 @@ proc apuring::inv_stage {args} {
     set gate   0.465
     set drain  [expr {$gate + $length + 0.055}]
     set width  [expr {$drain + 0.41}]
+    set nsource [source_column [expr {$gate + $length}] $ln]
+    set psource [source_column [expr {$gate + $length}] $lp]
 
     stage_frame $width
-    stage_rows $stage(edge) [expr {$drain + 0.23}] $wn $wp \
-        [list 0.24 $drain] [list 0.24 $drain] [list 0.24] [list 0.24]
-    stage_gate $gate $wn $wp $ln $lp
+    stage_rows [list [expr {$nsource - 0.06}] [expr {$drain + 0.23}]] \
+        [list [expr {$psource - 0.06}] [expr {$drain + 0.23}]] $wn $wp \
+        [list $nsource $drain] [list $psource $drain] \
+        [list $nsource] [list $psource]
+    stage_gate $gate $length right $wn $wp $ln $lp
 
     # drain column joins both rows
     rect li $drain [expr {$stage(yn0) + 0.04}] [expr {$drain + 0.17}] \

@@ -5,6 +5,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 source [file join $root layout instances.tcl]
+set kit_symbols [file join $env(PDK_ROOT) sky130A libs.tech xschem sky130_fd_pr]
 
 # ---------------------------------------------------------------------------
 # Reading the cell symbols
@@ -136,6 +137,39 @@ proc write_symbol {path pins ports} {
     write_file $path $text
 }
 
+# Instances placed in a row, each pin tied to its net by a label, and the
+# ports as pins beside them.  Each instance is {symbol settings nets} with
+# the nets in the symbol's pin order.
+proc write_netlist_schematic {path instances ports directions} {
+    set text [banner [file tail $path] "Sign-off schematic, written by wrappers.tcl"]
+    append text "K {}\nV {}\nS {}\nE {}\n"
+
+    set kinds {in ipin out opin inout iopin}
+    set index 0
+    set y 0
+    foreach port $ports direction $directions {
+        incr index
+        append text "C {[dict get $kinds $direction].sym} -200 $y 0 0 {name=p$index lab=$port}\n"
+        incr y 40
+    }
+
+    set x 0
+    set label 0
+    foreach instance $instances {
+        lassign $instance symbol settings nets pins
+        append text "C {$symbol} $x 0 0 0 {[join $settings]}\n"
+        foreach pin $pins net $nets {
+            lassign $pin -> -> px py
+            set px [coordinate [expr {$x + $px}]]
+            set py [coordinate $py]
+            set flip [expr {$px < $x}]
+            append text "C {lab_pin.sym} $px $py 0 [expr {!$flip}] {name=l[incr label] lab=$net}\n"
+        }
+        incr x 200
+    }
+    write_file $path $text
+}
+
 # ---------------------------------------------------------------------------
 # Each sign-off instance
 # ---------------------------------------------------------------------------
@@ -150,32 +184,89 @@ set layout_names {
     lpfet  lp
 }
 
-foreach {cell procedure arguments} $apuring_instances {
+# A stage symbol's settings from its layout options
+proc stage_settings {name procedure arguments} {
+    global root layout_names
     set symbol [file join $root xschem apuring $procedure.sym]
-    set pins [symbol_pins $symbol]
-
-    set values {}
-    foreach name [symbol_parameters $symbol] {
-        set option -[dict get $layout_names $name]
+    set settings [list name=$name]
+    foreach parameter [symbol_parameters $symbol] {
+        set option -[dict get $layout_names $parameter]
         if {![dict exists $arguments $option]} {
-            error "wrappers.tcl: $cell has no $option for $name of $procedure.sym"
+            error "wrappers.tcl: no $option for $parameter of $procedure.sym"
         }
-        lappend values $name [dict get $arguments $option]
+        lappend settings $parameter=[dict get $arguments $option]
     }
+    return $settings
+}
 
-    # A tap ring's one pin takes the net that the layout labels it with
-    set ports {}
+# One NAND stage and stages-1 inverters, the last Y back on the NAND's A
+proc ring_instances {arguments} {
+    global root
+    set stages [dict get $arguments -stages]
+    set instances {}
+    set previous Y
+    for {set index 1} {$index <= $stages} {incr index} {
+        set procedure [expr {$index == 1 ? "nand_stage" : "inv_stage"}]
+        set sizes [dict get $arguments [expr {$index == 1 ? "-nand" : "-inverter"}]]
+        set output [expr {$index == $stages ? "Y" : "n$index"}]
+        set pins [symbol_pins [file join $root xschem apuring $procedure.sym]]
+        set nets {}
+        foreach pin $pins {
+            set pin_name [lindex $pin 0]
+            lappend nets [dict get [list A $previous Y $output START START VREG VREG VSS VSS] $pin_name]
+        }
+        lappend instances [list apuring/$procedure.sym \
+            [stage_settings x$index $procedure $sizes] $nets $pins]
+        set previous $output
+    }
+    return $instances
+}
+
+# The kit's transistor with its body on the ring's net
+proc guarded_instances {arguments} {
+    global kit_symbols
+    set type [dict get $arguments -type]
+    set model ${type}fet_01v8_lvt
+    set pins [symbol_pins [file join $kit_symbols $model.sym]]
+    set nets {}
     foreach pin $pins {
-        lappend ports [lindex $pin 0]
+        set pin_name [lindex $pin 0]
+        lappend nets [expr {$pin_name eq "B" ? [dict get $arguments -port] : $pin_name}]
     }
-    if {[dict exists $arguments -port]} {
-        if {[llength $pins] != 1} {
-            error "wrappers.tcl: $cell has -port but $procedure.sym has [llength $pins] pins"
-        }
-        set ports [list [dict get $arguments -port]]
-    }
+    set settings [list name=M1 W=[dict get $arguments -w] L=[dict get $arguments -l] \
+        nf=1 mult=1 model=$model spiceprefix=X]
+    return [list [list sky130_fd_pr/$model.sym $settings $nets $pins]]
+}
 
-    write_schematic [file join $here $cell.sch] $procedure $values $pins $ports
+foreach {cell procedure arguments} $apuring_instances {
+    switch -- $procedure {
+        ring {
+            set ports {START Y VREG VSS}
+            set directions {in out inout inout}
+            write_netlist_schematic [file join $here $cell.sch] \
+                [ring_instances $arguments] $ports $directions
+        }
+        guarded_mos {
+            set ports [list D G S [dict get $arguments -port]]
+            set directions {inout in inout inout}
+            write_netlist_schematic [file join $here $cell.sch] \
+                [guarded_instances $arguments] $ports $directions
+        }
+        default {
+            set symbol [file join $root xschem apuring $procedure.sym]
+            set pins [symbol_pins $symbol]
+            set ports {}
+            set directions {}
+            foreach pin $pins {
+                lappend ports [lindex $pin 0]
+                lappend directions [lindex $pin 1]
+            }
+            set values [lrange [stage_settings x1 $procedure $arguments] 1 end]
+            set values [concat {*}[lmap setting $values {split $setting =}]]
+            write_schematic [file join $here $cell.sch] $procedure $values $pins $ports
+        }
+    }
+    set pins [lmap port $ports direction $directions {list $port $direction}]
     write_symbol [file join $here $cell.sym] $pins $ports
     puts "wrote $cell"
 }

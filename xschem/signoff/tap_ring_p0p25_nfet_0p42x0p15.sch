@@ -1,0 +1,19 @@
+v {xschem version=3.4.7 file_version=1.2
+* ===========================================================================
+* tap_ring_p0p25_nfet_0p42x0p15.sch  Sign-off schematic, written by wrappers.tcl
+* ===========================================================================
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -200 0 0 0 {name=p1 lab=D}
+C {ipin.sym} -200 40 0 0 {name=p2 lab=G}
+C {iopin.sym} -200 80 0 0 {name=p3 lab=S}
+C {iopin.sym} -200 120 0 0 {name=p4 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=D}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=G}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=S}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}

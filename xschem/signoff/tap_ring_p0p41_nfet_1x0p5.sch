@@ -1,0 +1,19 @@
+v {xschem version=3.4.7 file_version=1.2
+* ===========================================================================
+* tap_ring_p0p41_nfet_1x0p5.sch  Sign-off schematic, written by wrappers.tcl
+* ===========================================================================
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -200 0 0 0 {name=p1 lab=D}
+C {ipin.sym} -200 40 0 0 {name=p2 lab=G}
+C {iopin.sym} -200 80 0 0 {name=p3 lab=S}
+C {iopin.sym} -200 120 0 0 {name=p4 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 W=1.0 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=D}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=G}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=S}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}

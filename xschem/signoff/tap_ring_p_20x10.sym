@@ -1,22 +1,0 @@
-v {xschem version=3.4.7 file_version=1.2
-* ===========================================================================
-* tap_ring_p_20x10.sym  Sign-off wrapper, written by wrappers.tcl
-* ===========================================================================
-}
-G {}
-K {type=primitive
-format="@name @pinlist @symname"
-template="name=x1"
-}
-V {}
-S {}
-E {}
-L 4 -40 -20 40 -20 {}
-L 4 40 -20 40 20 {}
-L 4 40 20 -40 20 {}
-L 4 -40 20 -40 -20 {}
-L 4 -60 0 -40 0 {}
-B 5 -62.5 -2.5 -57.5 2.5 {name=VSS dir=inout}
-T {VSS} -35 -7.5 0 0 0.15 0.15 {}
-T {@symname} -40 25 0 0 0.2 0.2 {}
-T {@name} -40 -40 0 0 0.2 0.2 {}

@@ -1,6 +1,6 @@
 # apuring
 
-apuring is a Tcl library of Magic layout procedures for the SkyWater SKY130 process (sky130A), and the blocks drawn with it. The first block is the sensing oscillator of a time-domain temperature sensor: a retriggerable ring of one NAND stage and inverter stages on a regulated rail. Every cell is drawn by one procedure in lib/apuring, has an xschem schematic and symbol of the same name, and is signed off on its extracted netlist.
+apuring is a Tcl library of Magic layout procedures for the SkyWater SKY130 process (sky130A), and the blocks drawn with it. The first block is the sensing oscillator of a time-domain temperature sensor: a retriggerable ring of one NAND stage and inverter stages on a regulated rail. Every cell is drawn by one procedure in lib/apuring and has an xschem schematic, and its sign-off instances are judged on their extracted netlists. A tap ring is signed off around the transistor whose body it ties, and the ring of stages as a whole row.
 
 ## 1 Tools
 
@@ -31,6 +31,13 @@ package require apuring
 apuring::inv_stage -wn 0.42 -wp 0.84 -ln 1.8 -lp 1.8
 ```
 
+A ring of one NAND stage and four inverter stages, with its stages as subcells, is drawn into the edit cell by
+
+```
+apuring::ring -stages 5 -nand {-wn 0.84 -wp 0.84 -ln 1.8 -lp 1.8} \
+    -inverter {-wn 0.42 -wp 1.0 -ln 1.8 -lp 1.8}
+```
+
 The procedures and their sign-off figures are described in doc/apuring.rst, and the review of the design in doc/design_review.rst.
 
 ## 3 Layout of the repository
@@ -38,7 +45,7 @@ The procedures and their sign-off figures are described in doc/apuring.rst, and 
 | Folder | Contents |
 |---|---|
 | lib/apuring | the Tcl package, one procedure a file |
-| layout | Magic scripts that draw the sign-off instances |
+| layout | the list of sign-off instances, the script that draws them, and the fixture that puts a transistor inside a tap ring |
 | xschem | schematics and symbols, with the project's xschemrc |
 | benches | testbench schematics |
 | signoff | configurations, locked limits and the pending list |
