@@ -186,9 +186,11 @@ tests/draw.test extracts stages in Magic and sums the diffusion area on each net
 
 The planted faults are listed in this table. Each is a patch under tests/faults, applied by signoff to a copy of the project.
 
-================  ============================================  ==========================================
-Fault             Patch                                         Caught by
-================  ============================================  ==========================================
-ring_pfet_short   the inverter's pfet drawn at L 0.15 um after  drc of the inverter stage, Magic rule
-                  the procedure's checks                        poly.1b (LVT PMOS gate length < 0.35 um)
-================  ============================================  ==========================================
+==================  ============================================  ==========================================
+Fault               Patch                                         Caught by
+==================  ============================================  ==========================================
+ring_pfet_short     the inverter's pfet drawn at L 0.15 um after  drc of the inverter stage, Magic rule
+                    the procedure's checks                        poly.1b (LVT PMOS gate length < 0.35 um)
+ring_feedback_open  the ring's via from the metal2 feedback to    lvs of the ring row: the NAND's A is a
+                    the NAND's A left out                         net of its own, apart from port Y
+==================  ============================================  ==========================================
