@@ -4,7 +4,7 @@
 
 # apuring::mos -type n|p -w W -l L
 # Draws nfet_01v8_lvt or pfet_01v8_lvt (in its own n-well) with the
-# diffusion's lower left corner at the origin.  S, G and D are metal1
+# diffusion's lower left corner at the origin.  D, G and S are metal1
 # ports.  The body is left to the caller.  Returns the bounding box.
 proc apuring::mos {args} {
     variable wmin
@@ -77,11 +77,4 @@ proc apuring::column {name contact x w} {
     rect mcon $x $cut0 [expr {$x + 0.17}] $cut1
     rect m1 [expr {$x - 0.06}] 0.01 [expr {$x + 0.23}] [expr {$w - 0.01}]
     pin $name m1 [expr {$x - 0.06}] 0.01 [expr {$x + 0.23}] [expr {$w - 0.01}]
-}
-
-# Cell name part from the sizes, such as nfet_1x0p5
-proc apuring::mos_name {args} {
-    set options [options mos_name {type w l} $args]
-    dict with options {}
-    return "${type}fet_[size_tag $w]x[size_tag $l]"
 }
