@@ -138,8 +138,8 @@ proc write_symbol {path pins ports} {
 }
 
 # Instances placed in a row, each pin tied to its net by a label, and the
-# ports as pins beside them.  Each instance is {symbol settings nets} with
-# the nets in the symbol's pin order.
+# ports as pins beside them.  Each instance is {symbol settings nets pins},
+# with the nets in the order of the symbol's pins.
 proc write_netlist_schematic {path instances ports directions} {
     set text [banner [file tail $path] "Sign-off schematic, written by wrappers.tcl"]
     append text "K {}\nV {}\nS {}\nE {}\n"
@@ -162,8 +162,8 @@ proc write_netlist_schematic {path instances ports directions} {
             lassign $pin -> -> px py
             set px [coordinate [expr {$x + $px}]]
             set py [coordinate $py]
-            set flip [expr {$px < $x}]
-            append text "C {lab_pin.sym} $px $py 0 [expr {!$flip}] {name=l[incr label] lab=$net}\n"
+            set right [expr {$px >= $x}]
+            append text "C {lab_pin.sym} $px $py 0 $right {name=l[incr label] lab=$net}\n"
         }
         incr x 200
     }
@@ -184,19 +184,19 @@ set layout_names {
     lpfet  lp
 }
 
-# A stage symbol's settings from its layout options
-proc stage_settings {name procedure arguments} {
+# A stage symbol's parameters and values from its layout options
+proc stage_values {procedure arguments} {
     global root layout_names
     set symbol [file join $root xschem apuring $procedure.sym]
-    set settings [list name=$name]
+    set values {}
     foreach parameter [symbol_parameters $symbol] {
         set option -[dict get $layout_names $parameter]
         if {![dict exists $arguments $option]} {
             error "wrappers.tcl: no $option for $parameter of $procedure.sym"
         }
-        lappend settings $parameter=[dict get $arguments $option]
+        lappend values $parameter [dict get $arguments $option]
     }
-    return $settings
+    return $values
 }
 
 # One NAND stage and stages-1 inverters, the last Y back on the NAND's A
@@ -215,8 +215,11 @@ proc ring_instances {arguments} {
             set pin_name [lindex $pin 0]
             lappend nets [dict get [list A $previous Y $output START START VREG VREG VSS VSS] $pin_name]
         }
-        lappend instances [list apuring/$procedure.sym \
-            [stage_settings x$index $procedure $sizes] $nets $pins]
+        set settings [list name=x$index]
+        foreach {parameter value} [stage_values $procedure $sizes] {
+            lappend settings $parameter=$value
+        }
+        lappend instances [list apuring/$procedure.sym $settings $nets $pins]
         set previous $output
     }
     return $instances
@@ -261,8 +264,7 @@ foreach {cell procedure arguments} $apuring_instances {
                 lappend ports [lindex $pin 0]
                 lappend directions [lindex $pin 1]
             }
-            set values [lrange [stage_settings x1 $procedure $arguments] 1 end]
-            set values [concat {*}[lmap setting $values {split $setting =}]]
+            set values [stage_values $procedure $arguments]
             write_schematic [file join $here $cell.sch] $procedure $values $pins $ports
         }
     }
