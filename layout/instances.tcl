@@ -37,3 +37,18 @@ lappend apuring_instances \
     tap_ring_n0p41_pfet_1x0p5    guarded_mos {-type p -w 1.0 -l 0.5 -width 0.41 -port VREG} \
     tap_ring_n0p25_pfet_0p42x0p35 guarded_mos {-type p -w 0.42 -l 0.35 -width 0.25 -port VREG} \
     tap_ring_n1_pfet_2x1         guarded_mos {-type p -w 2.0 -l 1.0 -width 1.0 -port VREG}
+
+# Matched pairs: the OTA input pair, and the least sizes in the other
+# pattern and flavour
+lappend apuring_instances \
+    matched_pair_nfet_01v8_abba_u2_w2_l1     matched_pair \
+        {-device nfet_01v8 -w 2.0 -l 1.0 -units 2 -pattern abba} \
+    matched_pair_pfet_01v8_abab_u1_w1p08_l0p25 matched_pair \
+        {-device pfet_01v8 -w 1.08 -l 0.25 -units 1 -pattern abab}
+
+# Mirrors: the OTA load, a 1:4 bias mirror, and the least sizes with an
+# output unit at the centre
+lappend apuring_instances \
+    mirror_pfet_01v8_1to1_u2_w2_l2           mirror {-device pfet_01v8 -w 2.0 -l 2.0 -ratio 1 -units 2} \
+    mirror_nfet_01v8_1to4_u1_w2_l2           mirror {-device nfet_01v8 -w 2.0 -l 2.0 -ratio 4 -units 1} \
+    mirror_nfet_01v8_lvt_1to3_u2_w1p08_l0p25 mirror {-device nfet_01v8_lvt -w 1.08 -l 0.25 -ratio 3 -units 2}

@@ -156,6 +156,107 @@ test ring-missing "a ring without inverter sizes fails" -body {
 } -result "ring: missing option -inverter"
 
 # ---------------------------------------------------------------------------
+# Matched pair and mirror
+# ---------------------------------------------------------------------------
+
+set pair {-device nfet_01v8 -w 2.0 -l 1.0 -units 2}
+set mirror {-device pfet_01v8 -w 2.0 -l 2.0 -ratio 1 -units 2}
+
+foreach {label procedure arguments verdict} {
+    good          pair   {}                          {*must run inside Magic*}
+    abab-1        pair   {-pattern abab -units 1}    {*must run inside Magic*}
+    abba-1        pair   {-units 1}                  {*-pattern abba needs an even unit count, got 1}
+    pattern       pair   {-pattern aabb}             {*unknown pattern "aabb", expected abba or abab}
+    device        pair   {-device nokit}             {*unknown device "nokit", expected one of nfet_01v8, *}
+    w-least       pair   {-w 1.08}                   {*must run inside Magic*}
+    w-below       pair   {-w 1.075}                  {*-w 1.075 um is outside 1.08 to 10.0 um (room for 3 metal2 straps*}
+    w-most        pair   {-w 10.0}                   {*must run inside Magic*}
+    w-above       pair   {-w 10.005}                 {*-w 10.005 um is outside*}
+    w-grid        pair   {-w 2.0025}                 {*-w 2.0025 um is off the 0.005 um grid*}
+    w-unit        pair   {-w 2u}                     {*-w must be a number in um, got "2u"*}
+    l-least       pair   {-l 0.25}                   {*must run inside Magic*}
+    l-below       pair   {-l 0.245}                  {*-l 0.245 um is outside 0.25 to 20.0 um*}
+    l-above       pair   {-l 20.005}                 {*-l 20.005 um is outside*}
+    lvt-least     pair   {-device pfet_01v8_lvt -l 0.35}  {*must run inside Magic*}
+    lvt-below     pair   {-device pfet_01v8_lvt -l 0.345} {*-l 0.345 um is outside 0.35 to 20.0 um*}
+    units-zero    pair   {-units 0}                  {*-units must be a whole number from 1 to 16, got "0"}
+    units-most    pair   {-units 16}                 {*must run inside Magic*}
+    units-above   pair   {-units 18}                 {*-units must be a whole number from 1 to 16*}
+    units-real    pair   {-units 2.0}                {*-units must be a whole number*}
+    good          mirror {}                          {*must run inside Magic*}
+    odd-both      mirror {-units 1}                  {*1 input and 1 output units have no symmetric order*}
+    odd-input     mirror {-ratio 2 -units 1}         {*must run inside Magic*}
+    ratio-zero    mirror {-ratio 0}                  {*-ratio must be a whole number from 1 to 16, got "0"}
+    ratio-most    mirror {-ratio 16}                 {*must run inside Magic*}
+    ratio-above   mirror {-ratio 17}                 {*-ratio must be a whole number*}
+    units-most    mirror {-units 8}                  {*must run inside Magic*}
+    units-above   mirror {-units 9}                  {*-units must be a whole number from 1 to 8*}
+    ratio-word    mirror {-ratio four}               {*-ratio must be a whole number*}
+    w-below       mirror {-w 1.075}                  {*-w 1.075 um is outside 1.08 to 10.0 um*}
+    l-below       mirror {-l 0.245}                  {*-l 0.245 um is outside 0.25 to 20.0 um*}
+} {
+    set procedure [dict get {pair matched_pair mirror mirror} $procedure]
+    set base [expr {$procedure eq "mirror" ? $mirror : $pair}]
+    test $procedure-$label "$procedure $arguments" -body {
+        try_stage $procedure {*}[dict merge $base $arguments]
+    } -match glob -result $verdict
+}
+
+foreach procedure {matched_pair mirror} {
+    set base [expr {$procedure eq "mirror" ? $mirror : $pair}]
+    test $procedure-missing "a missing option fails" -body {
+        try_stage $procedure {*}[dict remove $base -l]
+    } -result "$procedure: missing option -l"
+
+    test $procedure-unknown "an unknown option fails" -body {
+        try_stage $procedure {*}$base -nf 2
+    } -match glob -result "$procedure: unknown option \"-nf\"*"
+
+    test $procedure-twice "an option given twice fails" -body {
+        try_stage $procedure {*}$base -w 3.0
+    } -result "$procedure: option \"-w\" given twice"
+}
+
+# Unit orders
+foreach {arguments result} {
+    {pair_units abba 2}   {A B B A}
+    {pair_units abba 4}   {A B B A A B B A}
+    {pair_units abab 2}   {A B A B}
+    {mirror_units 1 2}    {I O O I}
+    {mirror_units 4 1}    {O O I O O}
+    {mirror_units 4 2}    {O O I O O O O I O O}
+    {mirror_units 3 2}    {O I O O O O I O}
+    {mirror_units 2 1}    {O I O}
+} {
+    test order-[join $arguments _] "$arguments" -body {
+        lassign $arguments procedure first second
+        apuring::$procedure test $first $second
+    } -result $result
+}
+
+# Every mirror that has an order has a symmetric one with its unit counts
+test order-mirrors "mirror orders are symmetric and hold every unit" -body {
+    set wrong {}
+    for {set ratio 1} {$ratio <= 16} {incr ratio} {
+        for {set units 1} {$units <= 8} {incr units} {
+            if {[catch {apuring::mirror_units test $ratio $units} order]} {
+                if {$units % 2 == 0 || ($ratio * $units) % 2 == 0} {
+                    lappend wrong $ratio $units $order
+                }
+                continue
+            }
+            set inputs [llength [lsearch -all $order I]]
+            set outputs [llength [lsearch -all $order O]]
+            if {$order ne [lreverse $order] || $inputs != $units
+                    || $outputs != $ratio * $units} {
+                lappend wrong $ratio $units $order
+            }
+        }
+    }
+    set wrong
+} -result {}
+
+# ---------------------------------------------------------------------------
 # Names
 # ---------------------------------------------------------------------------
 
@@ -172,7 +273,7 @@ test names-instances "sign-off instance names match their sizes" -body {
     source [file join $root layout instances.tcl]
     set wrong {}
     foreach {cell procedure arguments} $apuring_instances {
-        if {$procedure in {inv_stage nand_stage ring}} {
+        if {$procedure in {inv_stage nand_stage ring matched_pair mirror}} {
             set expected [apuring::${procedure}_name {*}$arguments]
             if {$expected ne $cell} {
                 lappend wrong $cell $expected
@@ -215,6 +316,7 @@ test wrappers-current "committed wrappers are what wrappers.tcl writes now" -bod
     file delete -force $copy
     file mkdir [file join $copy layout] [file join $copy xschem]
     file copy [file join $root layout instances.tcl] [file join $copy layout]
+    file copy [file join $root lib] $copy
     file copy [file join $root xschem apuring] [file join $root xschem signoff] \
         [file join $copy xschem]
     foreach file [glob -directory [file join $copy xschem signoff] *.sch *.sym] {

@@ -97,13 +97,15 @@ set outlines {
 
 foreach {cell procedure arguments} $apuring_instances {
     set name [fresh]
-    draw_instance $procedure $arguments
+    set outer [draw_instance $procedure $arguments]
     save $name.mag
     switch -- $procedure {
         inv_stage   {set want {A Y VREG VSS}}
         nand_stage  {set want {A START Y VREG VSS}}
         ring        {set want {START Y VREG VSS}}
         guarded_mos {set want [list D G S [dict get $arguments -port]]}
+        matched_pair {set want {DA DB GA GB S B}}
+        mirror      {set want {IN OUT S B}}
     }
 
     test instance-$cell-ports "$cell ports" -body {
@@ -117,6 +119,12 @@ foreach {cell procedure arguments} $apuring_instances {
         }
         expr {[lsort -unique $layers] in {metal1 {metal1 metal2}}}
     } -result 1
+
+    if {$procedure in {matched_pair mirror}} {
+        test instance-$cell-outline "$cell returns its bounding box" -body {
+            expr {[bbox_um] eq $outer ? "same" : "returned $outer, drawn [bbox_um]"}
+        } -result same
+    }
 
     if {[dict exists $outlines $cell]} {
         test instance-$cell-bbox "$cell bounding box" -body {
@@ -210,6 +218,9 @@ foreach {label procedure arguments} {
     length    mos        {-type p -w 1.0 -l 0.3}
     even      ring       {-stages 4 -nand {-wn 0.84 -wp 0.84 -ln 1.8 -lp 1.8} -inverter {-wn 0.42 -wp 1.0 -ln 1.8 -lp 1.8}}
     sizes     ring       {-stages 5 -nand {-wn 0.84 -wp 0.84 -ln 1.8 -lp 1.8} -inverter {-wn 0.42 -wp 1.0 -ln 1.8}}
+    narrow    matched_pair {-device nfet_01v8 -w 1.075 -l 1.0 -units 2}
+    pattern   matched_pair {-device nfet_01v8 -w 2.0 -l 1.0 -units 1 -pattern abba}
+    symmetry  mirror     {-device pfet_01v8 -w 2.0 -l 2.0 -ratio 3 -units 1}
 } {
     test empty-$label "$procedure $arguments fails and draws nothing" -body {
         fresh
@@ -322,5 +333,51 @@ foreach procedure {inv_stage nand_stage} {
         } -result {}
     }
 }
+
+# ---------------------------------------------------------------------------
+# Pairs and mirrors extracted
+# ---------------------------------------------------------------------------
+
+# Terminals of each extracted transistor as {gate {drain source}}, the
+# diffusion nets sorted since Magic picks either side as the drain
+proc terminals {name} {
+    extract all
+    ext2spice lvs
+    ext2spice -o $name.spice
+    set handle [open $name.spice]
+    set text [read $handle]
+    close $handle
+    set result {}
+    foreach {- drain gate source} [regexp -all -inline -line \
+            {^X\S+ (\S+) (\S+) (\S+) \S+ sky130_fd_pr__} $text] {
+        lappend result [list $gate [lsort [list $drain $source]]]
+    }
+    if {$result eq {}} {
+        error "terminals: no device in $name.spice"
+    }
+    return [lsort $result]
+}
+
+proc tally {items} {
+    set counts [dict create]
+    foreach item $items {
+        dict incr counts $item
+    }
+    return [lsort -stride 2 -index 0 $counts]
+}
+
+test extract-pair "an abab pair of three units a side extracts as drawn" -body {
+    set name [fresh]
+    apuring::matched_pair -device nfet_01v8 -w 1.5 -l 0.5 -units 3 -pattern abab
+    save $name.mag
+    tally [terminals $name]
+} -result {{GA {DA S}} 6 {GB {DB S}} 6 {S {S S}} 2}
+
+test extract-mirror "a 1:3 mirror joins its input drains to the gates" -body {
+    set name [fresh]
+    apuring::mirror -device pfet_01v8_lvt -w 1.5 -l 0.5 -ratio 3 -units 2
+    save $name.mag
+    tally [terminals $name]
+} -result {{IN {IN S}} 4 {IN {OUT S}} 12 {S {S S}} 2}
 
 cleanupTests

@@ -3,7 +3,7 @@
 # ===========================================================================
 
 package ifneeded apuring 0.1 [list apply {{dir} {
-    foreach file {common inv_stage nand_stage tap_ring mos ring} {
+    foreach file {common inv_stage nand_stage tap_ring mos ring finger_row matched_pair mirror} {
         source [file join $dir $file.tcl]
     }
     package provide apuring 0.1

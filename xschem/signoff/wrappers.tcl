@@ -5,6 +5,8 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 source [file join $root layout instances.tcl]
+lappend auto_path [file join $root lib]
+package require apuring
 set kit_symbols [file join $env(PDK_ROOT) sky130A libs.tech xschem sky130_fd_pr]
 
 # ---------------------------------------------------------------------------
@@ -241,6 +243,45 @@ proc guarded_instances {arguments} {
     return [list [list sky130_fd_pr/$model.sym $settings $nets $pins]]
 }
 
+# One kit transistor a finger of a pair or mirror, in drawing order, the
+# dummies with drain, gate and source on the source net
+proc row_instances {procedure arguments} {
+    global kit_symbols
+    set device [dict get $arguments -device]
+    set pins [symbol_pins [file join $kit_symbols $device.sym]]
+    if {$procedure eq "matched_pair"} {
+        set pattern abba
+        if {[dict exists $arguments -pattern]} {
+            set pattern [dict get $arguments -pattern]
+        }
+        set owners [apuring::pair_units wrappers.tcl $pattern [dict get $arguments -units]]
+        set terminals {A {DA GA} B {DB GB} dummy {S S}}
+    } else {
+        set owners [apuring::mirror_units wrappers.tcl [dict get $arguments -ratio] \
+            [dict get $arguments -units]]
+        set terminals {I {IN IN} O {OUT IN} dummy {S S}}
+    }
+
+    set fingers [list dummy]
+    foreach owner $owners {
+        lappend fingers $owner $owner
+    }
+    lappend fingers dummy
+    set instances {}
+    set index 0
+    foreach finger $fingers {
+        lassign [dict get $terminals $finger] drain gate
+        set nets {}
+        foreach pin $pins {
+            lappend nets [dict get [list D $drain G $gate S S B B] [lindex $pin 0]]
+        }
+        set settings [list name=M[incr index] W=[dict get $arguments -w] \
+            L=[dict get $arguments -l] nf=1 mult=1 model=$device spiceprefix=X]
+        lappend instances [list sky130_fd_pr/$device.sym $settings $nets $pins]
+    }
+    return $instances
+}
+
 foreach {cell procedure arguments} $apuring_instances {
     switch -- $procedure {
         ring {
@@ -248,6 +289,17 @@ foreach {cell procedure arguments} $apuring_instances {
             set directions {in out inout inout}
             write_netlist_schematic [file join $here $cell.sch] \
                 [ring_instances $arguments] $ports $directions
+        }
+        matched_pair - mirror {
+            if {$procedure eq "matched_pair"} {
+                set ports {DA DB GA GB S B}
+                set directions {inout inout in in inout inout}
+            } else {
+                set ports {IN OUT S B}
+                set directions {inout inout inout inout}
+            }
+            write_netlist_schematic [file join $here $cell.sch] \
+                [row_instances $procedure $arguments] $ports $directions
         }
         guarded_mos {
             set ports [list D G S [dict get $arguments -port]]
