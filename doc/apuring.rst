@@ -98,42 +98,104 @@ A ring is always drawn around the devices whose body it ties. A p-tap ring makes
 
 ``apuring::mos -type n|p -w W -l L`` draws one nfet_01v8_lvt or pfet_01v8_lvt of one finger, with the diffusion's lower left corner at the origin, and returns its bounding box. The drain, gate and source are metal1 ports D, G and S, in that order, and the gate contact sits above the diffusion. A pfet gets its own n-well. The body is left to the caller. W runs from 0.42 to 10 um, and L over the model's range (0.15 or 0.35 to 20 um).
 
-4 Sign-off instances
+4 Matched pair and mirror
+=========================
+
+4.1 Finger rows
+---------------
+
+The pair and the mirror are drawn as one row of fingers on a shared diffusion, with gates vertical. A unit is two fingers of width W about its own drain contact column, and units are separated by source columns, so every finger has a source on one side and its drain on the other. A dummy finger of the same length is placed at each end, and its gate and both of its diffusion columns are tied to the source net, so it stays off and LVS drops it as a shorted device. The contact columns carry licon, local interconnect, mcon and a metal1 strip 0.32 um wide. Three metal2 straps cross the row over the diffusion, one for each diffusion net, with one via on every column of that net and 0.02 um of overhang at the row's ends. The straps carry the drain and source ports. Gates are contacted on poly heads 0.235 um off the diffusion and joined by a metal1 bus above or below the row.
+
+The row sits inside the tap ring of its body, drawn by tap_ring with 0.4 um of clearance around the row and its gate buses: a p-tap ring for nfets, or an n-tap ring around an n-well filled to the ring for pfets. The ring's port is B, the last port of both cells.
+
+The devices and options are limited as in this table. Values outside stop the procedure with an error that names the option.
+
+=======  ===========================================  ==============================================
+Option   Limit                                        Reason
+=======  ===========================================  ==============================================
+device   nfet_01v8, pfet_01v8, nfet_01v8_lvt,         kit devices with a model at these sizes
+         pfet_01v8_lvt
+w        1.08 to 10.0 um, on the 5 nm grid            three metal2 straps across one finger
+l        0.25 (pfet_01v8_lvt 0.35) to 20.0 um         gate contact heads 0.17 um apart in li; models
+units    1 to 16 (pair), 1 to 8 (mirror)              a whole number of units
+ratio    1 to 16                                      a whole output-to-input ratio
+=======  ===========================================  ==============================================
+
+4.2 matched_pair
+----------------
+
+``apuring::matched_pair -device D -w W -l L -units U ?-pattern abba|abab?`` draws devices A and B of U units each, with their sources joined, and returns the ring's outer box. With abba (the default) the units run A B B A, repeated, so that both devices share one centroid, and U must be even. With abab they alternate. A's gates are contacted above the row and B's below. ``apuring::matched_pair_name`` gives the cell name.
+
+The ports are listed in this table, in the cell's port order.
+
+=======  =========  ==========================================
+Port     Direction  Function
+=======  =========  ==========================================
+DA       inout      drain of A, metal2 strap, top
+DB       inout      drain of B, metal2 strap, bottom
+GA       input      gate of A, metal1 bus above the row
+GB       input      gate of B, metal1 bus below the row
+S        inout      joined sources and dummies, middle strap
+B        inout      body, tap ring
+=======  =========  ==========================================
+
+4.3 mirror
+----------
+
+``apuring::mirror -device D -w W -l L -ratio N -units U`` draws a 1:N mirror of U input units and N·U output units, and returns the ring's outer box. The units are placed symmetrically about the row's centre, with the input units spread evenly among the outputs from the centre out (1:4 with one input unit is O O I O O, 1:1 with two is I O O I). When both counts are odd no symmetric order exists, and the procedure stops. All gates share one bus above the row, and the input's drain columns run up to it on metal1. ``apuring::mirror_name`` gives the cell name.
+
+The ports are listed in this table, in the cell's port order.
+
+=======  =========  ==========================================
+Port     Direction  Function
+=======  =========  ==========================================
+IN       inout      input drain and gates, metal2 strap, top
+OUT      inout      output drain, metal2 strap, bottom
+S        inout      sources and dummies, middle strap
+B        inout      body, tap ring
+=======  =========  ==========================================
+
+5 Sign-off instances
 ====================
 
 The sign-off instances are listed in layout/instances.tcl, drawn by layout/signoff_cells.tcl, and judged by ``signoff run signoff/apuring.toml``. The stage sizes are starting values toward a slow ring from few stages with long channels, and the sizing scripts will move them. A tap ring is signed off around a transistor whose body it ties, drawn by guarded_mos in layout/fixtures.tcl with 0.4 um of clearance, because an LVS of a ring alone would compare nothing.
 
 The instances are listed in this table, with the areas of that run.
 
-=================================================================  ===========  ========================================  ==========
-Cell                                                               Procedure    Sizes (um)                                Area (um2)
-=================================================================  ===========  ========================================  ==========
-inv_stage_n0p42x1p8_p1x1p8                                         inv_stage    wn 0.42, wp 1.0, L 1.8                    16.1
-nand_stage_n0p84x1p8_p0p84x1p8                                     nand_stage   wn 0.84, wp 0.84, L 1.8                   28.4
-ring_k5_nand_stage_n0p84x1p8_p0p84x1p8_inv_stage_n0p42x1p8_p1x1p8  ring         the two stages above, k 5                 92.8
-inv_stage_n0p42x0p35_p0p42x0p35                                    inv_stage    smallest with equal lengths               7.6
-inv_stage_n0p42x0p15_p0p42x0p35                                    inv_stage    shortest nfet                             7.6
-inv_stage_n1p5x0p5_p2x0p5                                          inv_stage    widest                                    8.4
-inv_stage_n0p42x1_p0p84x0p5                                        inv_stage    ln 1.0, lp 0.5                            11.4
-inv_stage_n0p42x0p5_p0p84x4                                        inv_stage    ln 0.5, lp 4.0                            29.1
-nand_stage_n0p42x0p35_p0p42x0p35                                   nand_stage   smallest with equal lengths               11.3
-nand_stage_n0p42x0p15_p0p42x0p35                                   nand_stage   shortest nfet                             11.3
-nand_stage_n1p5x0p5_p2x0p5                                         nand_stage   widest                                    13.0
-nand_stage_n0p84x4_p0p84x0p5                                       nand_stage   ln 4.0, lp 0.5                            54.3
-nand_stage_n0p84x0p5_p0p84x4                                       nand_stage   ln 0.5, lp 4.0                            54.3
-tap_ring_p0p41_nfet_1x0p5                                          guarded_mos  p ring 0.41, nfet W 1.0 L 0.5, body VSS   10.2
-tap_ring_p0p25_nfet_0p42x0p15                                      guarded_mos  p ring 0.25, nfet W 0.42 L 0.15           5.9
-tap_ring_n0p41_pfet_1x0p5                                          guarded_mos  n ring 0.41, pfet W 1.0 L 0.5, well VREG  16.2
-tap_ring_n0p25_pfet_0p42x0p35                                      guarded_mos  n ring 0.25, pfet W 0.42 L 0.35           13.4
-tap_ring_n1_pfet_2x1                                               guarded_mos  n ring 1.0, pfet W 2.0 L 1.0              33.7
-=================================================================  ===========  ========================================  ==========
+=================================================================  ============  ========================================  ==========
+Cell                                                               Procedure     Sizes (um)                                Area (um2)
+=================================================================  ============  ========================================  ==========
+inv_stage_n0p42x1p8_p1x1p8                                         inv_stage     wn 0.42, wp 1.0, L 1.8                    16.1
+nand_stage_n0p84x1p8_p0p84x1p8                                     nand_stage    wn 0.84, wp 0.84, L 1.8                   28.4
+ring_k5_nand_stage_n0p84x1p8_p0p84x1p8_inv_stage_n0p42x1p8_p1x1p8  ring          the two stages above, k 5                 92.8
+inv_stage_n0p42x0p35_p0p42x0p35                                    inv_stage     smallest with equal lengths               7.6
+inv_stage_n0p42x0p15_p0p42x0p35                                    inv_stage     shortest nfet                             7.6
+inv_stage_n1p5x0p5_p2x0p5                                          inv_stage     widest                                    8.4
+inv_stage_n0p42x1_p0p84x0p5                                        inv_stage     ln 1.0, lp 0.5                            11.4
+inv_stage_n0p42x0p5_p0p84x4                                        inv_stage     ln 0.5, lp 4.0                            29.1
+nand_stage_n0p42x0p35_p0p42x0p35                                   nand_stage    smallest with equal lengths               11.3
+nand_stage_n0p42x0p15_p0p42x0p35                                   nand_stage    shortest nfet                             11.3
+nand_stage_n1p5x0p5_p2x0p5                                         nand_stage    widest                                    13.0
+nand_stage_n0p84x4_p0p84x0p5                                       nand_stage    ln 4.0, lp 0.5                            54.3
+nand_stage_n0p84x0p5_p0p84x4                                       nand_stage    ln 0.5, lp 4.0                            54.3
+tap_ring_p0p41_nfet_1x0p5                                          guarded_mos   p ring 0.41, nfet W 1.0 L 0.5, body VSS   10.2
+tap_ring_p0p25_nfet_0p42x0p15                                      guarded_mos   p ring 0.25, nfet W 0.42 L 0.15           5.9
+tap_ring_n0p41_pfet_1x0p5                                          guarded_mos   n ring 0.41, pfet W 1.0 L 0.5, well VREG  16.2
+tap_ring_n0p25_pfet_0p42x0p35                                      guarded_mos   n ring 0.25, pfet W 0.42 L 0.35           13.4
+tap_ring_n1_pfet_2x1                                               guarded_mos   n ring 1.0, pfet W 2.0 L 1.0              33.7
+matched_pair_nfet_01v8_abba_u2_w2_l1                               matched_pair  OTA input pair, abba, 2 units, W 2 L 1    72.4
+matched_pair_pfet_01v8_abab_u1_w1p08_l0p25                         matched_pair  abab, 1 unit, least W and L               27.0
+mirror_pfet_01v8_1to1_u2_w2_l2                                     mirror        OTA load, 1:1, 2 units, W 2 L 2           139.4
+mirror_nfet_01v8_1to4_u1_w2_l2                                     mirror        bias, 1:4, 1 unit, W 2 L 2                142.9
+mirror_nfet_01v8_lvt_1to3_u2_w1p08_l0p25                           mirror        1:3, 2 units, least W and L               45.9
+=================================================================  ============  ========================================  ==========
 
 The cells are judged at the seven corners of the library's limits and at five more that the configuration adds: sf and fs at -40 °C and 125 °C, which move the stage thresholds furthest, and ff at 125 °C with VDD at 1.62 V, which holds START at the lowest supply of the specification.
 
-4.1 Stage figures
+5.1 Stage figures
 -----------------
 
-The stage bench (benches/stage.sch) runs on the extracted stages with the rail fixed at 1.15 V and START at VDD. The thresholds come from a DC sweep of each stage's input, and the delay is the mean of the rising and falling delays at half the rail of an inverter that drives one inverter and is driven by one. The figures in this table, and those of sections 4.2 and 4.3, are those of ``signoff run signoff/apuring.toml`` (signoff 1.6c, 2026-12-24, SIGNOFF PASS), on netlists extracted with "c" parasitics.
+The stage bench (benches/stage.sch) runs on the extracted stages with the rail fixed at 1.15 V and START at VDD. The thresholds come from a DC sweep of each stage's input, and the delay is the mean of the rising and falling delays at half the rail of an inverter that drives one inverter and is driven by one. The figures in this table, and those of sections 5.2 to 5.5, are those of ``signoff run signoff/apuring.toml`` (signoff 1.6c, 2026-12-24, SIGNOFF PASS), on netlists extracted with "c" parasitics.
 
 ==================  ==================  ========  =========  ==========  ======================================
 Row                 Limit               tt        Least      Greatest    Status
@@ -147,7 +209,7 @@ The inverter's threshold rises with temperature at every process corner, by abou
 
 The stage delay rises with temperature at the 1.15 V rail, so ss_125 and not ss_m40 is the slowest corner. As a check of the bench's delay, a hand estimate at tt, 27 °C from the devices' mean drive currents (11.4 uA nfet, 6.4 uA pfet) and the load inverter's gate capacitance (16.6 fF with 0.84 um pfets) gave 0.84 ns falling and 1.49 ns rising. The same cells driven by a 10 ps step simulated at 0.80 ns and 1.50 ns. The bench's larger figure (1.88 ns on the schematic at 0.84 um pfets) comes from its shaped input edge, whose 20 to 80 % times are 0.77 ns and 1.54 ns.
 
-4.2 Ring row
+5.2 Ring row
 ------------
 
 The ring bench (benches/ring.sch) runs the extracted five-stage ring on a rail fixed at 1.15 V, raises START at 1 ns, and times the ring's output at half the rail from its third to its eighth rising edge. The current is the rail's charge over the same five periods, divided by their time. The figures are given in this table.
@@ -171,26 +233,54 @@ ff_125_lv   25.21 ns    6.03 uA
 
 The same bench on the schematic (``signoff sim signoff/apuring.toml ring --corner tt --schematic``) gives 23.12 ns and 4.94 uA, which agrees with the review deck benches/review/stage/ring_start.sp (23.1 ns). The schematic's LVS netlist carries no drain areas, so its runs leave out the junction capacitance, and the extracted ring is 16 % slower. As a check of the current, C·V·f at tt gives 115 fF switched each period, 23 fF a node, against about 22 fF of gate capacitance of the next stage (Cox of about 8.6 fF/um2 over 1.42 um by 1.8 um) with the drains and wiring on top. A current at the 15 uA row's share for the ring is the sizing scripts' work, not this instance's.
 
-4.3 Tap rings
+5.3 Tap rings
 -------------
 
 signoff's LVS judges each tap ring with the transistor inside it: the nfet's body is the p-tap ring's port (the substrate node VSS), and the pfet's well is the n-tap ring's port VREG through the n-well band. All five instances match, and pass Magic's full rules and the kit's KLayout deck in signoff's drc. tests/draw.test also extracts a ring alone as one net on its port, and a ring cut on two sides as two nets.
 
-4.4 Drain diffusion
+5.4 Drain diffusion
 -------------------
 
 tests/draw.test extracts stages in Magic and sums the diffusion area on each net. The inverter's Y at W 0.84 and 1.0 um with L 4 um holds 0.5244 um2, which is 0.285 um times the sum of the widths. With one length at 0.5 um and the other at 4 um, in both orders, Y and the NAND's internal node keep the area of the equal-length stage within 5 %. With contacts at the longer gate, as drawn before, the same cases failed that test, because the shorter device's drain ran on for 3.5 um.
 
-5 Faults
+5.5 Pair and mirror figures
+---------------------------
+
+The pairs and mirrors are extracted with wiring resistance ("rc" in the configuration), because their rows are set by it. The pair bench (benches/pair.sch) feeds 5 uA into each side of both pairs, each side diode-connected at its ports, with sources and body on the rail, and prints the gate voltage difference. The mirror bench (benches/mirror.sch) feeds 5 uA into the 1:1 pfet mirror and 2 uA into the 1:4 nfet mirror, holds each output at its input's voltage with a voltage-controlled source, and prints the output current over the input current times the ratio, less one. The figures in this table are those of the same ``signoff run signoff/apuring.toml`` as section 5.1, after the pairs and mirrors were added (SIGNOFF PASS).
+
+==============================  ===============  ==========  ==========  ==========
+Row and cell                    Limit            tt          Least       Greatest
+==============================  ===============  ==========  ==========  ==========
+pair_offset, OTA pair (abba)    -0.2 to 0.2 mV   -0.032 mV   -0.032 mV   -0.032 mV
+pair_offset, abab pfet pair     -0.2 to 0.2 mV   -0.137 mV   -0.138 mV   -0.136 mV
+mirror_ratio, 1:1 pfet          -0.5 to 0.5 %    -0.088 %    -0.104 %    -0.075 %
+mirror_ratio, 1:4 nfet          -0.5 to 0.5 %    0.018 %     0.014 %     0.021 %
+==============================  ===============  ==========  ==========  ==========
+
+Both offsets stay within 2 uV over all twelve corners, which points to the extracted resistance of the source wiring and not to the devices. At 5 uA they correspond to 6 Ω for the abba pair and 27 Ω for the abab pair.
+
+With mismatch, 40 samples at tt with signoff's fixed seeds, the rows give these spreads (stretch rows, no limit). The OTA pair's 2.1 mV of sigma corresponds to an Avt of 5.9 mV·um over its 8 um2 of gate a side.
+
+======================  ====================  ==================  ==================
+Row                     Cell                  Mean less 3 sigma   Mean plus 3 sigma
+======================  ====================  ==================  ==================
+pair_offset_mc          OTA pair              -6.65 mV            5.90 mV
+mirror_ratio_mc         1:1 pfet mirror       -6.30 %             6.40 %
+mirror_ratio_mc_1to4    1:4 nfet mirror       -8.11 %             6.74 %
+======================  ====================  ==================  ==================
+
+6 Faults
 ========
 
 The planted faults are listed in this table. Each is a patch under tests/faults, applied by signoff to a copy of the project.
 
-==================  ============================================  ==========================================
-Fault               Patch                                         Caught by
-==================  ============================================  ==========================================
-ring_pfet_short     the inverter's pfet drawn at L 0.15 um after  drc of the inverter stage, Magic rule
-                    the procedure's checks                        poly.1b (LVT PMOS gate length < 0.35 um)
-ring_feedback_open  the ring's via from the metal2 feedback to    lvs of the ring row: the NAND's A is a
-                    the NAND's A left out                         net of its own, apart from port Y
-==================  ============================================  ==========================================
+====================  ============================================  ==========================================
+Fault                 Patch                                         Caught by
+====================  ============================================  ==========================================
+ring_pfet_short       the inverter's pfet drawn at L 0.15 um after  drc of the inverter stage, Magic rule
+                      the procedure's checks                        poly.1b (LVT PMOS gate length < 0.35 um)
+ring_feedback_open    the ring's via from the metal2 feedback to    lvs of the ring row: the NAND's A is a
+                      the NAND's A left out                         net of its own, apart from port Y
+mirror_output_diode   every drain column of a row joined to its     lvs of the 1:4 mirror: OUT is shorted to
+                      gate bus, not only the input's                IN
+====================  ============================================  ==========================================
