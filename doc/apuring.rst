@@ -257,9 +257,19 @@ mirror_ratio, 1:1 pfet          -0.5 to 0.5 %    -0.088 %    -0.104 %    -0.075 
 mirror_ratio, 1:4 nfet          -0.5 to 0.5 %    0.018 %     0.014 %     0.021 %
 ==============================  ===============  ==========  ==========  ==========
 
-Both offsets stay within 2 uV over all twelve corners, which points to the extracted resistance of the source wiring and not to the devices. At 5 uA they correspond to 6 Ω for the abba pair and 27 Ω for the abab pair.
+Both offsets stay within 2 uV over all twelve corners, which points to the extracted resistance of the source wiring and not to the devices. At 5 uA they correspond to 6 Ω for the abba pair and 27 Ω for the abab pair. On the schematics (``signoff sim signoff/apuring.toml pair --corner tt --schematic``, and the same for the mirror bench) both rows read below 1e-9 mV and 1e-9 %, as symmetric devices must, so the bench itself adds no offset.
 
-With mismatch, 40 samples at tt with signoff's fixed seeds, the rows give these spreads (stretch rows, no limit). The OTA pair's 2.1 mV of sigma corresponds to an Avt of 5.9 mV·um over its 8 um2 of gate a side.
+With mismatch, 40 samples at tt with signoff's fixed seeds, the rows give these spreads (stretch rows, no limit). The OTA pair's 2.1 mV of sigma corresponds to an Avt of 5.9 mV·um over its 8 um2 of gate a side. The same 40 samples on the schematics gave a sigma of 1.6 mV for the pair. With 40 samples a sigma is known to about 11 %, so both were run again with 300 samples (``signoff sim signoff/apuring.toml pair --corner tt --samples 300``, with and without ``--schematic``, and the same for the mirror bench). This table gives the sigmas of those runs.
+
+================  ==================  ==================
+Cell              Extracted (sigma)   Schematic (sigma)
+================  ==================  ==================
+OTA pair          2.00 mV             1.98 mV
+1:1 pfet mirror   2.13 %              2.04 %
+1:4 nfet mirror   2.46 %              2.44 %
+================  ==================  ==================
+
+The extracted and schematic spreads agree within the resolution of 300 samples, about 4 %, so the wiring adds no measurable mismatch.
 
 ======================  ====================  ==================  ==================
 Row                     Cell                  Mean less 3 sigma   Mean plus 3 sigma
