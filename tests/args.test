@@ -156,6 +156,80 @@ test ring-missing "a ring without inverter sizes fails" -body {
 } -result "ring: missing option -inverter"
 
 # ---------------------------------------------------------------------------
+# Deep n-well ring
+# ---------------------------------------------------------------------------
+
+set tub {-box {0 0 20 10} -tub VREG -well VSS}
+
+test dnw_ring-good "good arguments pass the checks" -body {
+    try_stage dnw_ring {*}$tub
+} -match glob -result "*must run inside Magic*"
+
+foreach {arguments verdict} {
+    {-box {0 0 20}}               {dnw_ring: -box needs four numbers x1 y1 x2 y2, got "0 0 20"}
+    {-box {0 0 20 10 5}}          {*-box needs four numbers*}
+    {-box {0 0 20.002 10}}        {*-box 20.002 um is off the 0.005 um grid*}
+    {-box {0.0025 0 20 10}}       {*-box 0.0025 um is off the 0.005 um grid*}
+    {-box {0 0 x 10}}             {*-box must be a number in um, got "x"*}
+    {-box {0 0 0.995 10}}         {*-box must be at least 1.0 um each way*}
+    {-box {0 0 20 0.995}}         {*-box must be at least 1.0 um each way*}
+    {-box {0 0 1.0 1.0}}          {*must run inside Magic*}
+    {-box {5 5 0 0}}              {*-box must be at least 1.0 um each way*}
+    {-width 0.24}                 {*-width 0.24 um is outside 0.25 to 5.0 um*}
+    {-width 0.25}                 {*must run inside Magic*}
+    {-width 5.0}                  {*must run inside Magic*}
+    {-width 5.01}                 {*-width 5.01 um is outside*}
+    {-width 0.415}                {*-width 0.415 um is off the 0.01 um grid*}
+    {-width wide}                 {*-width must be a number in um, got "wide"*}
+    {-tub {V REG}}                {dnw_ring: -tub must be a plain net name, got "V REG"}
+    {-tub 1V2}                    {*-tub must be a plain net name*}
+    {-well {}}                    {dnw_ring: -well must be a plain net name, got ""}
+    {-well VSS.iso}               {*-well must be a plain net name*}
+    {-tub VSS}                    {dnw_ring: -tub and -well must be different nets, got "VSS" for both}
+} {
+    test dnw_ring-[join $arguments _] "deep n-well ring $arguments" -body {
+        try_stage dnw_ring {*}[dict merge $tub $arguments]
+    } -match glob -result $verdict
+}
+
+foreach name {box tub well} {
+    test dnw_ring-missing-$name "a missing -$name fails" -body {
+        try_stage dnw_ring {*}[dict remove $tub -$name]
+    } -result "dnw_ring: missing option -$name"
+}
+
+test dnw_ring-unknown "an unknown option fails" -body {
+    try_stage dnw_ring {*}$tub -port VSS
+} -match glob -result {dnw_ring: unknown option "-port"*}
+
+test dnw_ring-twice "an option given twice fails" -body {
+    try_stage dnw_ring {*}$tub -tub VDD
+} -result {dnw_ring: option "-tub" given twice}
+
+test dnw_ring-odd "an odd argument count fails" -body {
+    try_stage dnw_ring {*}$tub -width
+} -match glob -result "dnw_ring: options come in pairs*"
+
+# Offsets outward from the box edge.  Contents keep 0.13 um from the
+# p-tap, so an n-well ring from 1.14 um is 1.27 um from their n-well.
+foreach {width edge band} {
+    0.41  1.14  1.43
+    1.01  1.14  1.43
+    1.2   1.33  1.56
+    5.0   5.13  5.36
+} {
+    test dnw_ring-plan-$width "a tub with $width um taps keeps the kit's overlaps" -body {
+        set plan [apuring::dnw_ring_plan dnw_ring [dict merge $tub [list -width $width]]]
+        set deep [dict get $plan deep]
+        set outer [dict get $plan outer]
+        list [format %.3f [dict get $plan nwell_edge]] [format %.3f [dict get $plan band]] \
+            [format %.3f [expr {$deep - [dict get $plan nwell_edge]}]] \
+            [format %.3f [expr {$outer - $deep}]]
+    } -result [list [format %.3f $edge] [format %.3f $band] \
+        [format %.3f [expr {$band - 0.4}]] 0.400]
+}
+
+# ---------------------------------------------------------------------------
 # Names
 # ---------------------------------------------------------------------------
 
@@ -169,14 +243,19 @@ test names-ring "ring cell names follow the stage count and sizes" -body {
 } -result ring_k7_nand_stage_n0p84x1p8_p0p84x1p8_inv_stage_n0p42x1p8_p0p84x1p8
 
 test names-instances "sign-off instance names match their sizes" -body {
+    source [file join $root layout fixtures.tcl]
     source [file join $root layout instances.tcl]
     set wrong {}
     foreach {cell procedure arguments} $apuring_instances {
         if {$procedure in {inv_stage nand_stage ring}} {
             set expected [apuring::${procedure}_name {*}$arguments]
-            if {$expected ne $cell} {
-                lappend wrong $cell $expected
-            }
+        } elseif {$procedure eq "isolated_ring"} {
+            set expected [isolated_ring_name {*}$arguments]
+        } else {
+            continue
+        }
+        if {$expected ne $cell} {
+            lappend wrong $cell $expected
         }
     }
     set wrong

@@ -93,6 +93,8 @@ set outlines {
     ring_k5_nand_stage_n0p84x1p8_p0p84x1p8_inv_stage_n0p42x1p8_p1x1p8
                                     {0.000 0.000 15.730 5.900}
     tap_ring_p0p41_nfet_1x0p5       {-0.810 -0.940 1.880 2.295}
+    dnw_ring_0p41_ring_k9_nand_stage_n0p84x1p8_p0p84x1p8_inv_stage_n0p42x1p8_p1x1p8
+                                    {-7.480 -7.480 34.130 13.380}
 }
 
 foreach {cell procedure arguments} $apuring_instances {
@@ -104,6 +106,7 @@ foreach {cell procedure arguments} $apuring_instances {
         nand_stage  {set want {A START Y VREG VSS}}
         ring        {set want {START Y VREG VSS}}
         guarded_mos {set want [list D G S [dict get $arguments -port]]}
+        isolated_ring {set want {START Y VREG VSS SUB}}
     }
 
     test instance-$cell-ports "$cell ports" -body {
@@ -321,6 +324,104 @@ foreach procedure {inv_stage nand_stage} {
             set far
         } -result {}
     }
+}
+
+# ---------------------------------------------------------------------------
+# Deep n-well ring
+# ---------------------------------------------------------------------------
+
+set tub {-box {0 0 20 10} -tub VREG -well VSS}
+
+foreach width {0.25 0.41 1.2} {
+    test dnw_ring-outline-$width "a tub with $width um taps returns its outline" -body {
+        set name [fresh]
+        set outer [apuring::dnw_ring {*}$tub -width $width]
+        save $name.mag
+        set layers [lsort -unique [lmap port [ports $name] {lindex $port 1}]]
+        list [expr {$outer eq [bbox_um]}] [port_names $name] $layers
+    } -result {1 {VREG VSS} metal1}
+}
+
+foreach {label arguments} {
+    small   {-box {0 0 0.995 10} -tub VREG -well VSS}
+    same    {-box {0 0 20 10} -tub VSS -well VSS}
+    width   {-box {0 0 20 10} -tub VREG -well VSS -width 0.415}
+    name    {-box {0 0 20 10} -tub VREG -well {V SS}}
+    missing {-box {0 0 20 10} -tub VREG}
+} {
+    test dnw_ring-empty-$label "dnw_ring $arguments fails and draws nothing" -body {
+        fresh
+        set failed [catch {apuring::dnw_ring {*}$arguments}]
+        list $failed [is_empty]
+    } -result {1 1}
+}
+
+# Substrate terminals of the devices in an extracted cell
+proc body_nets {name} {
+    set handle [open $name.ext]
+    set text [read $handle]
+    close $handle
+    set result {}
+    foreach {- model body} [regexp -all -inline -line \
+            {^device msubckt (\S+) [^"]* "([^"]+)"} $text] {
+        lappend result $model $body
+    }
+    return $result
+}
+
+# An nfet in the tub, and the tub in a p-tap ring on the substrate
+proc tub_with_nfet {} {
+    set name [fresh]
+    apuring::mos -type n -w 1.0 -l 0.5
+    set outer [apuring::dnw_ring -box {-1 -1 3 3} -tub VREG -well VSS]
+    apuring::tap_ring -type p -box [apuring::grow_box $outer 4.1] -port SUB
+    return $name
+}
+
+# Magic's sky130A extraction shields the substrate under dnwell, so the
+# p-well inside the tub becomes a node of its own
+test dnw_ring-extract "tub, isolated p-well and substrate extract apart" -body {
+    set name [tub_with_nfet]
+    save $name.mag
+    set nodes [extracted_nodes $name]
+    list [lsort [lsearch -all -inline -not -glob [lindex $nodes 0] a_*]] \
+        [lindex $nodes 1] [lsort [lindex $nodes 2]] [body_nets $name]
+} -result {{D G S VREG VSS} SUB {D G S SUB VREG VSS} {sky130_fd_pr__nfet_01v8_lvt VSS}}
+
+test dnw_ring-extract-no-tub "without the deep n-well, VSS is the substrate" -body {
+    set name [tub_with_nfet]
+    box values -20um -20um 30um 30um
+    erase dnwell
+    save $name.mag
+    set nodes [extracted_nodes $name]
+    list [lsort [lsearch -all -inline -not -glob [lindex $nodes 0] a_*]] \
+        [lindex $nodes 1] [body_nets $name]
+} -result {{D G S VREG} SUB {sky130_fd_pr__nfet_01v8_lvt SUB}}
+
+# ---------------------------------------------------------------------------
+# Ring row in its tub
+# ---------------------------------------------------------------------------
+
+test isolated_ring-outline "the fixture returns its guard ring's outer box" -body {
+    fresh
+    set outer [isolated_ring -stages 3 -nand $nand_sizes -inverter $inverter_sizes -width 0.41]
+    expr {$outer eq [bbox_um]}
+} -result 1
+
+# A refused width leaves the finished ring row behind as a cell of its
+# own, and refused stage sizes leave no cell
+foreach {label arguments} {
+    width {-stages 3 -width 0.415}
+    sizes {-stages 11 -width 0.41 -inverter {-wn 1.0 -wp 2.0 -ln 0.5 -lp 0.3}}
+} {
+    test isolated_ring-empty-$label "isolated_ring $arguments fails and draws nothing" -body {
+        set name [fresh]
+        set options [dict merge [list -nand $nand_sizes -inverter $inverter_sizes] $arguments]
+        set failed [catch {isolated_ring {*}$options}]
+        set ring [apuring::ring_name {*}[dict remove $options -width]]
+        list $failed [expr {[cellname list window] eq $name}] [is_empty] \
+            [expr {[cellname list exists $ring] ne "0"}]
+    } -result [list 1 1 1 [expr {$label eq "width"}]]
 }
 
 cleanupTests

@@ -249,6 +249,12 @@ foreach {cell procedure arguments} $apuring_instances {
             write_netlist_schematic [file join $here $cell.sch] \
                 [ring_instances $arguments] $ports $directions
         }
+        isolated_ring {
+            set ports {START Y VREG VSS SUB}
+            set directions {in out inout inout inout}
+            write_netlist_schematic [file join $here $cell.sch] \
+                [ring_instances $arguments] $ports $directions
+        }
         guarded_mos {
             set ports [list D G S [dict get $arguments -port]]
             set directions {inout in inout inout}
