@@ -70,13 +70,16 @@ proc isolated_ring {args} {
 
     set outer [apuring::dnw_ring -box $box -tub VREG -well VSS -width $width]
 
-    # VREG rail up to the tub's n-taps on metal2, over the p-tap ring
+    # VREG rail up to the tub's n-taps on metal2, over the p-tap ring.
+    # The via's metal1 pad is drawn because taps under 0.26 um are too
+    # narrow for it.
     set rail [expr {$height_row - $::apuring::stage(rail) / 2.0}]
     set tap [expr {[lindex $box 3] + [dict get $plan nwell_edge] + [dict get $plan band] / 2.0}]
     set middle [expr {round($width_row / 2.0 / 0.005) * 0.005}]
     foreach x [list 0.5 $middle [expr {$width_row - 0.82}]] {
         apuring::rect via $x [expr {$rail - 0.13}] [expr {$x + 0.26}] [expr {$rail + 0.13}]
         apuring::rect via $x [expr {$tap - 0.13}] [expr {$x + 0.26}] [expr {$tap + 0.13}]
+        apuring::rect m1 [expr {$x - 0.03}] [expr {$tap - 0.13}] [expr {$x + 0.29}] [expr {$tap + 0.13}]
         apuring::rect m2 [expr {$x - 0.03}] [expr {$rail - 0.13}] [expr {$x + 0.29}] [expr {$tap + 0.13}]
     }
 

@@ -38,7 +38,12 @@ lappend apuring_instances \
     tap_ring_n0p25_pfet_0p42x0p35 guarded_mos {-type p -w 0.42 -l 0.35 -width 0.25 -port VREG} \
     tap_ring_n1_pfet_2x1         guarded_mos {-type p -w 2.0 -l 1.0 -width 1.0 -port VREG}
 
-# The nine-stage ring row in its deep n-well tub, in a substrate guard ring
+# The nine-stage ring row in its deep n-well tub, in a substrate guard
+# ring, and a three-stage row in tubs of the narrowest and widest taps
 lappend apuring_instances \
     dnw_ring_0p41_ring_k9_nand_stage_n0p84x1p8_p0p84x1p8_inv_stage_n0p42x1p8_p1x1p8 \
-        isolated_ring [list -stages 9 -nand $ring_nand -inverter $ring_inverter -width 0.41]
+        isolated_ring [list -stages 9 -nand $ring_nand -inverter $ring_inverter -width 0.41] \
+    dnw_ring_0p25_ring_k3_nand_stage_n0p84x1p8_p0p84x1p8_inv_stage_n0p42x1p8_p1x1p8 \
+        isolated_ring [list -stages 3 -nand $ring_nand -inverter $ring_inverter -width 0.25] \
+    dnw_ring_5_ring_k3_nand_stage_n0p84x1p8_p0p84x1p8_inv_stage_n0p42x1p8_p1x1p8 \
+        isolated_ring [list -stages 3 -nand $ring_nand -inverter $ring_inverter -width 5.0]
