@@ -193,4 +193,66 @@ ring_pfet_short     the inverter's pfet drawn at L 0.15 um after  drc of the inv
                     the procedure's checks                        poly.1b (LVT PMOS gate length < 0.35 um)
 ring_feedback_open  the ring's via from the metal2 feedback to    lvs of the ring row: the NAND's A is a
                     the NAND's A left out                         net of its own, apart from port Y
+dnw_tub_missing     the deep n-well under the tub left out        lvs of the ring rows in their tubs: the
+                                                                  ports VSS and SUB are shorted on the
+                                                                  substrate
 ==================  ============================================  ==========================================
+
+6 Deep n-well ring
+==================
+
+``apuring::dnw_ring -box {x1 y1 x2 y2} -tub NAME -well NAME ?-width W?`` draws a deep n-well tub around the box and returns its outer box, which is the outer edge of the tub's n-well ring. A p-tap ring ties the isolated p-well and starts on the box edge, as a tap_ring does, so the box is kept clear for the contents. Further out, an n-well ring with an n-tap ring in its middle ties the tub, and the deep n-well lies under the box and both rings. Both tap rings are drawn by tap_ring at the given width (0.41 um unless given). ``apuring::dnw_ring_plan`` checks the same options and returns the ring offsets without drawing, so that a caller can check a tub before it places anything in it. Like the tap ring, the tub has a schematic and symbol of its own name in xschem/apuring, with the ports TUB and WELL and no device.
+
+6.1 Drawing
+-----------
+
+The rings are placed by the kit's rules as in this table, with offsets outward from the box edge at a width of 0.41 um.
+
+=================  ============  ==========================================================
+Item               Offset (um)   Rule
+=================  ============  ==========================================================
+p-tap ring         0 to 0.41
+n-well ring        1.14 to 2.57  n-well spacing of 1.27 um (nwell.2a) to n-well in the box
+n-tap ring         1.65 to 2.06  centred in the n-well ring
+deep n-well edge   2.17          n-well overlaps it by 1.03 um inside, 0.4 um outside (nwell.5a)
+=================  ============  ==========================================================
+
+N-well in the box keeps the 0.13 um that any n-well keeps from a p-tap, and it is then 1.27 um from the tub's n-well ring. It joins the tub through the deep n-well and never has to merge with the ring. A tap wider than 1.01 um moves the n-well ring out to 0.13 um beyond the p-tap and widens it to the tap plus 0.36 um. The deep n-well is at least 5.3 um wide (dnwell.2 asks for 3 um), and no P+ tap straddles its edge (dnwell.5).
+
+The options are limited as in this table. Values outside stop the procedure with an error before anything is drawn.
+
+=========  ===========================================  ================================
+Option     Limit                                        Reason
+=========  ===========================================  ================================
+box        at least 1.0 um each way, on the 5 nm grid   the inner p-tap ring
+width      0.25 to 5.0 um, on a 0.01 um grid            as tap_ring
+tub, well  plain net names, not the same                the labels
+=========  ===========================================  ================================
+
+The ports are listed in this table, in the cell's port order. Both are labelled on metal1 at the lower left corner of their ring.
+
+=======  ===========  =============================================================
+Port     Ring         Function
+=======  ===========  =============================================================
+tub      n-tap ring   deep n-well, its n-well ring and every n-well drawn on it
+well     p-tap ring   isolated p-well, the body of every nfet in the tub
+=======  ===========  =============================================================
+
+6.2 Sign-off instances
+----------------------
+
+The ring row is signed off in its tub by isolated_ring in layout/fixtures.tcl. It places a ring at the sizes of section 4 as a subcell with 0.4 um of clearance inside a dnw_ring, with the tub on VREG and the isolated p-well on VSS. The VSS rail joins the inner p-tap ring on metal1 along the row's lower edge, and the VREG rail reaches the n-tap ring through three metal2 straps over the p-tap ring. The stages' n-wells sit on the deep n-well, 1.54 um from the tub's n-well ring with 0.41 um taps. A p-tap guard ring on the substrate port SUB is drawn 4.5 um outside the deep n-well, so that n-well beyond it keeps the nwell.7 spacing to the tub. The ports are START, Y, VREG, VSS and SUB, in that order, and the schematic is the ring with SUB as a port of its own.
+
+The instances are listed in this table, with the figures of ``signoff run signoff/apuring.toml`` (signoff 1.6c, 2026-12-24, SIGNOFF PASS). The tub is given as the n-well ring's outer box, and the area is that of the guard ring's p+ implant.
+
+================================================================================  ======  =====  ==================  ==========
+Cell                                                                              Stages  Width  Tub (um)            Area (um2)
+================================================================================  ======  =====  ==================  ==========
+dnw_ring_0p41_ring_k9_nand_stage_n0p84x1p8_p0p84x1p8_inv_stage_n0p42x1p8_p1x1p8   9       0.41   32.59 by 11.84      883.7
+dnw_ring_0p25_ring_k3_nand_stage_n0p84x1p8_p0p84x1p8_inv_stage_n0p42x1p8_p1x1p8   3       0.25   16.21 by 11.84      523.1
+dnw_ring_5_ring_k3_nand_stage_n0p84x1p8_p0p84x1p8_inv_stage_n0p42x1p8_p1x1p8      3       5.0    32.05 by 27.68      2329.6
+================================================================================  ======  =====  ==================  ==========
+
+signoff's lvs matches every instance with VREG, VSS and SUB as three nets. In Magic's extraction the nfet bodies are the isolated p-well, a well node of its own that carries the VSS label, the pfet bodies are the deep n-well node VREG, and SUB is the substrate node, which touches no device. Unlabelled, Magic would name the first two after their lower left corners with the prefixes w\_ and dw\_. tests/draw.test extracts an nfet in a tub inside a p-tap ring and finds its body on VSS, apart from the substrate, and on SUB once the deep n-well is erased.
+
+The tub of the nine-stage instance adds 51.0 fF from VREG to SUB in signoff's extraction. As a check, Magic's 0.12 fF/um2 for the deep n-well over the 385.9 um2 of the n-well ring's outer box gives 46.3 fF, which is 91 % of the extracted value.
