@@ -52,3 +52,13 @@ lappend apuring_instances \
     mirror_pfet_01v8_1to1_u2_w2_l2           mirror {-device pfet_01v8 -w 2.0 -l 2.0 -ratio 1 -units 2} \
     mirror_nfet_01v8_1to4_u1_w2_l2           mirror {-device nfet_01v8 -w 2.0 -l 2.0 -ratio 4 -units 1} \
     mirror_nfet_01v8_lvt_1to3_u2_w1p08_l0p25 mirror {-device nfet_01v8_lvt -w 1.08 -l 0.25 -ratio 3 -units 2}
+
+# The nine-stage ring row in its deep n-well tub, in a substrate guard
+# ring, and a three-stage row in tubs of the narrowest and widest taps
+lappend apuring_instances \
+    dnw_ring_0p41_ring_k9_nand_stage_n0p84x1p8_p0p84x1p8_inv_stage_n0p42x1p8_p1x1p8 \
+        isolated_ring [list -stages 9 -nand $ring_nand -inverter $ring_inverter -width 0.41] \
+    dnw_ring_0p25_ring_k3_nand_stage_n0p84x1p8_p0p84x1p8_inv_stage_n0p42x1p8_p1x1p8 \
+        isolated_ring [list -stages 3 -nand $ring_nand -inverter $ring_inverter -width 0.25] \
+    dnw_ring_5_ring_k3_nand_stage_n0p84x1p8_p0p84x1p8_inv_stage_n0p42x1p8_p1x1p8 \
+        isolated_ring [list -stages 3 -nand $ring_nand -inverter $ring_inverter -width 5.0]
