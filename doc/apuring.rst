@@ -5,7 +5,7 @@ apuring primitive datasheet
 1 Description
 =============
 
-apuring draws SKY130 (sky130A) layout cells from Tcl procedures in Magic. Each procedure draws one cell into the current edit cell, takes its sizes as options, and checks every option before it paints anything, so a bad call stops with a Tcl error and leaves the cell empty. Coordinates are in microns on the 5 nm grid, and every port is labelled on metal in the cell's top level, on metal1 but for the ring's Y on metal2. The stages and the tap ring have an xschem schematic and symbol of the same name in xschem/apuring. A ring's schematic depends on its stage count, so it is typed out for each sign-off ring by xschem/signoff/wrappers.tcl, and mos is drawn as the kit's own transistor symbol.
+apuring draws SKY130 (sky130A) layout cells from Tcl procedures in Magic. Each procedure draws one cell into the current edit cell, takes its sizes as options, and checks every option before it paints anything, so a bad call stops with a Tcl error and leaves the cell empty. Coordinates are in microns on the 5 nm grid, and every port is labelled on metal in the cell's top level, on metal1 but for the ring's Y and the straps of the pair and the mirror, which are on metal2. The stages, the tap ring and the deep n-well ring have an xschem schematic and symbol of the same name in xschem/apuring. The schematics of a ring, a pair and a mirror depend on their stage or unit counts, so each is typed out for its sign-off cell by xschem/signoff/wrappers.tcl, with one kit transistor a finger, and mos is drawn as the kit's own transistor symbol.
 
 The library is loaded in Magic with ``package require apuring`` once lib/ is on auto_path.
 
