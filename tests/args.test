@@ -172,7 +172,7 @@ test names-instances "sign-off instance names match their sizes" -body {
     source [file join $root layout instances.tcl]
     set wrong {}
     foreach {cell procedure arguments} $apuring_instances {
-        if {$procedure in {inv_stage nand_stage ring}} {
+        if {$procedure in {inv_stage nand_stage ring moscap_array}} {
             set expected [apuring::${procedure}_name {*}$arguments]
             if {$expected ne $cell} {
                 lappend wrong $cell $expected
@@ -236,6 +236,150 @@ test wrappers-current "committed wrappers are what wrappers.tcl writes now" -bod
         }
     }
     set differ
+} -result {}
+
+# ---------------------------------------------------------------------------
+# MOS capacitor array
+# ---------------------------------------------------------------------------
+
+set moscap {-rows 4 -columns 4 -w 6 -l 2.5}
+
+test moscap_array-good "good sizes pass the checks" -body {
+    try_stage moscap_array {*}$moscap
+} -match glob -result "*must run inside Magic*"
+
+foreach {arguments verdict} {
+    {-rows 0}               {*-rows must be a whole number from 1 to 16, got "0"*}
+    {-rows 1}               {*must run inside Magic*}
+    {-rows 16 -w 3}         {*must run inside Magic*}
+    {-rows 17 -w 3}         {*-rows must be a whole number from 1 to 16, got "17"*}
+    {-rows 2.0}             {*-rows must be a whole number*}
+    {-rows four}            {*-rows must be a whole number*}
+    {-rows 010}             {*-rows must be a whole number*}
+    {-columns 0}            {*-columns must be a whole number from 1 to 64, got "0"*}
+    {-columns 64}           {*must run inside Magic*}
+    {-columns 65}           {*-columns must be a whole number from 1 to 64, got "65"*}
+    {-columns {}}           {*-columns must be a whole number*}
+    {-w 0.415}              {*-w 0.415 um is outside 0.42 to 10.0 um*}
+    {-w 0.42}               {*must run inside Magic*}
+    {-w 10.0 -rows 1}       {*must run inside Magic*}
+    {-w 10.005 -rows 1}     {*-w 10.005 um is outside*}
+    {-w 6.002}              {*-w 6.002 um is off the 0.005 um grid*}
+    {-w 6u}                 {*-w must be a number in um, got "6u"*}
+    {-l 0.145}              {*-l 0.145 um is outside 0.15 to 20.0 um*}
+    {-l 0.15}               {*must run inside Magic*}
+    {-l 20.0}               {*must run inside Magic*}
+    {-l 20.005}             {*-l 20.005 um is outside*}
+    {-l 2.5025}             {*-l 2.5025 um is off the 0.005 um grid*}
+    {-l {}}                 {*-l must be a number in um*}
+    {-rows 9 -w 6.395}      {*must run inside Magic*}
+    {-rows 9 -w 6.4}        {*gate run of 60.03 um (rows * (w + 0.27)) is over 60.0 um*}
+} {
+    test moscap_array-[join $arguments _] "moscap_array $arguments" -body {
+        try_stage moscap_array {*}[dict merge $moscap $arguments]
+    } -match glob -result $verdict
+}
+
+test moscap_array-missing "a missing option fails" -body {
+    try_stage moscap_array -rows 4 -columns 4 -w 6
+} -result "moscap_array: missing option -l"
+
+test moscap_array-unknown "an unknown option fails" -body {
+    try_stage moscap_array {*}$moscap -nf 2
+} -match glob -result "moscap_array: unknown option \"-nf\"*"
+
+test moscap_array-twice "an option given twice fails" -body {
+    try_stage moscap_array {*}$moscap -rows 2
+} -result "moscap_array: option \"-rows\" given twice"
+
+test moscap_array-odd "an odd argument count fails" -body {
+    try_stage moscap_array {*}$moscap -w
+} -match glob -result "moscap_array: options come in pairs*"
+
+# The nominal needs no Magic, and checks the same options
+test moscap_nominal-hand "the nominal is the gate area times Cox" -body {
+    # 16 gates of 6 um by 2.5 um are 240 um2, and 3.9 * 8.854e-12 F/m
+    # over 4.148e-9 m is 8.325 fF/um2
+    set nominal [apuring::moscap_nominal {*}$moscap]
+    expr {abs($nominal - 1998.0) < 1.0}
+} -result 1
+
+test moscap_nominal-bad "the nominal refuses what the drawing refuses" -body {
+    try_stage moscap_nominal -rows 4 -columns 0 -w 6 -l 2.5
+} -match glob -result {moscap_nominal: -columns must be a whole number*}
+
+test names-moscap "array cell names follow the counts and sizes" -body {
+    list [apuring::moscap_array_name {*}$moscap] \
+        [apuring::moscap_array_name -rows 2 -columns 8 -w 0.84 -l 10]
+} -result {moscap_array_4x4_n6x2p5 moscap_array_2x8_n0p84x10}
+
+# ---------------------------------------------------------------------------
+# nfet_01v8 model cards of the kit
+# ---------------------------------------------------------------------------
+
+# Model cards of sky130_fd_pr__nfet_01v8, as a list of dicts of the
+# parameters that name bins and oxide
+proc nfet_01v8_bins {} {
+    global env
+    set path [file join $env(PDK_ROOT) sky130A libs.tech combined continuous models_fet.spice]
+    set text [read_file $path]
+    if {![regexp -indices {\n\.subckt\s+sky130_fd_pr__nfet_01v8\s} $text found]} {
+        error "no subcircuit sky130_fd_pr__nfet_01v8 in $path"
+    }
+    set start [lindex $found 1]
+    set body [string range $text $start [string first "\n.ends" $text $start]]
+    set bins {}
+    foreach card [lrange [split [string map [list "\n.model" \x01] $body] \x01] 1 end] {
+        set values {}
+        foreach name {lmin lmax wmin wmax epsrox toxe} {
+            if {![regexp "\[ +\]$name = (\[^ \n\]+)" $card -> value]} {
+                error "a card of sky130_fd_pr__nfet_01v8 has no $name"
+            }
+            dict set values $name $value
+        }
+        lappend bins $values
+    }
+    if {$bins eq {}} {
+        error "sky130_fd_pr__nfet_01v8 has no model card in $path"
+    }
+    return $bins
+}
+
+test kit-cox "Cox of common.tcl is epsrox * eps0 / toxe of every nfet_01v8 bin" -body {
+    set wrong {}
+    foreach bin [nfet_01v8_bins] {
+        set cox [expr {[dict get $bin epsrox] * 8.8541878128e-12 / [dict get $bin toxe] * 1e3}]
+        if {abs($cox - $apuring::cox_nfet) > 1e-6 * $cox} {
+            lappend wrong $bin
+        }
+    }
+    list [llength [nfet_01v8_bins]] $wrong
+} -result {48 {}}
+
+# A unit on a bin edge would leave the bin to ngspice's rounding
+test kit-bins "every sign-off array's unit lies inside one nfet_01v8 bin" -body {
+    source [file join $root layout instances.tcl]
+    set wrong {}
+    set bins [nfet_01v8_bins]
+    foreach {cell procedure arguments} $apuring_instances {
+        if {$procedure ne "moscap_array"} {
+            continue
+        }
+        set w [dict get $arguments -w]
+        set l [dict get $arguments -l]
+        set inside 0
+        foreach bin $bins {
+            dict with bin {}
+            if {$w > $wmin * 1e6 + 1e-6 && $w < $wmax * 1e6 - 1e-6
+                    && $l > $lmin * 1e6 + 1e-6 && $l < $lmax * 1e6 - 1e-6} {
+                incr inside
+            }
+        }
+        if {$inside != 1} {
+            lappend wrong $cell $inside
+        }
+    }
+    set wrong
 } -result {}
 
 cleanupTests

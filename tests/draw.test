@@ -104,6 +104,7 @@ foreach {cell procedure arguments} $apuring_instances {
         nand_stage  {set want {A START Y VREG VSS}}
         ring        {set want {START Y VREG VSS}}
         guarded_mos {set want [list D G S [dict get $arguments -port]]}
+        moscap_array {set want {TOP BOT}}
     }
 
     test instance-$cell-ports "$cell ports" -body {
@@ -322,5 +323,46 @@ foreach procedure {inv_stage nand_stage} {
         } -result {}
     }
 }
+
+# ---------------------------------------------------------------------------
+# MOS capacitor array
+# ---------------------------------------------------------------------------
+
+set moscap {-rows 4 -columns 4 -w 6 -l 2.5}
+
+test moscap-drawn "the sign-off array's outline, ports and nominal" -body {
+    set name [fresh]
+    set nominal [apuring::moscap_array {*}$moscap]
+    save $name.mag
+    list [bbox_um] [lmap port [ports $name] {lrange $port 0 1}] \
+        [expr {$nominal == [apuring::moscap_nominal {*}$moscap]}]
+} -result {{-0.680 -0.680 12.090 25.885} {{TOP metal2} {BOT metal1}} 1}
+
+foreach {label arguments} {
+    rows     {-rows 0 -columns 4 -w 6 -l 2.5}
+    length   {-rows 4 -columns 4 -w 6 -l 0.1}
+    run      {-rows 9 -columns 4 -w 6.4 -l 2.5}
+    missing  {-rows 4 -columns 4 -w 6}
+} {
+    test moscap-empty-$label "moscap_array $arguments fails and draws nothing" -body {
+        fresh
+        set failed [catch {apuring::moscap_array {*}$arguments}]
+        list $failed [is_empty]
+    } -result {1 1}
+}
+
+# Every gate over every row is one device, gate on TOP and the rest on BOT
+test moscap-extract "a 2 by 3 array extracts as six nfet_01v8 on TOP and BOT" -body {
+    set name [fresh]
+    apuring::moscap_array -rows 2 -columns 3 -w 1.0 -l 0.5
+    save $name.mag
+    extract all
+    ext2spice lvs
+    ext2spice -o $name.spice
+    set handle [open $name.spice]
+    set text [read $handle]
+    close $handle
+    regexp -all -line {^X\S+ BOT TOP BOT BOT sky130_fd_pr__nfet_01v8 .*w=1 l=0.5$} $text
+} -result 6
 
 cleanupTests

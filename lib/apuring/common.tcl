@@ -261,3 +261,60 @@ proc apuring::stage_rails {width} {
     pin VREG m1 0 [expr {$h - $stage(rail)}] $width $h power inout
     pin VSS m1 0 0 $width $stage(rail) ground inout
 }
+
+# ---------------------------------------------------------------------------
+# MOS capacitor array
+# ---------------------------------------------------------------------------
+
+namespace eval apuring {
+    # Gate oxide capacitance of nfet_01v8 in fF/um2, epsrox * eps0 / toxe
+    # of the kit's model card (3.9 and 4.148e-9 m in every bin)
+    variable cox_nfet [expr {3.9 * 8.8541878128e-12 / 4.148e-9 * 1e3}]
+
+    # Longest gate run, rows * (w + row gap), in um.  The poly gates are
+    # contacted at the top only, so this keeps a column's RC under 1.5 ns.
+    variable moscap_run_max 60.0
+    variable moscap_gap     0.27
+}
+
+# Parse and check the array's options, then make sure Magic is there
+# unless told not to
+proc apuring::moscap_sizes {procname arguments {drawing 1}} {
+    variable wmin
+    variable lmin_n
+    variable lmax
+    variable moscap_run_max
+    variable moscap_gap
+
+    set sizes [options $procname {rows columns w l} $arguments]
+    foreach {name most} {rows 16 columns 64} {
+        set value [dict get $sizes $name]
+        if {![regexp {^[1-9][0-9]*$} $value] || $value > $most} {
+            error "$procname: -$name must be a whole number from 1 to $most, got \"$value\""
+        }
+    }
+    foreach name {w l} {
+        on_grid $procname $name [dict get $sizes $name]
+    }
+    in_range $procname w [dict get $sizes w] $wmin 10.0 \
+        "kit minimum width to a 10 um unit"
+    in_range $procname l [dict get $sizes l] $lmin_n $lmax \
+        "nfet_01v8 lengths with a model"
+    set run [expr {[dict get $sizes rows] * ([dict get $sizes w] + $moscap_gap)}]
+    if {$run > $moscap_run_max + 1e-9} {
+        error "$procname: gate run of [format %.2f $run] um (rows * (w + $moscap_gap)) is over $moscap_run_max um"
+    }
+    if {$drawing} {
+        need_magic $procname
+    }
+    return $sizes
+}
+
+# Nominal capacitance in fF, drawn gate area times the oxide capacitance.
+# Needs no Magic, so benches and tests call it from tclsh.
+proc apuring::moscap_nominal {args} {
+    variable cox_nfet
+    set sizes [moscap_sizes moscap_nominal $args 0]
+    dict with sizes {}
+    return [expr {$rows * $columns * $w * $l * $cox_nfet}]
+}
