@@ -37,3 +37,8 @@ lappend apuring_instances \
     tap_ring_n0p41_pfet_1x0p5    guarded_mos {-type p -w 1.0 -l 0.5 -width 0.41 -port VREG} \
     tap_ring_n0p25_pfet_0p42x0p35 guarded_mos {-type p -w 0.42 -l 0.35 -width 0.25 -port VREG} \
     tap_ring_n1_pfet_2x1         guarded_mos {-type p -w 2.0 -l 1.0 -width 1.0 -port VREG}
+
+# MOS capacitor unit array of about 2 pF, in model bins W 5 to 7 um and
+# L 2 to 4 um
+lappend apuring_instances \
+    moscap_array_4x4_n6x2p5  moscap_array  {-rows 4 -columns 4 -w 6 -l 2.5}

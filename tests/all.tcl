@@ -11,6 +11,7 @@ set suites [list \
     draw.test [list env APURING_SUITE=tests/draw.test \
         magic -dnull -noconsole -rcfile $magicrc tests/magic_suite.tcl] \
 ]
+lappend suites benches.test [list tclsh tests/benches.test]
 
 # A suite counts only through its own summary line, so a crash, a
 # missing tool or a lost summary fails the run.

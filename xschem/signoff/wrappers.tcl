@@ -241,6 +241,26 @@ proc guarded_instances {arguments} {
     return [list [list sky130_fd_pr/$model.sym $settings $nets $pins]]
 }
 
+# Every gate of the array as its own kit nfet, gate on TOP and the rest
+# on BOT, so that no instance carries a multiplier
+proc moscap_instances {arguments} {
+    global kit_symbols
+    set model nfet_01v8
+    set pins [symbol_pins [file join $kit_symbols $model.sym]]
+    set nets {}
+    foreach pin $pins {
+        lappend nets [expr {[lindex $pin 0] eq "G" ? "TOP" : "BOT"}]
+    }
+    set count [expr {[dict get $arguments -rows] * [dict get $arguments -columns]}]
+    set instances {}
+    for {set index 1} {$index <= $count} {incr index} {
+        set settings [list name=M$index W=[dict get $arguments -w] L=[dict get $arguments -l] \
+            nf=1 mult=1 model=$model spiceprefix=X]
+        lappend instances [list sky130_fd_pr/$model.sym $settings $nets $pins]
+    }
+    return $instances
+}
+
 foreach {cell procedure arguments} $apuring_instances {
     switch -- $procedure {
         ring {
@@ -254,6 +274,12 @@ foreach {cell procedure arguments} $apuring_instances {
             set directions {inout in inout inout}
             write_netlist_schematic [file join $here $cell.sch] \
                 [guarded_instances $arguments] $ports $directions
+        }
+        moscap_array {
+            set ports {TOP BOT}
+            set directions {inout inout}
+            write_netlist_schematic [file join $here $cell.sch] \
+                [moscap_instances $arguments] $ports $directions
         }
         default {
             set symbol [file join $root xschem apuring $procedure.sym]
