@@ -5,7 +5,7 @@ apuring primitive datasheet
 1 Description
 =============
 
-apuring draws SKY130 (sky130A) layout cells from Tcl procedures in Magic. Each procedure draws one cell into the current edit cell, takes its sizes as options, and checks every option before it paints anything, so a bad call stops with a Tcl error and leaves the cell empty. Coordinates are in microns on the 5 nm grid, and every port is labelled on metal in the cell's top level, on metal1 but for the ring's Y on metal2. The stages and the tap ring have an xschem schematic and symbol of the same name in xschem/apuring. A ring's schematic depends on its stage count, so it is typed out for each sign-off ring by xschem/signoff/wrappers.tcl, and mos is drawn as the kit's own transistor symbol.
+apuring draws SKY130 (sky130A) layout cells from Tcl procedures in Magic. Each procedure draws one cell into the current edit cell, takes its sizes as options, and checks every option before it paints anything, so a bad call stops with a Tcl error and leaves the cell empty. Coordinates are in microns on the 5 nm grid, and every port is labelled on metal in the cell's top level, on metal1 but for the ring's Y and the capacitor array's TOP on metal2. The stages and the tap ring have an xschem schematic and symbol of the same name in xschem/apuring. A ring's schematic depends on its stage count, so it is typed out for each sign-off ring by xschem/signoff/wrappers.tcl, and mos is drawn as the kit's own transistor symbol.
 
 The library is loaded in Magic with ``package require apuring`` once lib/ is on auto_path.
 
@@ -194,3 +194,108 @@ ring_pfet_short     the inverter's pfet drawn at L 0.15 um after  drc of the inv
 ring_feedback_open  the ring's via from the metal2 feedback to    lvs of the ring row: the NAND's A is a
                     the NAND's A left out                         net of its own, apart from port Y
 ==================  ============================================  ==========================================
+
+6 MOS capacitor array
+=====================
+
+6.1 Drawing
+-----------
+
+``apuring::moscap_array -rows R -columns C -w W -l L`` draws R rows of C nfet_01v8 gates, each W wide and L long, inside a p-tap ring, and returns the nominal capacitance in fF. The gates form the top plate TOP. Sources, drains and the substrate form the bottom plate BOT, which is also the ring. ``apuring::moscap_array_name`` gives the cell name, and ``apuring::moscap_nominal`` returns the nominal for the same options in tclsh, without Magic.
+
+Each gate column is one poly strip that runs across every row, and the rows are only the diffusion spacing apart. A contact column sits between neighbouring gates and at both ends of each row. Its li and metal1 straps run down into the ring, so every source and drain is tied to BOT there. Above the last row a poly bar joins the gate columns, and TOP runs along it on li, metal1 and metal2. The ring is tap_ring's default p-tap of 0.41 um, 0.27 um from the diffusion.
+
+The geometry is given in the table below (all in um).
+
+===================  =========================  ===========================================
+Item                 Value                      Note
+===================  =========================  ===========================================
+column pitch         L + 0.28                   contact 0.17 um, at least 0.055 um from a gate
+row pitch            W + 0.27                   diffusion spacing
+end of a row         0.285                      contact 0.06 um from the diffusion edge
+cell width           C (L + 0.28) + 1.65        ring included
+cell height          R (W + 0.27) + 1.485       poly bar, TOP and ring included
+===================  =========================  ===========================================
+
+The nominal capacitance is R·C·W·L·Cox. Cox is epsrox·ε0/toxe of the kit's nfet_01v8 model card (3.9 and 4.148 nm, equal in all 48 bins), 8.325 fF/um2, and is held in lib/apuring/common.tcl. tests/args.test reads the card under PDK_ROOT and compares every bin with that value.
+
+6.2 Ports
+---------
+
+The ports are listed in this table, in the cell's port order.
+
+=======  =========  ======================================  ===========================
+Port     Direction  Layer                                   Function
+=======  =========  ======================================  ===========================
+TOP      inout      metal2 over the poly bar                gates, top plate
+BOT      inout      metal1, lower left corner of the ring   sources, drains, substrate
+=======  =========  ======================================  ===========================
+
+BOT is the substrate node, so the array serves only capacitors to VSS, such as COUT from VREG and a compensation capacitor to ground. The gate must be biased well above the threshold voltage. Below 0.95 V on TOP the array has not been characterised.
+
+6.3 Option limits
+-----------------
+
+Each option must be within the limits in this table, and w and l on the 5 nm grid. Values outside stop the procedure with an error that names the option, before anything is drawn.
+
+============================  =======  =======  =====================================================
+Option                        Least    Most     Reason
+============================  =======  =======  =====================================================
+rows                          1        16       whole number
+columns                       1        64       whole number
+w                             0.42     10       kit minimum width to a 10 um unit
+l                             0.15     20       nfet_01v8 lengths with a model
+gate run, rows × (w + 0.27)            60       gates contacted at the top only, poly RC under 1.5 ns
+============================  =======  =======  =====================================================
+
+The gate run bounds the poly strip's own time constant. At 48.2 Ω per square, a 60 um strip has R·C of 1.4 ns whatever L, so its series resistance is about 3 % of the reactance at 10 MHz.
+
+6.4 Sign-off instance
+---------------------
+
+The sign-off instance is moscap_array_4x4_n6x2p5, four rows of four gates of W 6 um and L 2.5 um, with a nominal of 1997.96 fF. Its unit lies inside one nfet_01v8 bin (W 5 to 7 um, L 2 to 4 um), which tests/args.test checks for every array instance. Its schematic in xschem/signoff is typed out by wrappers.tcl as 16 separate nfet_01v8 instances of the kit, G on TOP and D, S and B on BOT.
+
+The capacitor bench (benches/moscap.sch) biases TOP at 1.15 V with BOT at ground and takes the capacitance from the admittance at 1 MHz (.ac). The post script benches/moscap.tcl finds the array that the deck places, takes its options from layout/instances.tcl, computes the nominal with ``apuring::moscap_nominal``, and prints moscap_value, the error against it. A second copy of the array in the same deck is charged by a 1 V/us ramp through 1.15 V, and C = I/(dV/dt) over the middle 10 mV must agree with the .ac figure within 2 %, or the post script fails the run.
+
+The figures in this table are those of ``signoff run signoff/apuring.toml`` (signoff 1.6c, 2026-12-24, SIGNOFF PASS) on the netlist extracted with "c" parasitics.
+
+==========  ===============  ============  ===================
+Corner      Capacitance      Error         Ramp capacitance
+==========  ===============  ============  ===================
+tt          1889.99 fF       -5.40 %       1889.97 fF
+tt_m40      1903.81 fF       -4.71 %       1903.79 fF
+tt_125      1871.43 fF       -6.33 %       1871.41 fF
+ss_m40      1900.30 fF       -4.89 %       1900.29 fF
+ss_125      1867.37 fF       -6.54 %       1867.34 fF
+ff_m40      1907.31 fF       -4.54 %       1907.30 fF
+ff_125      1875.48 fF       -6.13 %       1875.46 fF
+sf_m40      1906.96 fF       -4.55 %       1906.95 fF
+sf_125      1875.56 fF       -6.13 %       1875.54 fF
+fs_m40      1900.40 fF       -4.88 %       1900.38 fF
+fs_125      1866.98 fF       -6.56 %       1866.96 fF
+ff_125_lv   1875.48 fF       -6.13 %       1875.46 fF
+==========  ===============  ============  ===================
+
+The row moscap_value holds the error within ±10 % at every corner, and the worst is -6.56 % at fs_125. The capacitance falls by about 2 % from -40 °C to 125 °C and barely moves with process, because the kit keeps toxe at 4.148 nm at every corner. It lies below the nominal because the gate capacitance in inversion is below Cox, and the 22.8 fF of extracted wiring (signoff's pex) adds 1.2 %.
+
+The cell's area in signoff's lvs is 349.13 um2, which includes the implants around the ring. The goal moscap_density divides the tt capacitance by this area and gives 5.41 fF/um2 against a least of 4.5. At fs_125 the density is 5.35 fF/um2. The gates cover 240 um2, 69 % of the area. A larger array loses less to the ring, so a 15 pF COUT drawn as one array is denser than this instance.
+
+6.5 Runs outside CI
+-------------------
+
+The bench was also run with ``signoff sim`` at the crossings of the ranges, on the same extracted netlist. The passive corners used a copy of the configuration with two more corners, and the bias was set with ``--at vbias=``. The results are given in this table.
+
+=======================================  ========  ===========  =========
+Corner                                   TOP bias  Capacitance  Error
+=======================================  ========  ===========  =========
+ss_m40, res and cap low, VDD 1.62 V      1.15 V    1900.3 fF    -4.89 %
+ff_125, res and cap high, VDD 1.62 V     1.15 V    1875.5 fF    -6.13 %
+ss_m40                                   1.30 V    1914.9 fF    -4.16 %
+fs_125                                   1.30 V    1886.9 fF    -5.56 %
+ss_m40                                   0.95 V    1865.8 fF    -6.61 %
+tt_125                                   0.95 V    1830.2 fF    -8.40 %
+ss_125                                   0.95 V    1823.9 fF    -8.71 %
+fs_125                                   0.95 V    1821.7 fF    -8.82 %
+=======================================  ========  ===========  =========
+
+The passive corners leave the array as it is at ss_m40 and ff_125. At 0.95 V, close to the least VREG at ff and 125 °C that "apuring architecture" (section 2.2) allows, every corner stays within the row, but fs_125 keeps only 1.2 % of margin. The row is judged at 1.15 V, so a design that runs VREG lower at hot corners must check the array there again.

@@ -47,7 +47,7 @@ The procedures and their sign-off figures are described in doc/apuring.rst, and 
 | lib/apuring | the Tcl package, one procedure a file |
 | layout | the list of sign-off instances, the script that draws them, and the fixture that puts a transistor inside a tap ring |
 | xschem | schematics and symbols, with the project's xschemrc |
-| benches | testbench schematics |
+| benches | testbench schematics and their post scripts |
 | signoff | configurations, locked limits and the pending list |
 | tests | tcltest suites, cases/, fixtures/ and faults/ |
 | doc | datasheets and the design review |
