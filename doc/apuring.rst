@@ -5,7 +5,7 @@ apuring primitive datasheet
 1 Description
 =============
 
-apuring draws SKY130 (sky130A) layout cells from Tcl procedures in Magic. Each procedure draws one cell into the current edit cell, takes its sizes as options, and checks every option before it paints anything, so a bad call stops with a Tcl error and leaves the cell empty. Coordinates are in microns on the 5 nm grid, and every port is labelled on metal in the cell's top level, on metal1 but for the ring's Y and the straps of the pair and the mirror, which are on metal2. The stages, the tap ring and the deep n-well ring have an xschem schematic and symbol of the same name in xschem/apuring. The schematics of a ring, a pair and a mirror depend on their stage or unit counts, so each is typed out for its sign-off cell by xschem/signoff/wrappers.tcl, with one kit transistor a finger, and mos is drawn as the kit's own transistor symbol.
+apuring draws SKY130 (sky130A) layout cells from Tcl procedures in Magic. Each procedure draws one cell into the current edit cell, takes its sizes as options, and checks every option before it paints anything, so a bad call stops with a Tcl error and leaves the cell empty. Coordinates are in microns on the 5 nm grid, and every port is labelled on metal in the cell's top level, on metal1 but for the ring's Y, the straps of the pair and the mirror, and the capacitor array's TOP, which are on metal2. The stages, the tap ring and the deep n-well ring have an xschem schematic and symbol of the same name in xschem/apuring. The schematics of a ring, a pair and a mirror depend on their stage or unit counts, so each is typed out for its sign-off cell by xschem/signoff/wrappers.tcl, with one kit transistor a finger, and mos is drawn as the kit's own transistor symbol.
 
 The library is loaded in Magic with ``package require apuring`` once lib/ is on auto_path.
 
@@ -155,148 +155,110 @@ S        inout      sources and dummies, middle strap
 B        inout      body, tap ring
 =======  =========  ==========================================
 
-5 Sign-off instances
-====================
+5 MOS capacitor array
+=====================
 
-The sign-off instances are listed in layout/instances.tcl, drawn by layout/signoff_cells.tcl, and judged by ``signoff run signoff/apuring.toml``. The stage sizes are starting values toward a slow ring from few stages with long channels, and the sizing scripts will move them. A tap ring is signed off around a transistor whose body it ties, drawn by guarded_mos in layout/fixtures.tcl with 0.4 um of clearance, because an LVS of a ring alone would compare nothing.
+5.1 Drawing
+-----------
 
-The instances are listed in this table, with the areas of that run.
+``apuring::moscap_array -rows R -columns C -w W -l L`` draws R rows of C nfet_01v8 gates, each W wide and L long, inside a p-tap ring, and returns the nominal capacitance in fF. The gates form the top plate TOP. Sources, drains and the substrate form the bottom plate BOT, which is also the ring. ``apuring::moscap_array_name`` gives the cell name, and ``apuring::moscap_nominal`` returns the nominal for the same options in tclsh, without Magic.
 
-=================================================================  ============  ========================================  ==========
-Cell                                                               Procedure     Sizes (um)                                Area (um2)
-=================================================================  ============  ========================================  ==========
-inv_stage_n0p42x1p8_p1x1p8                                         inv_stage     wn 0.42, wp 1.0, L 1.8                    16.1
-nand_stage_n0p84x1p8_p0p84x1p8                                     nand_stage    wn 0.84, wp 0.84, L 1.8                   28.4
-ring_k5_nand_stage_n0p84x1p8_p0p84x1p8_inv_stage_n0p42x1p8_p1x1p8  ring          the two stages above, k 5                 92.8
-inv_stage_n0p42x0p35_p0p42x0p35                                    inv_stage     smallest with equal lengths               7.6
-inv_stage_n0p42x0p15_p0p42x0p35                                    inv_stage     shortest nfet                             7.6
-inv_stage_n1p5x0p5_p2x0p5                                          inv_stage     widest                                    8.4
-inv_stage_n0p42x1_p0p84x0p5                                        inv_stage     ln 1.0, lp 0.5                            11.4
-inv_stage_n0p42x0p5_p0p84x4                                        inv_stage     ln 0.5, lp 4.0                            29.1
-nand_stage_n0p42x0p35_p0p42x0p35                                   nand_stage    smallest with equal lengths               11.3
-nand_stage_n0p42x0p15_p0p42x0p35                                   nand_stage    shortest nfet                             11.3
-nand_stage_n1p5x0p5_p2x0p5                                         nand_stage    widest                                    13.0
-nand_stage_n0p84x4_p0p84x0p5                                       nand_stage    ln 4.0, lp 0.5                            54.3
-nand_stage_n0p84x0p5_p0p84x4                                       nand_stage    ln 0.5, lp 4.0                            54.3
-tap_ring_p0p41_nfet_1x0p5                                          guarded_mos   p ring 0.41, nfet W 1.0 L 0.5, body VSS   10.2
-tap_ring_p0p25_nfet_0p42x0p15                                      guarded_mos   p ring 0.25, nfet W 0.42 L 0.15           5.9
-tap_ring_n0p41_pfet_1x0p5                                          guarded_mos   n ring 0.41, pfet W 1.0 L 0.5, well VREG  16.2
-tap_ring_n0p25_pfet_0p42x0p35                                      guarded_mos   n ring 0.25, pfet W 0.42 L 0.35           13.4
-tap_ring_n1_pfet_2x1                                               guarded_mos   n ring 1.0, pfet W 2.0 L 1.0              33.7
-matched_pair_nfet_01v8_abba_u2_w2_l1                               matched_pair  OTA input pair, abba, 2 units, W 2 L 1    72.4
-matched_pair_pfet_01v8_abab_u1_w1p08_l0p25                         matched_pair  abab, 1 unit, least W and L               27.0
-mirror_pfet_01v8_1to1_u2_w2_l2                                     mirror        OTA load, 1:1, 2 units, W 2 L 2           139.4
-mirror_nfet_01v8_1to4_u1_w2_l2                                     mirror        bias, 1:4, 1 unit, W 2 L 2                142.9
-mirror_nfet_01v8_lvt_1to3_u2_w1p08_l0p25                           mirror        1:3, 2 units, least W and L               45.9
-=================================================================  ============  ========================================  ==========
+Each gate column is one poly strip that runs across every row, and the rows are only the diffusion spacing apart. A contact column sits between neighbouring gates and at both ends of each row. Its li and metal1 straps run down into the ring, so every source and drain is tied to BOT there. Above the last row a poly bar joins the gate columns, and TOP runs along it on li, metal1 and metal2. The ring is tap_ring's default p-tap of 0.41 um, 0.27 um from the diffusion.
 
-The cells are judged at the seven corners of the library's limits and at five more that the configuration adds: sf and fs at -40 °C and 125 °C, which move the stage thresholds furthest, and ff at 125 °C with VDD at 1.62 V, which holds START at the lowest supply of the specification.
+The geometry is given in the table below (all in um).
 
-5.1 Stage figures
+===================  =========================  ===========================================
+Item                 Value                      Note
+===================  =========================  ===========================================
+column pitch         L + 0.28                   contact 0.17 um, at least 0.055 um from a gate
+row pitch            W + 0.27                   diffusion spacing
+end of a row         0.285                      contact 0.06 um from the diffusion edge
+cell width           C (L + 0.28) + 1.65        ring included
+cell height          R (W + 0.27) + 1.485       poly bar, TOP and ring included
+===================  =========================  ===========================================
+
+The nominal capacitance is R·C·W·L·Cox. Cox is epsrox·ε0/toxe of the kit's nfet_01v8 model card (3.9 and 4.148 nm, equal in all 48 bins), 8.325 fF/um2, and is held in lib/apuring/common.tcl. tests/args.test reads the card under PDK_ROOT and compares every bin with that value.
+
+5.2 Ports
+---------
+
+The ports are listed in this table, in the cell's port order.
+
+=======  =========  ======================================  ===========================
+Port     Direction  Layer                                   Function
+=======  =========  ======================================  ===========================
+TOP      inout      metal2 over the poly bar                gates, top plate
+BOT      inout      metal1, lower left corner of the ring   sources, drains, substrate
+=======  =========  ======================================  ===========================
+
+BOT is the substrate node, so the array serves only capacitors to VSS, such as COUT from VREG and a compensation capacitor to ground. The gate must be biased well above the threshold voltage. Below 0.95 V on TOP the array has not been characterised.
+
+5.3 Option limits
 -----------------
 
-The stage bench (benches/stage.sch) runs on the extracted stages with the rail fixed at 1.15 V and START at VDD. The thresholds come from a DC sweep of each stage's input, and the delay is the mean of the rising and falling delays at half the rail of an inverter that drives one inverter and is driven by one. The figures in this table, and those of sections 5.2 to 5.5, are those of ``signoff run signoff/apuring.toml`` (signoff 1.6c, 2026-12-24, SIGNOFF PASS), on netlists extracted with "c" parasitics.
+Each option must be within the limits in this table, and w and l on the 5 nm grid. Values outside stop the procedure with an error that names the option, before anything is drawn.
 
-==================  ==================  ========  =========  ==========  ======================================
-Row                 Limit               tt        Least      Greatest    Status
-==================  ==================  ========  =========  ==========  ======================================
-inv_threshold       0.40 to 0.60        0.496     0.402      0.594       met, least sf_m40, greatest fs_125
-nand_threshold      0.35 to 0.65        0.464     0.389      0.529       met, least sf_m40, greatest fs_125
-stage_delay         stretch, no limit   2211 ps   1664 ps    2946 ps     measured, least ff_m40, greatest ss_125
-==================  ==================  ========  =========  ==========  ======================================
+============================  =======  =======  =====================================================
+Option                        Least    Most     Reason
+============================  =======  =======  =====================================================
+rows                          1        16       whole number
+columns                       1        64       whole number
+w                             0.42     10       kit minimum width to a 10 um unit
+l                             0.15     20       nfet_01v8 lengths with a model
+gate run, rows × (w + 0.27)            60       gates contacted at the top only, poly RC under 1.5 ns
+============================  =======  =======  =====================================================
 
-The inverter's threshold rises with temperature at every process corner, by about 0.05 of the rail from -40 °C to 125 °C, and the mixed corners move it by about 0.07 either way. Together they use 0.19 of the row's 0.20 window, so the pfet was widened from 0.84 um to 1.0 um to centre it. At 0.84 um the threshold was 0.398 at sf_m40 (schematic, ngspice), just below the row.
+The gate run bounds the poly strip's own time constant. At 48.2 Ω per square, a 60 um strip has R·C of 1.4 ns whatever L, so its series resistance is about 3 % of the reactance at 10 MHz.
 
-The stage delay rises with temperature at the 1.15 V rail, so ss_125 and not ss_m40 is the slowest corner. As a check of the bench's delay, a hand estimate at tt, 27 °C from the devices' mean drive currents (11.4 uA nfet, 6.4 uA pfet) and the load inverter's gate capacitance (16.6 fF with 0.84 um pfets) gave 0.84 ns falling and 1.49 ns rising. The same cells driven by a 10 ps step simulated at 0.80 ns and 1.50 ns. The bench's larger figure (1.88 ns on the schematic at 0.84 um pfets) comes from its shaped input edge, whose 20 to 80 % times are 0.77 ns and 1.54 ns.
+5.4 Sign-off instance
+---------------------
 
-5.2 Ring row
-------------
+The sign-off instance is moscap_array_4x4_n6x2p5, four rows of four gates of W 6 um and L 2.5 um, with a nominal of 1997.96 fF. Its unit lies inside one nfet_01v8 bin (W 5 to 7 um, L 2 to 4 um), which tests/args.test checks for every array instance. Its schematic in xschem/signoff is typed out by wrappers.tcl as 16 separate nfet_01v8 instances of the kit, G on TOP and D, S and B on BOT.
 
-The ring bench (benches/ring.sch) runs the extracted five-stage ring on a rail fixed at 1.15 V, raises START at 1 ns, and times the ring's output at half the rail from its third to its eighth rising edge. The current is the rail's charge over the same five periods, divided by their time. The figures are given in this table.
+The capacitor bench (benches/moscap.sch) biases TOP at 1.15 V with BOT at ground and takes the capacitance from the admittance at 1 MHz (.ac). The post script benches/moscap.tcl finds the array that the deck places, takes its options from layout/instances.tcl, computes the nominal with ``apuring::moscap_nominal``, and prints moscap_value, the error against it. A second copy of the array in the same deck is charged by a 1 V/us ramp through 1.15 V, and C = I/(dV/dt) over the middle 10 mV must agree with the .ac figure within 2 %, or the post script fails the run.
 
-==========  ==========  ============
-Corner      Period      Current
-==========  ==========  ============
-tt          26.85 ns    4.94 uA
-tt_m40      24.91 ns    4.97 uA
-tt_125      29.22 ns    4.97 uA
-ss_m40      31.38 ns    3.73 uA
-ss_125      34.63 ns    4.00 uA
-ff_m40      20.64 ns    6.33 uA
-ff_125      25.25 ns    6.05 uA
-sf_m40      30.72 ns    3.71 uA
-sf_125      30.83 ns    4.40 uA
-fs_m40      23.11 ns    5.80 uA
-fs_125      29.30 ns    5.34 uA
-ff_125_lv   25.21 ns    6.03 uA
-==========  ==========  ============
+The figures in this table are those of ``signoff run signoff/apuring.toml`` (signoff 1.6c, 2026-12-24, SIGNOFF PASS) on the netlist extracted with "c" parasitics.
 
-The same bench on the schematic (``signoff sim signoff/apuring.toml ring --corner tt --schematic``) gives 23.12 ns and 4.94 uA, which agrees with the review deck benches/review/stage/ring_start.sp (23.1 ns). The schematic's LVS netlist carries no drain areas, so its runs leave out the junction capacitance, and the extracted ring is 16 % slower. As a check of the current, C·V·f at tt gives 115 fF switched each period, 23 fF a node, against about 22 fF of gate capacitance of the next stage (Cox of about 8.6 fF/um2 over 1.42 um by 1.8 um) with the drains and wiring on top. A current at the 15 uA row's share for the ring is the sizing scripts' work, not this instance's.
+==========  ===============  ============  ===================
+Corner      Capacitance      Error         Ramp capacitance
+==========  ===============  ============  ===================
+tt          1889.99 fF       -5.40 %       1889.97 fF
+tt_m40      1903.81 fF       -4.71 %       1903.79 fF
+tt_125      1871.43 fF       -6.33 %       1871.41 fF
+ss_m40      1900.30 fF       -4.89 %       1900.29 fF
+ss_125      1867.37 fF       -6.54 %       1867.34 fF
+ff_m40      1907.31 fF       -4.54 %       1907.30 fF
+ff_125      1875.48 fF       -6.13 %       1875.46 fF
+sf_m40      1906.96 fF       -4.55 %       1906.95 fF
+sf_125      1875.56 fF       -6.13 %       1875.54 fF
+fs_m40      1900.40 fF       -4.88 %       1900.38 fF
+fs_125      1866.98 fF       -6.56 %       1866.96 fF
+ff_125_lv   1875.48 fF       -6.13 %       1875.46 fF
+==========  ===============  ============  ===================
 
-5.3 Tap rings
--------------
+The row moscap_value holds the error within ±10 % at every corner, and the worst is -6.56 % at fs_125. The capacitance falls by about 2 % from -40 °C to 125 °C and barely moves with process, because the kit keeps toxe at 4.148 nm at every corner. It lies below the nominal because the gate capacitance in inversion is below Cox, and the 22.8 fF of extracted wiring (signoff's pex) adds 1.2 %.
 
-signoff's LVS judges each tap ring with the transistor inside it: the nfet's body is the p-tap ring's port (the substrate node VSS), and the pfet's well is the n-tap ring's port VREG through the n-well band. All five instances match, and pass Magic's full rules and the kit's KLayout deck in signoff's drc. tests/draw.test also extracts a ring alone as one net on its port, and a ring cut on two sides as two nets.
+The cell's area in signoff's lvs is 349.13 um2, which includes the implants around the ring. The goal moscap_density divides the tt capacitance by this area and gives 5.41 fF/um2 against a least of 4.5. At fs_125 the density is 5.35 fF/um2. The gates cover 240 um2, 69 % of the area. A larger array loses less to the ring, so a 15 pF COUT drawn as one array is denser than this instance.
 
-5.4 Drain diffusion
+5.5 Runs outside CI
 -------------------
 
-tests/draw.test extracts stages in Magic and sums the diffusion area on each net. The inverter's Y at W 0.84 and 1.0 um with L 4 um holds 0.5244 um2, which is 0.285 um times the sum of the widths. With one length at 0.5 um and the other at 4 um, in both orders, Y and the NAND's internal node keep the area of the equal-length stage within 5 %. With contacts at the longer gate, as drawn before, the same cases failed that test, because the shorter device's drain ran on for 3.5 um.
+The bench was also run with ``signoff sim`` at the crossings of the ranges, on the same extracted netlist. The passive corners used a copy of the configuration with two more corners, and the bias was set with ``--at vbias=``. The results are given in this table.
 
-5.5 Pair and mirror figures
----------------------------
+=======================================  ========  ===========  =========
+Corner                                   TOP bias  Capacitance  Error
+=======================================  ========  ===========  =========
+ss_m40, res and cap low, VDD 1.62 V      1.15 V    1900.3 fF    -4.89 %
+ff_125, res and cap high, VDD 1.62 V     1.15 V    1875.5 fF    -6.13 %
+ss_m40                                   1.30 V    1914.9 fF    -4.16 %
+fs_125                                   1.30 V    1886.9 fF    -5.56 %
+ss_m40                                   0.95 V    1865.8 fF    -6.61 %
+tt_125                                   0.95 V    1830.2 fF    -8.40 %
+ss_125                                   0.95 V    1823.9 fF    -8.71 %
+fs_125                                   0.95 V    1821.7 fF    -8.82 %
+=======================================  ========  ===========  =========
 
-The pairs and mirrors are extracted with wiring resistance ("rc" in the configuration), because their rows are set by it. The pair bench (benches/pair.sch) feeds 5 uA into each side of both pairs, each side diode-connected at its ports, with sources and body on the rail, and prints the gate voltage difference. The mirror bench (benches/mirror.sch) feeds 5 uA into the 1:1 pfet mirror and 2 uA into the 1:4 nfet mirror, holds each output at its input's voltage with a voltage-controlled source, and prints the output current over the input current times the ratio, less one. The figures in this table are those of the same ``signoff run signoff/apuring.toml`` as section 5.1, after the pairs and mirrors were added (SIGNOFF PASS).
-
-==============================  ===============  ==========  ==========  ==========
-Row and cell                    Limit            tt          Least       Greatest
-==============================  ===============  ==========  ==========  ==========
-pair_offset, OTA pair (abba)    -0.2 to 0.2 mV   -0.032 mV   -0.032 mV   -0.032 mV
-pair_offset, abab pfet pair     -0.2 to 0.2 mV   -0.137 mV   -0.138 mV   -0.136 mV
-mirror_ratio, 1:1 pfet          -0.5 to 0.5 %    -0.088 %    -0.104 %    -0.075 %
-mirror_ratio, 1:4 nfet          -0.5 to 0.5 %    0.018 %     0.014 %     0.021 %
-==============================  ===============  ==========  ==========  ==========
-
-Both offsets stay within 2 uV over all twelve corners, which points to the extracted resistance of the source wiring and not to the devices. At 5 uA they correspond to 6 Ω for the abba pair and 27 Ω for the abab pair. On the schematics (``signoff sim signoff/apuring.toml pair --corner tt --schematic``, and the same for the mirror bench) both rows read below 1e-9 mV and 1e-9 %, as symmetric devices must, so the bench itself adds no offset.
-
-With mismatch, 40 samples at tt with signoff's fixed seeds, the rows give these spreads (stretch rows, no limit). The OTA pair's 2.1 mV of sigma corresponds to an Avt of 5.9 mV·um over its 8 um2 of gate a side. The same 40 samples on the schematics gave a sigma of 1.6 mV for the pair. With 40 samples a sigma is known to about 11 %, so both were run again with 300 samples (``signoff sim signoff/apuring.toml pair --corner tt --samples 300``, with and without ``--schematic``, and the same for the mirror bench). This table gives the sigmas of those runs.
-
-================  ==================  ==================
-Cell              Extracted (sigma)   Schematic (sigma)
-================  ==================  ==================
-OTA pair          2.00 mV             1.98 mV
-1:1 pfet mirror   2.13 %              2.04 %
-1:4 nfet mirror   2.46 %              2.44 %
-================  ==================  ==================
-
-The extracted and schematic spreads agree within the resolution of 300 samples, about 4 %, so the wiring adds no measurable mismatch.
-
-======================  ====================  ==================  ==================
-Row                     Cell                  Mean less 3 sigma   Mean plus 3 sigma
-======================  ====================  ==================  ==================
-pair_offset_mc          OTA pair              -6.65 mV            5.90 mV
-mirror_ratio_mc         1:1 pfet mirror       -6.30 %             6.40 %
-mirror_ratio_mc_1to4    1:4 nfet mirror       -8.11 %             6.74 %
-======================  ====================  ==================  ==================
-
-6 Faults
-========
-
-The planted faults are listed in this table. Each is a patch under tests/faults, applied by signoff to a copy of the project.
-
-====================  ============================================  ==========================================
-Fault                 Patch                                         Caught by
-====================  ============================================  ==========================================
-ring_pfet_short       the inverter's pfet drawn at L 0.15 um after  drc of the inverter stage, Magic rule
-                      the procedure's checks                        poly.1b (LVT PMOS gate length < 0.35 um)
-ring_feedback_open    the ring's via from the metal2 feedback to    lvs of the ring row: the NAND's A is a
-                      the NAND's A left out                         net of its own, apart from port Y
-mirror_output_diode   every drain column of a row joined to its     lvs of the 1:4 mirror: OUT is shorted to
-                      gate bus, not only the input's                IN
-dnw_tub_missing       the deep n-well under the tub left out        lvs of the ring rows in their tubs: the
-                                                                    ports VSS and SUB are shorted on the
-                                                                    substrate
-====================  ============================================  ==========================================
+The passive corners leave the array as it is at ss_m40 and ff_125. At 0.95 V, well below the 1.1 V or so that "apuring architecture" (section 2.2) keeps VREG above at ff and 125 °C (0.2 V over the ring's zero-temperature-coefficient supply), every corner still stays within the row, but fs_125 keeps only 1.2 % of margin. The row is judged at 1.15 V, so a design that runs VREG lower at hot corners must check the array there again.
 
 6 Deep n-well ring
 ==================
@@ -341,18 +303,165 @@ well     p-tap ring   isolated p-well, the body of every nfet in the tub
 6.2 Sign-off instances
 ----------------------
 
-The ring row is signed off in its tub by isolated_ring in layout/fixtures.tcl. It places a ring at the sizes of section 4 as a subcell with 0.4 um of clearance inside a dnw_ring, with the tub on VREG and the isolated p-well on VSS. The VSS rail joins the inner p-tap ring on metal1 along the row's lower edge, and the VREG rail reaches the n-tap ring through three metal2 straps over the p-tap ring. The stages' n-wells sit on the deep n-well, 1.54 um from the tub's n-well ring with 0.41 um taps. A p-tap guard ring on the substrate port SUB is drawn 4.5 um outside the deep n-well, so that n-well beyond it keeps the nwell.7 spacing to the tub. The ports are START, Y, VREG, VSS and SUB, in that order, and the schematic is the ring with SUB as a port of its own.
+The ring row is signed off in its tub by isolated_ring in layout/fixtures.tcl. It places a ring at the sizes of section 7 as a subcell with 0.4 um of clearance inside a dnw_ring, with the tub on VREG and the isolated p-well on VSS. The VSS rail joins the inner p-tap ring on metal1 along the row's lower edge, and the VREG rail reaches the n-tap ring through three metal2 straps over the p-tap ring. The stages' n-wells sit on the deep n-well, 1.54 um from the tub's n-well ring with 0.41 um taps. A p-tap guard ring on the substrate port SUB is drawn 4.5 um outside the deep n-well, so that n-well beyond it keeps the nwell.7 spacing to the tub. The ports are START, Y, VREG, VSS and SUB, in that order, and the schematic is the ring with SUB as a port of its own.
 
 The instances are listed in this table, with the figures of ``signoff run signoff/apuring.toml`` (signoff 1.6c, 2026-12-24, SIGNOFF PASS). The tub is given as the n-well ring's outer box, and the area is that of the guard ring's p+ implant.
 
-================================================================================  ======  =====  ==================  ==========
-Cell                                                                              Stages  Width  Tub (um)            Area (um2)
-================================================================================  ======  =====  ==================  ==========
-dnw_ring_0p41_ring_k9_nand_stage_n0p84x1p8_p0p84x1p8_inv_stage_n0p42x1p8_p1x1p8   9       0.41   32.59 by 11.84      883.7
-dnw_ring_0p25_ring_k3_nand_stage_n0p84x1p8_p0p84x1p8_inv_stage_n0p42x1p8_p1x1p8   3       0.25   16.21 by 11.84      523.1
-dnw_ring_5_ring_k3_nand_stage_n0p84x1p8_p0p84x1p8_inv_stage_n0p42x1p8_p1x1p8      3       5.0    32.05 by 27.68      2329.6
-================================================================================  ======  =====  ==================  ==========
+===============================================================================  ======  =====  ==============  ==========
+Cell                                                                             Stages  Width  Tub (um)        Area (um2)
+===============================================================================  ======  =====  ==============  ==========
+dnw_ring_0p41_ring_k9_nand_stage_n0p84x1p8_p0p84x1p8_inv_stage_n0p42x1p8_p1x1p8  9       0.41   32.59 by 11.84  883.7
+dnw_ring_0p25_ring_k3_nand_stage_n0p84x1p8_p0p84x1p8_inv_stage_n0p42x1p8_p1x1p8  3       0.25   16.21 by 11.84  523.1
+dnw_ring_5_ring_k3_nand_stage_n0p84x1p8_p0p84x1p8_inv_stage_n0p42x1p8_p1x1p8     3       5.0    32.05 by 27.68  2329.6
+===============================================================================  ======  =====  ==============  ==========
 
 signoff's lvs matches every instance with VREG, VSS and SUB as three nets. In Magic's extraction the nfet bodies are the isolated p-well, a well node of its own that carries the VSS label, the pfet bodies are the deep n-well node VREG, and SUB is the substrate node, which touches no device. Unlabelled, Magic would name the first two after their lower left corners with the prefixes w\_ and dw\_. tests/draw.test extracts an nfet in a tub inside a p-tap ring and finds its body on VSS, apart from the substrate, and on SUB once the deep n-well is erased.
 
 The tub of the nine-stage instance adds 51.0 fF from VREG to SUB in signoff's extraction. As a check, Magic's 0.12 fF/um2 for the deep n-well over the 385.9 um2 of the n-well ring's outer box gives 46.3 fF, which is 91 % of the extracted value.
+
+7 Sign-off instances
+====================
+
+The sign-off instances are listed in layout/instances.tcl, drawn by layout/signoff_cells.tcl, and judged by ``signoff run signoff/apuring.toml``. The stage sizes are starting values toward a slow ring from few stages with long channels, and the sizing scripts will move them. A tap ring is signed off around a transistor whose body it ties, drawn by guarded_mos in layout/fixtures.tcl with 0.4 um of clearance, because an LVS of a ring alone would compare nothing.
+
+The instances are listed in this table, with the areas of that run.
+
+===============================================================================  =============  ========================================  ==========
+Cell                                                                             Procedure      Sizes (um)                                Area (um2)
+===============================================================================  =============  ========================================  ==========
+inv_stage_n0p42x1p8_p1x1p8                                                       inv_stage      wn 0.42, wp 1.0, L 1.8                    16.1
+nand_stage_n0p84x1p8_p0p84x1p8                                                   nand_stage     wn 0.84, wp 0.84, L 1.8                   28.4
+ring_k5_nand_stage_n0p84x1p8_p0p84x1p8_inv_stage_n0p42x1p8_p1x1p8                ring           the two stages above, k 5                 92.8
+inv_stage_n0p42x0p35_p0p42x0p35                                                  inv_stage      smallest with equal lengths               7.6
+inv_stage_n0p42x0p15_p0p42x0p35                                                  inv_stage      shortest nfet                             7.6
+inv_stage_n1p5x0p5_p2x0p5                                                        inv_stage      widest                                    8.4
+inv_stage_n0p42x1_p0p84x0p5                                                      inv_stage      ln 1.0, lp 0.5                            11.4
+inv_stage_n0p42x0p5_p0p84x4                                                      inv_stage      ln 0.5, lp 4.0                            29.1
+nand_stage_n0p42x0p35_p0p42x0p35                                                 nand_stage     smallest with equal lengths               11.3
+nand_stage_n0p42x0p15_p0p42x0p35                                                 nand_stage     shortest nfet                             11.3
+nand_stage_n1p5x0p5_p2x0p5                                                       nand_stage     widest                                    13.0
+nand_stage_n0p84x4_p0p84x0p5                                                     nand_stage     ln 4.0, lp 0.5                            54.3
+nand_stage_n0p84x0p5_p0p84x4                                                     nand_stage     ln 0.5, lp 4.0                            54.3
+tap_ring_p0p41_nfet_1x0p5                                                        guarded_mos    p ring 0.41, nfet W 1.0 L 0.5, body VSS   10.2
+tap_ring_p0p25_nfet_0p42x0p15                                                    guarded_mos    p ring 0.25, nfet W 0.42 L 0.15           5.9
+tap_ring_n0p41_pfet_1x0p5                                                        guarded_mos    n ring 0.41, pfet W 1.0 L 0.5, well VREG  16.2
+tap_ring_n0p25_pfet_0p42x0p35                                                    guarded_mos    n ring 0.25, pfet W 0.42 L 0.35           13.4
+tap_ring_n1_pfet_2x1                                                             guarded_mos    n ring 1.0, pfet W 2.0 L 1.0              33.7
+matched_pair_nfet_01v8_abba_u2_w2_l1                                             matched_pair   OTA input pair, abba, 2 units, W 2 L 1    72.4
+matched_pair_pfet_01v8_abab_u1_w1p08_l0p25                                       matched_pair   abab, 1 unit, least W and L               27.0
+mirror_pfet_01v8_1to1_u2_w2_l2                                                   mirror         OTA load, 1:1, 2 units, W 2 L 2           139.4
+mirror_nfet_01v8_1to4_u1_w2_l2                                                   mirror         bias, 1:4, 1 unit, W 2 L 2                142.9
+mirror_nfet_01v8_lvt_1to3_u2_w1p08_l0p25                                         mirror         1:3, 2 units, least W and L               45.9
+moscap_array_4x4_n6x2p5                                                          moscap_array   4 by 4 gates, W 6 L 2.5, nominal 1998 fF  349.1
+dnw_ring_0p41_ring_k9_nand_stage_n0p84x1p8_p0p84x1p8_inv_stage_n0p42x1p8_p1x1p8  isolated_ring  k 9 ring row in its tub, taps 0.41        883.7
+dnw_ring_0p25_ring_k3_nand_stage_n0p84x1p8_p0p84x1p8_inv_stage_n0p42x1p8_p1x1p8  isolated_ring  k 3 ring row in its tub, taps 0.25        523.1
+dnw_ring_5_ring_k3_nand_stage_n0p84x1p8_p0p84x1p8_inv_stage_n0p42x1p8_p1x1p8     isolated_ring  k 3 ring row in its tub, taps 5.0         2329.6
+===============================================================================  =============  ========================================  ==========
+
+The cells are judged at the seven corners of the library's limits and at five more that the configuration adds: sf and fs at -40 °C and 125 °C, which move the stage thresholds furthest, and ff at 125 °C with VDD at 1.62 V, which holds START at the lowest supply of the specification.
+
+7.1 Stage figures
+-----------------
+
+The stage bench (benches/stage.sch) runs on the extracted stages with the rail fixed at 1.15 V and START at VDD. The thresholds come from a DC sweep of each stage's input, and the delay is the mean of the rising and falling delays at half the rail of an inverter that drives one inverter and is driven by one. The figures in this table, and those of sections 7.2 to 7.5, are those of ``signoff run signoff/apuring.toml`` (signoff 1.6c, 2026-12-24, SIGNOFF PASS), on netlists extracted with "c" parasitics.
+
+==================  ==================  ========  =========  ==========  ======================================
+Row                 Limit               tt        Least      Greatest    Status
+==================  ==================  ========  =========  ==========  ======================================
+inv_threshold       0.40 to 0.60        0.496     0.402      0.594       met, least sf_m40, greatest fs_125
+nand_threshold      0.35 to 0.65        0.464     0.389      0.529       met, least sf_m40, greatest fs_125
+stage_delay         stretch, no limit   2211 ps   1664 ps    2946 ps     measured, least ff_m40, greatest ss_125
+==================  ==================  ========  =========  ==========  ======================================
+
+The inverter's threshold rises with temperature at every process corner, by about 0.05 of the rail from -40 °C to 125 °C, and the mixed corners move it by about 0.07 either way. Together they use 0.19 of the row's 0.20 window, so the pfet was widened from 0.84 um to 1.0 um to centre it. At 0.84 um the threshold was 0.398 at sf_m40 (schematic, ngspice), just below the row.
+
+The stage delay rises with temperature at the 1.15 V rail, so ss_125 and not ss_m40 is the slowest corner. As a check of the bench's delay, a hand estimate at tt, 27 °C from the devices' mean drive currents (11.4 uA nfet, 6.4 uA pfet) and the load inverter's gate capacitance (16.6 fF with 0.84 um pfets) gave 0.84 ns falling and 1.49 ns rising. The same cells driven by a 10 ps step simulated at 0.80 ns and 1.50 ns. The bench's larger figure (1.88 ns on the schematic at 0.84 um pfets) comes from its shaped input edge, whose 20 to 80 % times are 0.77 ns and 1.54 ns.
+
+7.2 Ring row
+------------
+
+The ring bench (benches/ring.sch) runs the extracted five-stage ring on a rail fixed at 1.15 V, raises START at 1 ns, and times the ring's output at half the rail from its third to its eighth rising edge. The current is the rail's charge over the same five periods, divided by their time. The figures are given in this table.
+
+==========  ==========  ============
+Corner      Period      Current
+==========  ==========  ============
+tt          26.85 ns    4.94 uA
+tt_m40      24.91 ns    4.97 uA
+tt_125      29.22 ns    4.97 uA
+ss_m40      31.38 ns    3.73 uA
+ss_125      34.63 ns    4.00 uA
+ff_m40      20.64 ns    6.33 uA
+ff_125      25.25 ns    6.05 uA
+sf_m40      30.72 ns    3.71 uA
+sf_125      30.83 ns    4.40 uA
+fs_m40      23.11 ns    5.80 uA
+fs_125      29.30 ns    5.34 uA
+ff_125_lv   25.21 ns    6.03 uA
+==========  ==========  ============
+
+The same bench on the schematic (``signoff sim signoff/apuring.toml ring --corner tt --schematic``) gives 23.12 ns and 4.94 uA, which agrees with the review deck benches/review/stage/ring_start.sp (23.1 ns). The schematic's LVS netlist carries no drain areas, so its runs leave out the junction capacitance, and the extracted ring is 16 % slower. As a check of the current, C·V·f at tt gives 115 fF switched each period, 23 fF a node, against about 22 fF of gate capacitance of the next stage (Cox of about 8.6 fF/um2 over 1.42 um by 1.8 um) with the drains and wiring on top. A current at the 15 uA row's share for the ring is the sizing scripts' work, not this instance's.
+
+7.3 Tap rings
+-------------
+
+signoff's LVS judges each tap ring with the transistor inside it: the nfet's body is the p-tap ring's port (the substrate node VSS), and the pfet's well is the n-tap ring's port VREG through the n-well band. All five instances match, and pass Magic's full rules and the kit's KLayout deck in signoff's drc. tests/draw.test also extracts a ring alone as one net on its port, and a ring cut on two sides as two nets.
+
+7.4 Drain diffusion
+-------------------
+
+tests/draw.test extracts stages in Magic and sums the diffusion area on each net. The inverter's Y at W 0.84 and 1.0 um with L 4 um holds 0.5244 um2, which is 0.285 um times the sum of the widths. With one length at 0.5 um and the other at 4 um, in both orders, Y and the NAND's internal node keep the area of the equal-length stage within 5 %. With contacts at the longer gate, as drawn before, the same cases failed that test, because the shorter device's drain ran on for 3.5 um.
+
+7.5 Pair and mirror figures
+---------------------------
+
+The pairs and mirrors are extracted with wiring resistance ("rc" in the configuration), because their rows are set by it. The pair bench (benches/pair.sch) feeds 5 uA into each side of both pairs, each side diode-connected at its ports, with sources and body on the rail, and prints the gate voltage difference. The mirror bench (benches/mirror.sch) feeds 5 uA into the 1:1 pfet mirror and 2 uA into the 1:4 nfet mirror, holds each output at its input's voltage with a voltage-controlled source, and prints the output current over the input current times the ratio, less one. The figures in this table are those of the same ``signoff run signoff/apuring.toml`` as section 7.1, after the pairs and mirrors were added (SIGNOFF PASS).
+
+==============================  ===============  ==========  ==========  ==========
+Row and cell                    Limit            tt          Least       Greatest
+==============================  ===============  ==========  ==========  ==========
+pair_offset, OTA pair (abba)    -0.2 to 0.2 mV   -0.032 mV   -0.032 mV   -0.032 mV
+pair_offset, abab pfet pair     -0.2 to 0.2 mV   -0.137 mV   -0.138 mV   -0.136 mV
+mirror_ratio, 1:1 pfet          -0.5 to 0.5 %    -0.088 %    -0.104 %    -0.075 %
+mirror_ratio, 1:4 nfet          -0.5 to 0.5 %    0.018 %     0.014 %     0.021 %
+==============================  ===============  ==========  ==========  ==========
+
+Both offsets stay within 2 uV over all twelve corners, which points to the extracted resistance of the source wiring and not to the devices. At 5 uA they correspond to 6 Ω for the abba pair and 27 Ω for the abab pair. On the schematics (``signoff sim signoff/apuring.toml pair --corner tt --schematic``, and the same for the mirror bench) both rows read below 1e-9 mV and 1e-9 %, as symmetric devices must, so the bench itself adds no offset.
+
+With mismatch, 40 samples at tt with signoff's fixed seeds, the rows give these spreads (stretch rows, no limit). The OTA pair's 2.1 mV of sigma corresponds to an Avt of 5.9 mV·um over its 8 um2 of gate a side. The same 40 samples on the schematics gave a sigma of 1.6 mV for the pair. With 40 samples a sigma is known to about 11 %, so both were run again with 300 samples (``signoff sim signoff/apuring.toml pair --corner tt --samples 300``, with and without ``--schematic``, and the same for the mirror bench). This table gives the sigmas of those runs.
+
+================  ==================  ==================
+Cell              Extracted (sigma)   Schematic (sigma)
+================  ==================  ==================
+OTA pair          2.00 mV             1.98 mV
+1:1 pfet mirror   2.13 %              2.04 %
+1:4 nfet mirror   2.46 %              2.44 %
+================  ==================  ==================
+
+The extracted and schematic spreads agree within the resolution of 300 samples, about 4 %, so the wiring adds no measurable mismatch.
+
+======================  ====================  ==================  ==================
+Row                     Cell                  Mean less 3 sigma   Mean plus 3 sigma
+======================  ====================  ==================  ==================
+pair_offset_mc          OTA pair              -6.65 mV            5.90 mV
+mirror_ratio_mc         1:1 pfet mirror       -6.30 %             6.40 %
+mirror_ratio_mc_1to4    1:4 nfet mirror       -8.11 %             6.74 %
+======================  ====================  ==================  ==================
+
+8 Faults
+========
+
+The planted faults are listed in this table. Each is a patch under tests/faults, applied by signoff to a copy of the project.
+
+====================  ============================================  ==========================================
+Fault                 Patch                                         Caught by
+====================  ============================================  ==========================================
+ring_pfet_short       the inverter's pfet drawn at L 0.15 um after  drc of the inverter stage, Magic rule
+                      the procedure's checks                        poly.1b (LVT PMOS gate length < 0.35 um)
+ring_feedback_open    the ring's via from the metal2 feedback to    lvs of the ring row: the NAND's A is a
+                      the NAND's A left out                         net of its own, apart from port Y
+mirror_output_diode   every drain column of a row joined to its     lvs of the 1:4 mirror: OUT is shorted to
+                      gate bus, not only the input's                IN
+dnw_tub_missing       the deep n-well under the tub left out        lvs of the ring rows in their tubs: the
+                                                                    ports VSS and SUB are shorted on the
+                                                                    substrate
+====================  ============================================  ==========================================

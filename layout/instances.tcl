@@ -62,3 +62,8 @@ lappend apuring_instances \
         isolated_ring [list -stages 3 -nand $ring_nand -inverter $ring_inverter -width 0.25] \
     dnw_ring_5_ring_k3_nand_stage_n0p84x1p8_p0p84x1p8_inv_stage_n0p42x1p8_p1x1p8 \
         isolated_ring [list -stages 3 -nand $ring_nand -inverter $ring_inverter -width 5.0]
+
+# MOS capacitor unit array of about 2 pF, in model bins W 5 to 7 um and
+# L 2 to 4 um
+lappend apuring_instances \
+    moscap_array_4x4_n6x2p5  moscap_array  {-rows 4 -columns 4 -w 6 -l 2.5}
