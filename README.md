@@ -45,7 +45,7 @@ The procedures and their sign-off figures are described in doc/apuring.rst, and 
 | Folder | Contents |
 |---|---|
 | lib/apuring | the Tcl package, one procedure a file |
-| layout | the list of sign-off instances, the script that draws them, and the fixture that puts a transistor inside a tap ring |
+| layout | the list of sign-off instances, the script that draws them, and the fixtures that put a transistor inside a tap ring and a ring row inside its deep n-well tub |
 | xschem | schematics and symbols, with the project's xschemrc |
 | benches | testbench schematics and their post scripts |
 | signoff | configurations, locked limits and the pending list |
