@@ -414,7 +414,7 @@ tests/draw.test extracts stages in Magic and sums the diffusion area on each net
 7.5 Pair and mirror figures
 ---------------------------
 
-The pairs and mirrors are extracted with wiring resistance ("rc" in the configuration), because their rows are set by it. The pair bench (benches/pair.sch) feeds 5 uA into each side of both pairs, each side diode-connected at its ports, with sources and body on the rail, and prints the gate voltage difference. The mirror bench (benches/mirror.sch) feeds 5 uA into the 1:1 pfet mirror and 2 uA into the 1:4 nfet mirror, holds each output at its input's voltage with a voltage-controlled source, and prints the output current over the input current times the ratio, less one. The figures in this table are those of the same ``signoff run signoff/apuring.toml`` as section 7.1, after the pairs and mirrors were added (SIGNOFF PASS).
+The regulator's OTA compares VREF, about 1.15 to 1.3 V, on an nfet pair whose load is a pfet mirror, and its tail and bias currents come from nfet mirrors. The sign-off pair and mirrors are of those kinds, at sizes that the regulator's sizing script will replace. The pairs and mirrors are extracted with wiring resistance ("rc" in the configuration), because their rows are set by it. The pair bench (benches/pair.sch) feeds 5 uA into each side of both pairs, each side diode-connected at its ports, with sources and body on the rail, and prints the gate voltage difference. The mirror bench (benches/mirror.sch) feeds 5 uA into the 1:1 pfet mirror and 2 uA into the 1:4 nfet mirror, holds each output at its input's voltage with a voltage-controlled source, and prints the output current over the input current times the ratio, less one. The figures in this table are those of the same ``signoff run signoff/apuring.toml`` as section 7.1, after the pairs and mirrors were added (SIGNOFF PASS).
 
 ==============================  ===============  ==========  ==========  ==========
 Row and cell                    Limit            tt          Least       Greatest
@@ -426,6 +426,8 @@ mirror_ratio, 1:4 nfet          -0.5 to 0.5 %    0.018 %     0.014 %     0.021 %
 ==============================  ===============  ==========  ==========  ==========
 
 Both offsets stay within 2 uV over all twelve corners, which points to the extracted resistance of the source wiring and not to the devices. At 5 uA they correspond to 6 Ω for the abba pair and 27 Ω for the abab pair. On the schematics (``signoff sim signoff/apuring.toml pair --corner tt --schematic``, and the same for the mirror bench) both rows read below 1e-9 mV and 1e-9 %, as symmetric devices must, so the bench itself adds no offset.
+
+Both benches were also run once outside CI at the crossings of the ranges, with ``signoff sim`` on a copy of the configuration that adds ss at -40 °C with res and cap low and ff at 125 °C with res and cap high, both at VDD 1.62 V. Every figure equals that of ss_m40 and ff_125_lv to the printed digits, since the cells hold no resistor or capacitor device of the kit.
 
 With mismatch, 40 samples at tt with signoff's fixed seeds, the rows give these spreads (stretch rows, no limit). The OTA pair's 2.1 mV of sigma corresponds to an Avt of 5.9 mV·um over its 8 um2 of gate a side. The same 40 samples on the schematics gave a sigma of 1.6 mV for the pair. With 40 samples a sigma is known to about 11 %, so both were run again with 300 samples (``signoff sim signoff/apuring.toml pair --corner tt --samples 300``, with and without ``--schematic``, and the same for the mirror bench). This table gives the sigmas of those runs.
 
