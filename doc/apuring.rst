@@ -466,4 +466,6 @@ mirror_output_diode   every drain column of a row joined to its     lvs of the 1
 dnw_tub_missing       the deep n-well under the tub left out        lvs of the ring rows in their tubs: the
                                                                     ports VSS and SUB are shorted on the
                                                                     substrate
+moscap_nominal_pitch  the array's nominal taken over the column     spec row moscap_value: -16.0 % at
+                      pitch, L + 0.28 um, in place of L             fs_125, every corner outside the row
 ====================  ============================================  ==========================================
