@@ -9,13 +9,11 @@ proc guarded_mos {args} {
     set options [apuring::options guarded_mos {type w l width port} $args]
     dict with options {}
 
+    apuring::tap_width guarded_mos $width
+    apuring::net_name guarded_mos port $port
+
     set device [apuring::mos -type $type -w $w -l $l]
-    set clearance 0.4
-    set box {}
-    foreach value $device sign {-1 -1 1 1} {
-        set edge [expr {$value + $sign * $clearance}]
-        lappend box [format %.3f [expr {round($edge / 0.005) * 0.005}]]
-    }
+    set box [apuring::grow_box $device 0.4]
     if {$type eq "p"} {
         apuring::rect nwell {*}$box
         set ring n

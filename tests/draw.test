@@ -233,6 +233,18 @@ foreach {label procedure arguments} {
     } -result {1 1}
 }
 
+# The fixture checks its ring options before it draws the transistor
+foreach {label arguments} {
+    width  {-type n -w 1.0 -l 0.5 -width 0.415 -port VSS}
+    port   {-type p -w 1.0 -l 0.5 -width 0.41 -port {V REG}}
+} {
+    test empty-guarded-$label "guarded_mos $arguments fails and draws nothing" -body {
+        fresh
+        set failed [catch {guarded_mos {*}$arguments}]
+        list $failed [is_empty]
+    } -result {1 1}
+}
+
 # ---------------------------------------------------------------------------
 # Ring
 # ---------------------------------------------------------------------------

@@ -84,6 +84,22 @@ proc apuring::in_range {procname name value low high {why ""}} {
     }
 }
 
+# Width of a tap ring, on the grid that centres its contacts
+proc apuring::tap_width {procname width} {
+    number $procname width $width
+    set steps [expr {$width / 0.01}]
+    if {abs($steps - round($steps)) > 1e-6} {
+        error "$procname: -width $width um is off the 0.01 um grid that centres its contacts"
+    }
+    in_range $procname width $width 0.25 5.0 "contact with its enclosures"
+}
+
+proc apuring::net_name {procname name value} {
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $value]} {
+        error "$procname: -$name must be a plain net name, got \"$value\""
+    }
+}
+
 # Parse and check the sizes shared by both ring stages, then make sure
 # Magic is there to draw them unless told not to
 proc apuring::stage_sizes {procname arguments {drawing 1}} {
@@ -114,6 +130,17 @@ proc apuring::stage_sizes {procname arguments {drawing 1}} {
 # ---------------------------------------------------------------------------
 # Drawing
 # ---------------------------------------------------------------------------
+
+# The box grown by the given distance on every side, on the 5 nm grid
+proc apuring::grow_box {box distance} {
+    variable grid
+    set result {}
+    foreach value $box sign {-1 -1 1 1} {
+        set edge [expr {round(($value + $sign * $distance) / $grid) * $grid}]
+        lappend result [format %.3f $edge]
+    }
+    return $result
+}
 
 proc apuring::rect {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um

@@ -58,17 +58,9 @@ proc apuring::dnw_ring_plan {procname arguments} {
         error "$procname: -box must be at least $dnw(box_min) um each way\
             for the p-tap ring inside the tub, got \"$box\""
     }
-    number $procname width $width
-    set steps [expr {$width / 0.01}]
-    if {abs($steps - round($steps)) > 1e-6} {
-        error "$procname: -width $width um is off the 0.01 um grid that centres its contacts"
-    }
-    in_range $procname width $width 0.25 5.0 "contact with its enclosures"
-    foreach name {tub well} {
-        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} [set $name]]} {
-            error "$procname: -$name must be a plain net name, got \"[set $name]\""
-        }
-    }
+    tap_width $procname $width
+    net_name $procname tub $tub
+    net_name $procname well $well
     if {$tub eq $well} {
         error "$procname: -tub and -well must be different nets, got \"$tub\" for both"
     }
@@ -85,15 +77,4 @@ proc apuring::dnw_ring_plan {procname arguments} {
     return [dict create box [list $x1 $y1 $x2 $y2] tub $tub well $well \
         width $width nwell_edge $nwell_edge band $band tap_band $tap_band \
         outer $outer deep $deep]
-}
-
-# The box grown by the given distance on every side, on the 5 nm grid
-proc apuring::grow_box {box distance} {
-    variable grid
-    set result {}
-    foreach value $box sign {-1 -1 1 1} {
-        set edge [expr {round(($value + $sign * $distance) / $grid) * $grid}]
-        lappend result [format %.3f $edge]
-    }
-    return $result
 }

@@ -274,10 +274,7 @@ proc apuring::row_ports {device row ports} {
     # body ring
     lassign [row_device row_ports $device] type
     set clearance 0.4
-    set inner {}
-    foreach value $box sign {-1 -1 1 1} {
-        lappend inner [snap [expr {$value + $sign * $clearance}]]
-    }
+    set inner [grow_box $box $clearance]
     if {$type eq "p"} {
         rect nwell {*}$inner
         set ring n

@@ -25,15 +25,8 @@ proc apuring::tap_ring {args} {
     if {$x2 - $x1 < $least - 1e-9 || $y2 - $y1 < $least - 1e-9} {
         error "tap_ring: -box of an $type-tap ring must be at least $least um each way, got \"$box\""
     }
-    number tap_ring width $width
-    set steps [expr {$width / 0.01}]
-    if {abs($steps - round($steps)) > 1e-6} {
-        error "tap_ring: -width $width um is off the 0.01 um grid that centres its contacts"
-    }
-    in_range tap_ring width $width 0.25 5.0 "contact with its enclosures"
-    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $port]} {
-        error "tap_ring: -port must be a plain net name, got \"$port\""
-    }
+    tap_width tap_ring $width
+    net_name tap_ring port $port
     need_magic tap_ring
 
     if {$type eq "p"} {
