@@ -1,0 +1,269 @@
+# ===========================================================================
+# spice.tcl  ngspice runs and log parsing for the sizing scripts
+# ===========================================================================
+
+namespace eval sizing {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable build [file join $root build sizing]
+    variable jobs 4
+    variable number {[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?}
+}
+
+proc sizing::read_text {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc sizing::write_text {path text} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+proc sizing::kit {} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file readable $library]} {
+        error "missing kit models: $library"
+    }
+    return $library
+}
+
+# Model line of one process corner
+proc sizing::models {process} {
+    if {$process ni {tt ss ff sf fs}} {
+        error "unknown process corner \"$process\""
+    }
+    return ".lib [kit] $process"
+}
+
+# ---------------------------------------------------------------------------
+# Log parsing
+# ---------------------------------------------------------------------------
+
+# A log that ngspice marks as failed is refused whole, before any value
+# is read from it.
+proc sizing::log_errors {log} {
+    set patterns {
+        {^\s*error\b}
+        {could not find a valid modelname}
+        {no such vector}
+        {measure .* failed}
+        {singular matrix}
+        {timestep too small}
+        {simulation\(s\) aborted}
+        {^\s*fatal}
+    }
+    set found {}
+    foreach line [split $log \n] {
+        foreach pattern $patterns {
+            if {[regexp -nocase $pattern $line]} {
+                lappend found [string trim $line]
+                break
+            }
+        }
+    }
+    return $found
+}
+
+# Values printed as "name = number", in log order, for each name asked.
+# A missing name, a line of the name that is not a bare number, or an
+# error line fails.
+proc sizing::values {log names} {
+    variable number
+    set errors [log_errors $log]
+    if {[llength $errors] > 0} {
+        error "ngspice failed: [lindex $errors 0]"
+    }
+    set result {}
+    foreach name $names {
+        set list {}
+        foreach line [split $log \n] {
+            if {![regexp "^\\s*$name\\s*=" $line]} {
+                continue
+            }
+            if {![regexp "^\\s*$name\\s*=\\s*($number)\\s*$" $line -> value]} {
+                error "garbled line \"[string trim $line]\""
+            }
+            lappend list [expr {double($value)}]
+        }
+        if {[llength $list] == 0} {
+            error "no value of $name in the log"
+        }
+        dict set result $name $list
+    }
+    return $result
+}
+
+# The one value of a name
+proc sizing::value {log name} {
+    set list [dict get [values $log [list $name]] $name]
+    if {[llength $list] != 1} {
+        error "expected one value of $name, found [llength $list]"
+    }
+    return [lindex $list 0]
+}
+
+# Temperatures that ngspice reports for each analysis, in order
+proc sizing::temperatures {log} {
+    variable number
+    set list {}
+    foreach line [split $log \n] {
+        if {[regexp "Doing analysis at TEMP = ($number)" $line -> value]} {
+            lappend list [expr {double($value)}]
+        }
+    }
+    return $list
+}
+
+# The analyses must have run at exactly the temperatures asked, in order,
+# because reset after option temp returns ngspice to 27 C.
+proc sizing::check_temperatures {log asked} {
+    set ran [temperatures $log]
+    if {[llength $ran] != [llength $asked]} {
+        error "asked for [llength $asked] temperatures, the log has [llength $ran] analyses ([join $ran {, }])"
+    }
+    foreach want $asked got $ran {
+        if {abs($want - $got) > 1e-6} {
+            error "analysis at $got C where $want C was asked"
+        }
+    }
+    return $ran
+}
+
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
+
+# Each deck gets its own folder, the kit's ngspice settings and one
+# thread. Decks run up to $jobs at a time, and every log is returned.
+proc sizing::run_all {runs} {
+    variable build
+    variable jobs
+    global env
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on PATH"
+    }
+    set spinit [file join $env(PDK_ROOT) sky130A libs.tech ngspice spinit]
+    set queue {}
+    foreach {name deck} $runs {
+        if {![regexp {^[A-Za-z0-9_./-]+$} $name]} {
+            error "bad run name \"$name\""
+        }
+        if {![regexp -line {^\s*set\s+num_threads\s*=\s*1\s*$} $deck]} {
+            error "deck $name does not set num_threads=1"
+        }
+        set folder [file join $build $name]
+        file delete -force $folder
+        file mkdir $folder
+        file copy $spinit [file join $folder .spiceinit]
+        write_text [file join $folder deck.sp] $deck
+        lappend queue $name $folder
+    }
+
+    set running {}
+    set logs {}
+    while {[llength $queue] > 0 || [llength $running] > 0} {
+        while {[llength $queue] > 0 && [dict size $running] < $jobs} {
+            set queue [lassign $queue name folder]
+            exec sh -c {cd "$1" && ngspice -b deck.sp > run.out 2>&1; echo $? > status} \
+                sh $folder &
+            dict set running $name $folder
+        }
+        after 50
+        dict for {name folder} $running {
+            set status_file [file join $folder status]
+            if {![file exists $status_file] || [file size $status_file] == 0} {
+                continue
+            }
+            set status [string trim [read_text $status_file]]
+            set log [read_text [file join $folder run.out]]
+            if {$status ne "0"} {
+                error "ngspice run $name exited with $status: [lindex [log_errors $log] 0]"
+            }
+            dict set logs $name $log
+            dict unset running $name
+        }
+    }
+    return $logs
+}
+
+proc sizing::run {name deck} {
+    return [dict get [run_all [list $name $deck]] $name]
+}
+
+# ---------------------------------------------------------------------------
+# Arithmetic
+# ---------------------------------------------------------------------------
+
+# Largest distance, in C, of a period curve from the line through its end
+# points, signed as the worst point lies above or below the line
+proc sizing::residual {temperatures periods} {
+    if {[llength $temperatures] != [llength $periods] || [llength $periods] < 3} {
+        error "residual needs three or more matching points"
+    }
+    set t0 [lindex $temperatures 0]
+    set t1 [lindex $temperatures end]
+    set p0 [lindex $periods 0]
+    set p1 [lindex $periods end]
+    if {$t1 <= $t0} {
+        error "temperatures must rise"
+    }
+    set slope [expr {($p1 - $p0) / ($t1 - $t0)}]
+    if {$slope == 0} {
+        error "flat period: no temperature can be read from it"
+    }
+    set worst 0.0
+    foreach t $temperatures p $periods {
+        set error [expr {($p - $p0) / $slope + $t0 - $t}]
+        if {abs($error) > abs($worst)} {
+            set worst $error
+        }
+    }
+    return $worst
+}
+
+# Zero crossing by linear interpolation of y against x
+proc sizing::crossing {xs ys} {
+    foreach x0 [lrange $xs 0 end-1] x1 [lrange $xs 1 end] \
+            y0 [lrange $ys 0 end-1] y1 [lrange $ys 1 end] {
+        if {$y0 == 0} {
+            return $x0
+        }
+        if {($y0 < 0) != ($y1 < 0)} {
+            return [expr {$x0 - $y0 * ($x1 - $x0) / ($y1 - $y0)}]
+        }
+    }
+    if {[lindex $ys end] == 0} {
+        return [lindex $xs end]
+    }
+    error "no crossing in the range [lindex $xs 0] to [lindex $xs end]"
+}
+
+# Key of the largest or least value of a dict
+proc sizing::extreme {which values} {
+    if {[dict size $values] == 0} {
+        error "no values to compare"
+    }
+    set best ""
+    dict for {key value} $values {
+        if {$best eq "" || ($which eq "max" && $value > $top)
+                || ($which eq "min" && $value < $top)} {
+            set best $key
+            set top $value
+        }
+    }
+    if {$which ni {max min}} {
+        error "extreme is max or min, not $which"
+    }
+    return $best
+}
