@@ -1,5 +1,5 @@
 # ===========================================================================
-# spice.tcl  ngspice runs and log parsing for the sizing scripts
+# spice.tcl  ngspice runs, log parsing and arithmetic for sizing
 # ===========================================================================
 
 namespace eval sizing {
@@ -54,14 +54,14 @@ proc sizing::models {process} {
 # is read from it.
 proc sizing::log_errors {log} {
     set patterns {
-        {^\s*error\b}
+        {^\s*error\y}
         {could not find a valid modelname}
         {no such vector}
         {measure .* failed}
         {singular matrix}
         {timestep too small}
         {simulation\(s\) aborted}
-        {^\s*fatal}
+        {^\s*fatal\y}
     }
     set found {}
     foreach line [split $log \n] {
@@ -211,6 +211,8 @@ proc sizing::residual {temperatures periods} {
     if {[llength $temperatures] != [llength $periods] || [llength $periods] < 3} {
         error "residual needs three or more matching points"
     }
+    set temperatures [lmap value $temperatures {expr {double($value)}}]
+    set periods [lmap value $periods {expr {double($value)}}]
     set t0 [lindex $temperatures 0]
     set t1 [lindex $temperatures end]
     set p0 [lindex $periods 0]
@@ -240,13 +242,36 @@ proc sizing::crossing {xs ys} {
             return $x0
         }
         if {($y0 < 0) != ($y1 < 0)} {
-            return [expr {$x0 - $y0 * ($x1 - $x0) / ($y1 - $y0)}]
+            return [expr {$x0 - double($y0) * ($x1 - $x0) / ($y1 - $y0)}]
         }
     }
     if {[lindex $ys end] == 0} {
         return [lindex $xs end]
     }
     error "no crossing in the range [lindex $xs 0] to [lindex $xs end]"
+}
+
+# "met" or "miss" for a value against a bound; a value on the bound
+# meets max and min, never below
+proc sizing::verdict {value relation bound} {
+    switch -- $relation {
+        max     {set met [expr {$value <= $bound}]}
+        min     {set met [expr {$value >= $bound}]}
+        below   {set met [expr {$value < $bound}]}
+        default {error "unknown relation $relation"}
+    }
+    return [expr {$met ? "met" : "miss"}]
+}
+
+# Worst absolute residual over the rows of a tempco table, as
+# {process residual}
+proc sizing::worst_residual {rows} {
+    set values {}
+    foreach row $rows {
+        dict set values [lindex $row 0] [expr {abs([lindex $row 1])}]
+    }
+    set process [extreme max $values]
+    return [list $process [dict get $values $process]]
 }
 
 # Key of the largest or least value of a dict
@@ -266,4 +291,60 @@ proc sizing::extreme {which values} {
         error "extreme is max or min, not $which"
     }
     return $best
+}
+
+# Generated sizes file, one key a line in order
+proc sizing::write_sizes {path sizes} {
+    set text "# [string repeat = 75]\n"
+    append text "# sizes.tcl  Sizes chosen by make size (generated)\n"
+    append text "# [string repeat = 75]\n\n"
+    append text "# Written by sizing/size.tcl from its runs under build/sizing; rerun\n"
+    append text "# make size rather than edit.\n\n"
+    set width [tcl::mathfunc::max {*}[lmap key [dict keys $sizes] {string length $key}]]
+    foreach key [lsort [dict keys $sizes]] {
+        set value [dict get $sizes $key]
+        if {[string is double -strict $value] && ![string is integer -strict $value]} {
+            set value [format %.6g $value]
+        }
+        append text [format "set %-*s %s\n" [expr {$width + 7}] "sizes($key)" $value]
+    }
+    write_text $path $text
+}
+
+# ---------------------------------------------------------------------------
+# Printing
+# ---------------------------------------------------------------------------
+
+# A titled table with aligned columns; each row is a list of values and
+# formats a list of format strings, one a column
+proc sizing::table {title headers formats rows} {
+    set cells [list $headers]
+    foreach row $rows {
+        if {[llength $row] != [llength $formats]} {
+            error "row \"$row\" has [llength $row] values for [llength $formats] columns"
+        }
+        lappend cells [lmap value $row format $formats {format $format $value}]
+    }
+    set widths {}
+    foreach header $headers {
+        lappend widths 0
+    }
+    foreach row $cells {
+        set index 0
+        foreach cell $row {
+            lset widths $index [expr {max([lindex $widths $index], [string length $cell])}]
+            incr index
+        }
+    }
+    set text "$title\n"
+    set index 0
+    foreach row $cells {
+        set line [lmap cell $row width $widths {format "%-*s" $width $cell}]
+        append text "  [string trimright [join $line {  }]]\n"
+        if {$index == 0} {
+            append text "  [join [lmap width $widths {string repeat - $width}] {  }]\n"
+        }
+        incr index
+    }
+    return $text
 }

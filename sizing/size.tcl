@@ -1,0 +1,233 @@
+# ===========================================================================
+# size.tcl  Sizes the ring and its reference, prints the choice
+# ===========================================================================
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here spice.tcl]
+source [file join $here ring.tcl]
+source [file join $here reference.tcl]
+
+if {[info exists env(SIZING_JOBS)]} {
+    set sizing::jobs $env(SIZING_JOBS)
+}
+
+# ---------------------------------------------------------------------------
+# Targets
+# ---------------------------------------------------------------------------
+
+set targets [dict create \
+    level          1.15 \
+    first_slope    -1.0 \
+    slopes         {-0.5 -0.75 -1.0 -1.25 -1.5} \
+    residual_c     0.75 \
+    highest_v      1.30 \
+    above_zero_tc  0.2 \
+    line_mv        3.0 \
+    settle_us      5.0 \
+    reference_ua   1.7 \
+    resistor_um2   3000]
+
+set temperatures {0 10 20 30 40 50 60 70 80 90}
+
+# ---------------------------------------------------------------------------
+# Checks against the targets
+# ---------------------------------------------------------------------------
+
+# ---------------------------------------------------------------------------
+# Ring on the reference
+# ---------------------------------------------------------------------------
+
+# The ring on a rail that follows the reference's VREF at each process
+# and temperature, from the reference's own sweep at that process
+proc ring_on_reference {choice curves processes} {
+    global temperatures
+    set candidate [dict get $choice candidate]
+    set stages [dict get $choice stages]
+    set runs {}
+    set expected {}
+    foreach process $processes {
+        set rails [lmap temperature $temperatures {dict get $curves $process $temperature}]
+        set table [dict get $choice tables [expr {$process in {tt ss ff} ? $process : "tt"}]]
+        set slowest 0.0
+        foreach temperature {0 90} rail [list [lindex $rails 0] [lindex $rails end]] {
+            set slowest [expr {max($slowest, [dict get [sizing::ring::predict \
+                [sizing::ring::point $table $temperature $rail] $stages \
+                [dict get $candidate order] $rail [dict get $choice factors]] period_ns])}]
+        }
+        dict set expected $process [expr {1.5 * $slowest}]
+        lappend runs reference/ring/$process [sizing::ring::tempco_deck $candidate $stages \
+            $process $rails [dict get $expected $process]]
+    }
+    set logs [sizing::run_all $runs]
+    set rows {}
+    foreach process $processes {
+        set rails [lmap temperature $temperatures {dict get $curves $process $temperature}]
+        set points [sizing::ring::tempco_points $rails [dict get $expected $process]]
+        lassign [sizing::ring::transient_results [dict get $logs reference/ring/$process] $points] \
+            periods currents
+        lappend rows [list $process [sizing::residual $temperatures $periods] \
+            [lindex $periods 0] [lindex $periods end] \
+            [expr {([lindex $rails end] - [lindex $rails 0]) / 90.0 * 1e3}]]
+    }
+    return $rows
+}
+
+# Ring current at ff and -40 C on the reference's rail there
+proc ring_current_cold {choice rail} {
+    set candidate [dict get $choice candidate]
+    set stages [dict get $choice stages]
+    set predicted [sizing::ring::predict [sizing::ring::point [dict get $choice tables ff] -40 $rail] \
+        $stages [dict get $candidate order] $rail [dict get $choice factors]]
+    lassign [sizing::ring::transients ring/cold $candidate $stages ff \
+        [list [list -40 $rail [dict get $predicted period_ns]]]] periods currents
+    return [list [lindex $periods 0] [lindex $currents 0]]
+}
+
+# ---------------------------------------------------------------------------
+# Run
+# ---------------------------------------------------------------------------
+
+set started [clock seconds]
+set report ""
+proc say {text} {
+    global report
+    puts -nonewline $text
+    flush stdout
+    append report $text
+}
+
+# ring at the first slope, for its budget
+set choice [sizing::ring::choose [dict get $targets level] [dict get $targets first_slope]]
+set candidate [dict get $choice candidate]
+set stages [dict get $choice stages]
+set factors [dict get $choice factors]
+
+say [sizing::table "Ring candidates, five stages: stage delay at tt 27 C on [dict get $targets level] V,\
+current at ff -40 C on [format %.3f [dict get $choice cold_rail]] V\
+(budget [dict get $choice budget_ua] uA, candidates kept at [format %.2f [expr {[dict get $choice budget_ua] * $sizing::ring::budget_share}]] uA)" \
+    {candidate "stage ns" "tt uA" "ff_m40 uA"} {%s %.2f %.2f %.2f} \
+    [lmap row [dict get $choice survey] {list [dict get $row label] [dict get $row stage_ns] \
+        [dict get $row tt_current_ua] [dict get $row current_ua]}]]
+say "\nCalibration ring [sizing::ring::label [lindex [sizing::ring::calibration_ring] 0]],\
+[lindex [sizing::ring::calibration_ring] 1] stages: delay factor [format %.3f [dict get $factors delay]],\
+charge factor [format %.3f [dict get $factors charge]]\n\n"
+
+say [sizing::table "NAND input order, transient at tt 27 C" {order "period ns"} {%s %.2f} \
+    [lmap {order period} [dict get $choice orders] {list "A next to [string toupper $order]" $period}]]
+say "\nChosen ring: [sizing::ring::label $candidate], $stages stages\n\n"
+
+set rows {}
+foreach {name corner} {confirm_tt "tt 27 C" confirm_ff "ff -40 C"} {
+    set row [dict get $choice $name]
+    lappend rows [list $corner [dict get $row predicted] [dict get $row period] \
+        [sizing::ring::error_pct [dict get $row period] [dict get $row predicted]] \
+        [dict get $row predicted_current] [dict get $row current]]
+}
+say [sizing::table "Chosen ring, prediction against transient" \
+    {corner "predicted ns" "transient ns" "error %" "predicted uA" "transient uA"} \
+    {%s %.2f %.2f %+.2f %.2f %.2f} $rows]
+say "\n"
+
+say [sizing::table "Chosen stages: inverter drive currents and node capacitance (inverter into inverter)" \
+    {process "temp C" "rail V" "Ieff n uA" "Ieff p uA" "node fF"} {%s %g %.2f %.3f %.3f %.2f} \
+    [sizing::ring::device_rows $choice {1.0 1.15 1.3} {-40 27 125}]]
+say "\n"
+
+# rail slope
+set slope_rows [sizing::ring::slope_study $choice [dict get $targets slopes]]
+lassign [sizing::ring::best_slope $slope_rows] slope slope_residual
+say [sizing::table "Two-point residual over 0 to 90 C on a rail of [dict get $targets level] V at 27 C falling with the slope" \
+    {process "slope mV/K" "residual C" "period change %"} {%s %+.2f %+.3f %+.2f} $slope_rows]
+say "\nRail slope: $slope mV/K, worst residual [format %.3f $slope_residual] C by interpolation\n\n"
+
+lassign [sizing::ring::zero_tc_rail $choice] zero_tc rails changes
+say [sizing::table "Ring period change from 115 to 125 C at ff" {"rail V" "change %"} {%.2f %+.3f} \
+    [lmap rail $rails change $changes {list $rail $change}]]
+say "\nZero-temperature-coefficient rail at ff 125 C: [format %.3f $zero_tc] V\n\n"
+
+# reference
+set reference [sizing::reference::choose [dict get $targets level] $slope]
+set figures [sizing::reference::report $reference]
+say [sizing::reference::format_report $figures]
+say "\n"
+
+set processes {tt ss ff sf fs}
+set curves [sizing::reference::vref_curves $reference $processes $temperatures]
+set together [ring_on_reference $choice $curves {tt ss ff}]
+say [sizing::table "Ring on the reference's rail, 0 to 90 C in 10 C steps" \
+    {process "residual C" "period 0 C ns" "period 90 C ns" "rail slope mV/K"} \
+    {%s %+.3f %.2f %.2f %+.3f} $together]
+say "\n"
+
+# ---------------------------------------------------------------------------
+# Budgets
+# ---------------------------------------------------------------------------
+
+set cold_rail [sizing::reference::vref_at $reference ff -40]
+lassign [ring_current_cold $choice $cold_rail] cold_period cold_current
+set hot_rail [sizing::reference::vref_at $reference ff 125]
+lassign [sizing::worst_residual $together] residual_process residual
+set highest [sizing::reference::highest $figures]
+
+set rows {}
+lappend rows [list "two-point residual, worst ($residual_process)" [format %.3f $residual] \
+    "at most [dict get $targets residual_c] C" [sizing::verdict $residual max [dict get $targets residual_c]]]
+foreach row [sizing::reference::slope_rows $figures] {
+    lassign $row process value
+    lappend rows [list "dVREF/dT at $process" [format %+.3f $value] "below 0 mV/K" [sizing::verdict $value below 0]]
+}
+lappend rows [list "VREF at its highest corner ([lindex $highest 0])" [format %.4f [lindex $highest 1]] \
+    "at most [dict get $targets highest_v] V" [sizing::verdict [lindex $highest 1] max [dict get $targets highest_v]]]
+set bound [expr {$zero_tc + [dict get $targets above_zero_tc]}]
+lappend rows [list "VREF at ff 125 C against [format %.3f $zero_tc] V + [dict get $targets above_zero_tc] V" \
+    [format %.4f $hot_rail] "at least [format %.3f $bound] V" [sizing::verdict $hot_rail min $bound]]
+foreach row [sizing::reference::line_rows $figures] {
+    lassign $row corner value
+    lappend rows [list "VREF change over VDD 1.62 to 1.98 V at $corner" [format %.3f $value] \
+        "at most [dict get $targets line_mv] mV" [sizing::verdict $value max [dict get $targets line_mv]]]
+}
+foreach row [sizing::reference::margin_rows $figures] {
+    lassign $row corner device value
+    lappend rows [list "VDS margin of $device at $corner, VDD 1.62 V" [format %.3f $value] \
+        "above 0 V" [sizing::verdict $value min 1e-12]]
+}
+set settle [sizing::reference::settle_us $figures]
+lappend rows [list "VREF 1 % time from EN at ss -40 C" [format %.3f $settle] \
+    "within the [dict get $targets settle_us] us start-up budget" [sizing::verdict $settle max [dict get $targets settle_us]]]
+lappend rows [list "ring current at ff -40 C on [format %.3f $cold_rail] V" [format %.3f $cold_current] \
+    "at most [dict get $choice budget_ua] uA" [sizing::verdict $cold_current max [dict get $choice budget_ua]]]
+foreach row [sizing::reference::current_rows $figures] {
+    lassign $row corner value
+    lappend rows [list "bias and reference current at $corner" [format %.3f $value] \
+        "at most [dict get $targets reference_ua] uA" [sizing::verdict $value max [dict get $targets reference_ua]]]
+}
+set area [sizing::reference::resistor_area $figures]
+lappend rows [list "bias and reference resistor area" [format %.0f $area] \
+    "at most [dict get $targets resistor_um2] um2" [sizing::verdict $area max [dict get $targets resistor_um2]]]
+say [sizing::table "Targets" {figure value target verdict} {%s %s %s %s} $rows]
+say "\n"
+
+# ---------------------------------------------------------------------------
+# Output
+# ---------------------------------------------------------------------------
+
+set sizes [dict create \
+    ring_stages           $stages \
+    ring_length           [dict get $candidate length] \
+    ring_wn               [dict get $candidate wn] \
+    ring_wp               [dict get $candidate wp] \
+    ring_nand_wn          [dict get $candidate nand_wn] \
+    ring_nand_wp          [dict get $candidate nand_wp] \
+    ring_nand_order       [dict get $candidate order] \
+    ring_period_tt_ns     [dict get $choice confirm_tt predicted] \
+    ring_rail_tt          [dict get $targets level] \
+    rail_slope_mv_k       $slope]
+dict for {key value} [sizing::reference::sizes $reference] {
+    dict set sizes $key $value
+}
+set root [file dirname $here]
+sizing::write_sizes [file join $here sizes.tcl] $sizes
+exec tclsh [file join $root xschem sense_osc ring.tcl]
+
+say "Wrote sizing/sizes.tcl and xschem/sense_osc/ring.sch in [expr {[clock seconds] - $started}] s\n"
+sizing::write_text [file join $sizing::build report.txt] $report
