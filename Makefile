@@ -16,7 +16,7 @@ CONFIGS   := signoff/apuring.toml
 timed = ( start=$$(date +%s); $(2); status=$$?; \
 	echo "time $(1): $$(( $$(date +%s) - start )) s"; exit $$status )
 
-.PHONY: all layout netlists benches test signoff check pending review clean
+.PHONY: all layout netlists benches test signoff check pending review size clean
 
 all: layout netlists benches signoff
 
@@ -36,6 +36,14 @@ build/layout/.stamp: $(LIBRARY) layout/instances.tcl layout/fixtures.tcl layout/
 # ---------------------------------------------------------------------------
 
 include xschem/netlist.mk
+
+# ---------------------------------------------------------------------------
+# Sizing, outside CI
+# ---------------------------------------------------------------------------
+
+# Rewrites sizing/sizes.tcl and xschem/sense_osc/ring.sch, both committed
+size:
+	@$(call timed,size,$(TCLSH) sizing/size.tcl)
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

@@ -237,4 +237,31 @@ test interpolate-outside "a rail outside the sweep fails" -body {
     sizing::ring::point {} 27 1.5
 } -returnCodes error -match glob -result {rail 1.5 V is outside*}
 
+# ---------------------------------------------------------------------------
+# Prediction against a transient
+# ---------------------------------------------------------------------------
+
+# The ring schematic as netlisted by make netlists, at the sizes that
+# make size chose, against the period that the sizing predicted for it
+test confirm-period "predicted period of the chosen ring within 10 % of a transient" -body {
+    source [file join $root sizing sizes.tcl]
+    set netlist [file join $root build xschem sense_osc ring.spice]
+    if {![file readable $netlist]} {
+        error "missing $netlist: run make netlists"
+    }
+    set rail $sizes(ring_rail_tt)
+    set predicted $sizes(ring_period_tt_ns)
+    set point [list 27 $rail $predicted]
+    set deck "* chosen ring at tt\n[sizing::models tt]\n.include $netlist\n"
+    append deck "vr vr 0 $rail\nvst start 0 pwl(0 0 1n 0 1.1n 1.8)\nxring start y vr 0 ring\n"
+    append deck ".options method=gear reltol=1e-4\n"
+    append deck [sizing::ring::transient_control [list $point] y]
+    append deck ".end\n"
+    set log [sizing::run confirm $deck]
+    lassign [sizing::ring::transient_results $log [list $point]] periods
+    set error [sizing::ring::error_pct [lindex $periods 0] $predicted]
+    puts "ring period [format %.2f [lindex $periods 0]] ns against [format %.2f $predicted] ns predicted, [format %+.2f $error] %"
+    expr {abs($error) <= 10.0}
+} -result 1
+
 cleanupTests

@@ -10,10 +10,11 @@ CELL_VIEWS  := $(wildcard xschem/apuring/*.sym xschem/apuring/*.sch) xschem/xsch
 WRAPPERS    := $(wildcard xschem/signoff/*.sch)
 NETLISTS    := $(patsubst xschem/signoff/%.sch,build/xschem/%.spice,$(WRAPPERS))
 DECKS       := $(patsubst benches/%.sch,build/benches/%.spice,$(wildcard benches/*.sch))
+BLOCK       := $(patsubst xschem/sense_osc/%.sch,build/xschem/sense_osc/%.spice,$(wildcard xschem/sense_osc/*.sch))
 
 .PHONY: wrappers
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(BLOCK)
 
 benches: $(DECKS)
 
@@ -28,3 +29,8 @@ build/xschem/%.spice: xschem/signoff/%.sch xschem/signoff/%.sym $(CELL_VIEWS)
 
 build/benches/%.spice: benches/%.sch $(wildcard xschem/signoff/*.sym) xschem/xschemrc
 	@$(XSCHEM_SIM) -o build/benches -N $*.spice $< || { rm -f $@; false; }
+
+# Parts of the sensing oscillator, sized by sizing/sizes.tcl
+build/xschem/sense_osc/%.spice: xschem/sense_osc/%.sch xschem/sense_osc/%.sym sizing/sizes.tcl $(CELL_VIEWS) $(wildcard xschem/sense_osc/*.sym)
+	@mkdir -p $(@D)
+	@$(XSCHEM_LVS) -o $(@D) -N $*.spice $< || { rm -f $@; false; }
