@@ -50,6 +50,18 @@ N -80 -120 -80 -100 {lab=0}
 C {gnd.sym} -80 -100 0 0 {name=l16 lab=0}
 N 60 -180 80 -180 {lab=nand_out}
 C {lab_pin.sym} 80 -180 2 0 {name=l17 lab=nand_out}
+C {signoff/nand_stage_n0p84x1p8_p0p84x1p8_y.sym} 240 -180 0 0 {name=xnand_y}
+N 180 -180 160 -180 {lab=sweep}
+C {lab_pin.sym} 160 -180 0 0 {name=l30 lab=sweep}
+N 180 -160 160 -160 {lab=start}
+C {lab_pin.sym} 160 -160 0 0 {name=l31 lab=start}
+N 180 -140 160 -140 {lab=vreg}
+C {lab_pin.sym} 160 -140 0 0 {name=l32 lab=vreg}
+N 180 -120 160 -120 {lab=0}
+N 160 -120 160 -100 {lab=0}
+C {gnd.sym} 160 -100 0 0 {name=l33 lab=0}
+N 300 -180 320 -180 {lab=nand_y_out}
+C {lab_pin.sym} 320 -180 2 0 {name=l34 lab=nand_y_out}
 C {signoff/inv_stage_n0p42x1p8_p1x1p8.sym} 0 0 0 0 {name=xshape}
 N -60 0 -80 0 {lab=drive}
 C {lab_pin.sym} -80 0 0 0 {name=l18 lab=drive}
@@ -94,18 +106,22 @@ set half = \\"$&half\\"
 * A failed meas leaves its vector as it was, so each one starts at -1
 * and a value still below zero stops the run.
 dc vsweep 0 $rail 1m
-let inv_switch  = -1
-let nand_switch = -1
-meas dc inv_switch  when v(inv_out)=v(sweep)
-meas dc nand_switch when v(nand_out)=v(sweep)
-if inv_switch < 0 | nand_switch < 0
+let inv_switch    = -1
+let nand_switch   = -1
+let nand_y_switch = -1
+meas dc inv_switch    when v(inv_out)=v(sweep)
+meas dc nand_switch   when v(nand_out)=v(sweep)
+meas dc nand_y_switch when v(nand_y_out)=v(sweep)
+if inv_switch < 0 | nand_switch < 0 | nand_y_switch < 0
   echo \\"Error: a stage never crossed its input in the sweep\\"
   quit 1
 end
-let inv_threshold  = inv_switch / $rail
-let nand_threshold = nand_switch / $rail
+let inv_threshold    = inv_switch / $rail
+let nand_threshold   = nand_switch / $rail
+let nand_threshold_y = nand_y_switch / $rail
 echo \\"inv_threshold = $&inv_threshold\\"
 echo \\"nand_threshold = $&nand_threshold\\"
+echo \\"nand_threshold_y = $&nand_threshold_y\\"
 
 * stage delay
 tran 10p 24n

@@ -54,14 +54,27 @@ VSS      supply     ground, nfet bodies
 2.3 nand_stage
 --------------
 
-``apuring::nand_stage -wn W -wp W -ln L -lp L`` draws a NAND2 whose nfet stack has A next to VSS and START next to Y, with both pfets in parallel. START is a metal1 pin inside the cell, on the pin row. It is driven from 1.8 V logic, which the thin-oxide gates tolerate. The ports are A, START, Y, VREG and VSS, in that order.
+``apuring::nand_stage -wn W -wp W -ln L -lp L ?-order vss|y?`` draws a NAND2 with its two nfets in series and both pfets in parallel, and returns the cell's width. START is a metal1 pin inside the cell. It is driven from 1.8 V logic, which the thin-oxide gates tolerate. The ports are A, START, Y, VREG and VSS, in that order. ``apuring::nand_stage_name`` gives the cell name for the same options.
 
-A's gates share their right edge and START's gates their left edge, so the node between the nfets is 0.28 um long and the pfet drain between the gates is one contact column, whatever ln and lp. The nfet drain beyond START's gate keeps 0.39 um of clearance for START's contact pad, so below ln 0.335 um it is longer than the contact pitch by the difference.
+The option -order sets which input's nfet sits next to which end of the stack, as in the table below. The default is vss, which is the stage as first drawn, so cells drawn without the option keep their names. Cells of the y order end in _y.
+
+=======  ===========  =========  ==============================================================
+Order    Next to VSS  Next to Y  START pad on metal1
+=======  ===========  =========  ==============================================================
+vss      A            START      on the right gate, on the pin row
+y        START        A          at the left gate, 0.295 to 0.555 um above the pin row's centre
+=======  ===========  =========  ==============================================================
+
+The y order is the one meant for the sensing oscillator's ring. In the vss order START's nfet joins the node between the nfets to Y while START is high, so that node is charged and discharged with Y every period. In the y order START's nfet holds it at VSS instead. The extracted five-stage ring of section 7.2 runs at 24.67 ns in the y order against 26.85 ns in the vss order at tt, on 4.83 uA against 4.94 uA, so the charge drawn in a period falls from 133 fC to 119 fC.
+
+Both orders use the same gate columns and diffusion, and only the inputs trade gates. The left gate shares its right edge with the node between the nfets and the right gate its left edge, so that node is 0.28 um long and the pfet drain between the gates is one contact column, whatever ln and lp. The nfet drain beyond the right gate keeps 0.39 um of clearance for that gate's contact pad, so below ln 0.335 um it is longer than the contact pitch by the difference. In the y order, A runs on metal1 along the pin row from its pin to the right gate's contact, over START's contact on the left gate, and START's li rises from there to its pad above A's metal1. A, Y, the rails and the width are the same in both orders, so either stage abuts the same inverter stages.
+
+The two orders are different netlists, so the y order has a schematic and symbol of its own, nand_stage_y in xschem/apuring. wrappers.tcl uses it for every sign-off cell drawn with -order y, including the NAND stage of a ring.
 
 2.4 Option limits
 -----------------
 
-Each option must be on the 5 nm grid and within the limits in this table. Values outside stop the procedure with an error that names the option.
+Each size must be on the 5 nm grid and within the limits in this table, and the NAND stage's order must be vss or y. Values outside stop the procedure with an error that names the option.
 
 =======  =======  =======  ==============================================
 Option   Least    Most     Reason
@@ -75,7 +88,7 @@ lp       0.35     20       pfet_01v8_lvt model range (no model below 0.35)
 2.5 ring
 --------
 
-``apuring::ring -stages K -nand {OPTIONS} -inverter {OPTIONS}`` places one NAND stage and K-1 inverter stages side by side as subcells, Y on A, and returns the ring's width and height. K must be odd, from 3 to 31, so that the ring inverts. The stage cells are named by their sizes and drawn unless they exist. The last Y runs back to the NAND's A on a metal2 line over the pin row, with a via on each end pin, and the metal2 line carries the Y port. The rails and START are copied to metal1 in the ring's top level for its ports, START, Y, VREG and VSS in that order. ``apuring::ring_name`` gives the cell name.
+``apuring::ring -stages K -nand {OPTIONS} -inverter {OPTIONS}`` places one NAND stage and K-1 inverter stages side by side as subcells, Y on A, and returns the ring's width and height. K must be odd, from 3 to 31, so that the ring inverts. The stage cells are named by their sizes and drawn unless they exist. The last Y runs back to the NAND's A on a metal2 line over the pin row, with a via on each end pin, and the metal2 line carries the Y port. The rails and START are copied to metal1 in the ring's top level for its ports, START, Y, VREG and VSS in that order. The NAND options may include -order, which the ring passes to the stage and which moves the top-level START pad with it. ``apuring::ring_name`` gives the cell name, which carries the NAND stage's name and so its _y.
 
 3 Tap ring and transistor
 =========================
@@ -324,7 +337,7 @@ The tub of the nine-stage instance adds 51.0 fF from VREG to SUB in signoff's ex
 
 The sign-off instances are listed in layout/instances.tcl, drawn by layout/signoff_cells.tcl, and judged by ``signoff run signoff/apuring.toml``. The stage sizes are starting values toward a slow ring from few stages with long channels, and the sizing scripts will move them. A tap ring is signed off around a transistor whose body it ties, drawn by guarded_mos in layout/fixtures.tcl with 0.4 um of clearance, because an LVS of a ring alone would compare nothing.
 
-The instances are listed in this table, with the areas of that run.
+The instances are listed in this table, with the areas of the run named in section 7.1.
 
 ===============================================================================  =============  ========================================  ==========
 Cell                                                                             Procedure      Sizes (um)                                Area (um2)
@@ -342,16 +355,20 @@ nand_stage_n0p42x0p15_p0p42x0p35                                                
 nand_stage_n1p5x0p5_p2x0p5                                                       nand_stage     widest                                    13.0
 nand_stage_n0p84x4_p0p84x0p5                                                     nand_stage     ln 4.0, lp 0.5                            54.3
 nand_stage_n0p84x0p5_p0p84x4                                                     nand_stage     ln 0.5, lp 4.0                            54.3
+nand_stage_n0p84x1p8_p0p84x1p8_y                                                 nand_stage     order y, wn 0.84, wp 0.84, L 1.8          28.4
+nand_stage_n0p42x0p35_p0p42x0p35_y                                               nand_stage     order y, smallest with equal lengths      11.3
+nand_stage_n1p5x0p5_p2x0p5_y                                                     nand_stage     order y, widest                           13.0
+ring_k5_nand_stage_n0p84x1p8_p0p84x1p8_y_inv_stage_n0p42x1p8_p1x1p8              ring           order y stage and the inverter, k 5       92.8
 tap_ring_p0p41_nfet_1x0p5                                                        guarded_mos    p ring 0.41, nfet W 1.0 L 0.5, body VSS   10.2
 tap_ring_p0p25_nfet_0p42x0p15                                                    guarded_mos    p ring 0.25, nfet W 0.42 L 0.15           5.9
 tap_ring_n0p41_pfet_1x0p5                                                        guarded_mos    n ring 0.41, pfet W 1.0 L 0.5, well VREG  16.2
 tap_ring_n0p25_pfet_0p42x0p35                                                    guarded_mos    n ring 0.25, pfet W 0.42 L 0.35           13.4
 tap_ring_n1_pfet_2x1                                                             guarded_mos    n ring 1.0, pfet W 2.0 L 1.0              33.7
-matched_pair_nfet_01v8_abba_u2_w2_l1                                             matched_pair   OTA input pair, abba, 2 units, W 2 L 1    72.4
-matched_pair_pfet_01v8_abab_u1_w1p08_l0p25                                       matched_pair   abab, 1 unit, least W and L               27.0
-mirror_pfet_01v8_1to1_u2_w2_l2                                                   mirror         OTA load, 1:1, 2 units, W 2 L 2           139.4
-mirror_nfet_01v8_1to4_u1_w2_l2                                                   mirror         bias, 1:4, 1 unit, W 2 L 2                142.9
-mirror_nfet_01v8_lvt_1to3_u2_w1p08_l0p25                                         mirror         1:3, 2 units, least W and L               45.9
+matched_pair_nfet_01v8_abba_u2_w2_l1                                             matched_pair   OTA input pair, abba, 2 units, W 2 L 1    72.6
+matched_pair_pfet_01v8_abab_u1_w1p08_l0p25                                       matched_pair   abab, 1 unit, least W and L               27.1
+mirror_pfet_01v8_1to1_u2_w2_l2                                                   mirror         OTA load, 1:1, 2 units, W 2 L 2           139.6
+mirror_nfet_01v8_1to4_u1_w2_l2                                                   mirror         bias, 1:4, 1 unit, W 2 L 2                143.1
+mirror_nfet_01v8_lvt_1to3_u2_w1p08_l0p25                                         mirror         1:3, 2 units, least W and L               46.0
 moscap_array_4x4_n6x2p5                                                          moscap_array   4 by 4 gates, W 6 L 2.5, nominal 1998 fF  349.1
 dnw_ring_0p41_ring_k9_nand_stage_n0p84x1p8_p0p84x1p8_inv_stage_n0p42x1p8_p1x1p8  isolated_ring  k 9 ring row in its tub, taps 0.41        883.7
 dnw_ring_0p25_ring_k3_nand_stage_n0p84x1p8_p0p84x1p8_inv_stage_n0p42x1p8_p1x1p8  isolated_ring  k 3 ring row in its tub, taps 0.25        523.1
@@ -363,43 +380,48 @@ The cells are judged at the seven corners of the library's limits and at five mo
 7.1 Stage figures
 -----------------
 
-The stage bench (benches/stage.sch) runs on the extracted stages with the rail fixed at 1.15 V and START at VDD. The thresholds come from a DC sweep of each stage's input, and the delay is the mean of the rising and falling delays at half the rail of an inverter that drives one inverter and is driven by one. The figures in this table, and those of sections 7.2 to 7.5, are those of ``signoff run signoff/apuring.toml`` (signoff 1.6c, 2026-12-24, SIGNOFF PASS), on netlists extracted with "c" parasitics.
+The stage bench (benches/stage.sch) runs on the extracted stages with the rail fixed at 1.15 V and START at VDD. The thresholds come from a DC sweep of each stage's input, and the delay is the mean of the rising and falling delays at half the rail of an inverter that drives one inverter and is driven by one. The figures in this table, and those of sections 7.2 to 7.5, are those of ``signoff run signoff/apuring.toml`` after the NAND stages with A next to Y were added (signoff 1.6c, 2026-12-24, SIGNOFF PASS), on netlists extracted with "c" parasitics.
 
 ==================  ==================  ========  =========  ==========  ======================================
 Row                 Limit               tt        Least      Greatest    Status
 ==================  ==================  ========  =========  ==========  ======================================
 inv_threshold       0.40 to 0.60        0.496     0.402      0.594       met, least sf_m40, greatest fs_125
 nand_threshold      0.35 to 0.65        0.464     0.389      0.529       met, least sf_m40, greatest fs_125
+nand_threshold_y    0.35 to 0.65        0.466     0.389      0.540       met, least sf_m40, greatest fs_125
 stage_delay         stretch, no limit   2211 ps   1664 ps    2946 ps     measured, least ff_m40, greatest ss_125
 ==================  ==================  ========  =========  ==========  ======================================
 
 The inverter's threshold rises with temperature at every process corner, by about 0.05 of the rail from -40 °C to 125 °C, and the mixed corners move it by about 0.07 either way. Together they use 0.19 of the row's 0.20 window, so the pfet was widened from 0.84 um to 1.0 um to centre it. At 0.84 um the threshold was 0.398 at sf_m40 (schematic, ngspice), just below the row.
+
+The NAND stage with A next to Y (nand_threshold_y) switches slightly higher than the vss order, by 0.002 of the rail at tt and 0.011 at fs_125, because START's nfet now sits in the source of A's nfet.
 
 The stage delay rises with temperature at the 1.15 V rail, so ss_125 and not ss_m40 is the slowest corner. As a check of the bench's delay, a hand estimate at tt, 27 °C from the devices' mean drive currents (11.4 uA nfet, 6.4 uA pfet) and the load inverter's gate capacitance (16.6 fF with 0.84 um pfets) gave 0.84 ns falling and 1.49 ns rising. The same cells driven by a 10 ps step simulated at 0.80 ns and 1.50 ns. The bench's larger figure (1.88 ns on the schematic at 0.84 um pfets) comes from its shaped input edge, whose 20 to 80 % times are 0.77 ns and 1.54 ns.
 
 7.2 Ring row
 ------------
 
-The ring bench (benches/ring.sch) runs the extracted five-stage ring on a rail fixed at 1.15 V, raises START at 1 ns, and times the ring's output at half the rail from its third to its eighth rising edge. The current is the rail's charge over the same five periods, divided by their time. The figures are given in this table.
+The ring bench (benches/ring.sch) runs the two extracted five-stage rings, with the NAND stage in the vss and in the y order, each on its own rail source fixed at 1.15 V. It raises START at 1 ns and times each ring's output at half the rail from its third to its eighth rising edge. The current is the rail's charge over the same five periods, divided by their time. The figures are given in this table.
 
-==========  ==========  ============
-Corner      Period      Current
-==========  ==========  ============
-tt          26.85 ns    4.94 uA
-tt_m40      24.91 ns    4.97 uA
-tt_125      29.22 ns    4.97 uA
-ss_m40      31.38 ns    3.73 uA
-ss_125      34.63 ns    4.00 uA
-ff_m40      20.64 ns    6.33 uA
-ff_125      25.25 ns    6.05 uA
-sf_m40      30.72 ns    3.71 uA
-sf_125      30.83 ns    4.40 uA
-fs_m40      23.11 ns    5.80 uA
-fs_125      29.30 ns    5.34 uA
-ff_125_lv   25.21 ns    6.03 uA
-==========  ==========  ============
+==========  ============  ============  ============  ============  =============
+Corner      Period, vss   Current, vss  Period, y     Current, y    Period change
+==========  ============  ============  ============  ============  =============
+tt          26.85 ns      4.94 uA       24.67 ns      4.83 uA       -8.1 %
+tt_m40      24.91 ns      4.97 uA       22.60 ns      4.90 uA       -9.2 %
+tt_125      29.22 ns      4.97 uA       27.23 ns      4.83 uA       -6.8 %
+ss_m40      31.38 ns      3.73 uA       28.21 ns      3.68 uA       -10.1 %
+ss_125      34.62 ns      4.00 uA       32.13 ns      3.88 uA       -7.2 %
+ff_m40      20.64 ns      6.33 uA       18.88 ns      6.23 uA       -8.6 %
+ff_125      25.25 ns      6.05 uA       23.63 ns      5.89 uA       -6.4 %
+sf_m40      30.71 ns      3.71 uA       27.37 ns      3.68 uA       -10.9 %
+sf_125      30.83 ns      4.40 uA       28.43 ns      4.29 uA       -7.8 %
+fs_m40      23.11 ns      5.80 uA       21.30 ns      5.67 uA       -7.8 %
+fs_125      29.30 ns      5.34 uA       27.57 ns      5.17 uA       -5.9 %
+ff_125_lv   25.21 ns      6.03 uA       23.70 ns      5.87 uA       -6.0 %
+==========  ============  ============  ============  ============  =============
 
-The same bench on the schematic (``signoff sim signoff/apuring.toml ring --corner tt --schematic``) gives 23.12 ns and 4.94 uA, which agrees with the review deck benches/review/stage/ring_start.sp (23.1 ns). The schematic's LVS netlist carries no drain areas, so its runs leave out the junction capacitance, and the extracted ring is 16 % slower. As a check of the current, C·V·f at tt gives 115 fF switched each period, 23 fF a node, against about 22 fF of gate capacitance of the next stage (Cox of about 8.6 fF/um2 over 1.42 um by 1.8 um) with the drains and wiring on top. A current at the 15 uA row's share for the ring is the sizing scripts' work, not this instance's.
+The y order shortens the period by 5.9 to 10.9 % over the corners, most at sf_m40 and least at fs_125, and draws 0.6 to 3.2 % less current. The charge drawn in a period falls by 8.4 to 11.5 %, by 13.4 fC at tt. As a check of that figure, START's nfet has about 13 fF of gate capacitance (Cox of about 8.6 fF/um2 over 0.84 um by 1.8 um), and in the vss order its channel swings with Y, which moves about 15 fC over the 1.15 V rail. With the second ring in the deck, the vss ring's figures moved in the fourth digit from the run before (26.850 to 26.847 ns at tt), through the shared time step.
+
+The same bench on the schematic (``signoff sim signoff/apuring.toml ring --corner tt --schematic``) gives 23.12 ns and 4.94 uA for the vss order, which agrees with the review deck benches/review/stage/ring_start.sp (23.1 ns), and 20.77 ns and 4.81 uA for the y order. The schematic's LVS netlist carries no drain areas, so its runs leave out the junction capacitance, and the extracted rings are 16 % (vss) and 19 % (y) slower. As a check of the current, C·V·f at tt gives 115 fF switched each period, 23 fF a node, against about 22 fF of gate capacitance of the next stage (Cox of about 8.6 fF/um2 over 1.42 um by 1.8 um) with the drains and wiring on top. A current at the 15 uA row's share for the ring is the sizing scripts' work, not this instance's.
 
 7.3 Tap rings
 -------------

@@ -89,7 +89,9 @@ proc isolated_ring {args} {
 
 # START and Y of the ring row copied to the top level as its ports
 proc isolated_ring_ports {nand width_row} {
-    set start [apuring::nand_start_pad [dict get $nand -ln] [dict get $nand -lp]]
+    set sizes [apuring::nand_options isolated_ring $nand 0]
+    set start [apuring::nand_start_pad [dict get $sizes ln] [dict get $sizes lp] \
+        [dict get $sizes order]]
     apuring::rect m1 {*}$start
     apuring::pin START m1 {*}$start signal input
     set y0 [expr {$::apuring::stage(ypin) - 0.13}]

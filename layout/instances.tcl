@@ -29,6 +29,16 @@ lappend apuring_instances \
     nand_stage_n0p84x4_p0p84x0p5     nand_stage {-wn 0.84 -wp 0.84 -ln 4.0 -lp 0.5} \
     nand_stage_n0p84x0p5_p0p84x4     nand_stage {-wn 0.84 -wp 0.84 -ln 0.5 -lp 4.0}
 
+# NAND stages with A next to Y, at the ring's sizes and at both width
+# limits, and the ring row that uses one
+set ring_nand_y [concat $ring_nand {-order y}]
+lappend apuring_instances \
+    nand_stage_n0p84x1p8_p0p84x1p8_y   nand_stage $ring_nand_y \
+    nand_stage_n0p42x0p35_p0p42x0p35_y nand_stage {-wn 0.42 -wp 0.42 -ln 0.35 -lp 0.35 -order y} \
+    nand_stage_n1p5x0p5_p2x0p5_y       nand_stage {-wn 1.5 -wp 2.0 -ln 0.5 -lp 0.5 -order y} \
+    ring_k5_nand_stage_n0p84x1p8_p0p84x1p8_y_inv_stage_n0p42x1p8_p1x1p8 \
+        ring [list -stages 5 -nand $ring_nand_y -inverter $ring_inverter]
+
 # Tap rings around the device whose body they tie, at the narrowest,
 # the default and a wide ring
 lappend apuring_instances \

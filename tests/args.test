@@ -69,6 +69,63 @@ foreach procedure {inv_stage nand_stage} {
 }
 
 # ---------------------------------------------------------------------------
+# NAND stack order
+# ---------------------------------------------------------------------------
+
+foreach {order verdict} {
+    vss    {*must run inside Magic*}
+    y      {*must run inside Magic*}
+    Y      {nand_stage: -order must be vss or y, got "Y"}
+    a      {nand_stage: -order must be vss or y, got "a"}
+    {}     {nand_stage: -order must be vss or y, got ""}
+    {y y}  {nand_stage: -order must be vss or y, got "y y"}
+} {
+    test nand_stage-order-[list $order] "nand_stage -order [list $order]" -body {
+        try_stage nand_stage {*}$good -order $order
+    } -match glob -result $verdict
+}
+
+test nand_stage-order-sizes "a bad size fails before a good order" -body {
+    try_stage nand_stage {*}[dict merge $good {-lp 0.3}] -order y
+} -match glob -result {nand_stage: -lp 0.3 um is outside*}
+
+test nand_stage-order-twice "-order given twice fails" -body {
+    try_stage nand_stage {*}$good -order y -order vss
+} -result {nand_stage: option "-order" given twice}
+
+test nand_stage-order-unknown "an unknown option names -order among the known" -body {
+    try_stage nand_stage {*}$good -stack y
+} -result {nand_stage: unknown option "-stack", expected -wn -wp -ln -lp -order}
+
+test inv_stage-order "the inverter has no -order" -body {
+    try_stage inv_stage {*}$good -order y
+} -result {inv_stage: unknown option "-order", expected -wn -wp -ln -lp}
+
+test ring-order "a bad NAND order names the ring and the option" -body {
+    try_stage ring -stages 5 -nand {-wn 0.84 -wp 0.84 -ln 1.8 -lp 1.8 -order top} \
+        -inverter $good
+} -result {ring: -order must be vss or y, got "top"}
+
+test ring-order-good "a ring with A next to Y passes the checks" -body {
+    try_stage ring -stages 5 -nand {-wn 0.84 -wp 0.84 -ln 1.8 -lp 1.8 -order y} \
+        -inverter $good
+} -match glob -result "*must run inside Magic*"
+
+test nand_start_pad-order "the START pad refuses an unknown order" -body {
+    try_stage nand_start_pad 1.8 1.8 x
+} -result {nand_start_pad: -order must be vss or y, got "x"}
+
+# The two pads must stay apart from A's metal1 on the pin row
+test nand_start_pad-place "the START pad sits on the right gate, or above the pin row" -body {
+    set row $apuring::stage(ypin)
+    set vss [apuring::nand_start_pad 1.8 1.8 vss]
+    set y [apuring::nand_start_pad 1.8 1.8 y]
+    list [expr {[lindex $vss 0] > 0.53 + 0.14}] \
+        [expr {[lindex $y 1] - ($row + 0.145) >= 0.14 - 1e-9}] \
+        [expr {[apuring::nand_start_pad 1.8 1.8] eq $vss}]
+} -result {1 1 1}
+
+# ---------------------------------------------------------------------------
 # Tap ring
 # ---------------------------------------------------------------------------
 
@@ -341,6 +398,31 @@ test names-stage "stage cell names follow the sizes" -body {
 test names-ring "ring cell names follow the stage count and sizes" -body {
     apuring::ring_name -stages 7 -nand {-wn 0.84 -wp 0.84 -ln 1.8 -lp 1.8} -inverter $good
 } -result ring_k7_nand_stage_n0p84x1p8_p0p84x1p8_inv_stage_n0p42x1p8_p0p84x1p8
+
+test names-order "the y order adds _y to the NAND and ring names" -body {
+    set sizes {-wn 0.84 -wp 0.84 -ln 1.8 -lp 1.8}
+    list [apuring::nand_stage_name {*}$sizes -order vss] \
+        [apuring::nand_stage_name {*}$sizes -order y] \
+        [apuring::ring_name -stages 5 -nand [concat $sizes {-order y}] -inverter $good]
+} -result {nand_stage_n0p84x1p8_p0p84x1p8 nand_stage_n0p84x1p8_p0p84x1p8_y ring_k5_nand_stage_n0p84x1p8_p0p84x1p8_y_inv_stage_n0p42x1p8_p0p84x1p8}
+
+test names-order-differ "the two orders never share a name" -body {
+    set same {}
+    foreach sizes {
+        {-wn 0.42 -wp 0.42 -ln 0.35 -lp 0.35}
+        {-wn 0.84 -wp 0.84 -ln 1.8 -lp 1.8}
+        {-wn 1.5 -wp 2.0 -ln 0.5 -lp 0.5}
+    } {
+        if {[apuring::nand_stage_name {*}$sizes] eq [apuring::nand_stage_name {*}$sizes -order y]} {
+            lappend same $sizes
+        }
+    }
+    set same
+} -result {}
+
+test names-order-bad "a name with an unknown order fails" -body {
+    try_stage nand_stage_name -wn 0.84 -wp 0.84 -ln 1.8 -lp 1.8 -order vdd
+} -result {nand_stage_name: -order must be vss or y, got "vdd"}
 
 test names-instances "sign-off instance names match their sizes" -body {
     source [file join $root layout fixtures.tcl]

@@ -92,6 +92,9 @@ set outlines {
     nand_stage_n0p84x1p8_p0p84x1p8  {0.000 0.000 4.810 5.900}
     ring_k5_nand_stage_n0p84x1p8_p0p84x1p8_inv_stage_n0p42x1p8_p1x1p8
                                     {0.000 0.000 15.730 5.900}
+    nand_stage_n0p84x1p8_p0p84x1p8_y {0.000 0.000 4.810 5.900}
+    ring_k5_nand_stage_n0p84x1p8_p0p84x1p8_y_inv_stage_n0p42x1p8_p1x1p8
+                                    {0.000 0.000 15.730 5.900}
     tap_ring_p0p41_nfet_1x0p5       {-0.810 -0.940 1.880 2.295}
     dnw_ring_0p41_ring_k9_nand_stage_n0p84x1p8_p0p84x1p8_inv_stage_n0p42x1p8_p1x1p8
                                     {-7.480 -7.480 34.130 13.380}
@@ -217,6 +220,8 @@ test height-shared "every stage has the template height" -body {
 foreach {label procedure arguments} {
     lp-0.345  inv_stage  {-wn 0.42 -wp 0.84 -ln 1.8 -lp 0.345}
     off-grid  nand_stage {-wn 0.42 -wp 0.84 -ln 1.8 -lp 1.8025}
+    order     nand_stage {-wn 0.42 -wp 0.84 -ln 1.8 -lp 1.8 -order vdd}
+    ring-order ring      {-stages 5 -nand {-wn 0.84 -wp 0.84 -ln 1.8 -lp 1.8 -order Y} -inverter {-wn 0.42 -wp 1.0 -ln 1.8 -lp 1.8}}
     missing   nand_stage {-wn 0.42 -wp 0.84 -ln 1.8}
     type      tap_ring   {-type x -box {0 0 20 10} -port VSS}
     length    mos        {-type p -w 1.0 -l 0.3}
@@ -279,6 +284,93 @@ test ring-feedback "the feedback spans the row over both end pins" -body {
     list [lindex $y 1] [expr {[lindex $y 2] < 0.53}] \
         [expr {[lindex $y 4] > [lindex $extent 0] - 0.47}]
 } -result {metal2 1 1}
+
+test ring-order "a ring with A next to Y uses the y stage and its START pad" -body {
+    set ring [fresh]
+    apuring::ring -stages 5 -nand [concat $nand_sizes {-order y}] -inverter $inverter_sizes
+    save $ring.mag
+    set handle [open $ring.mag]
+    set text [read $handle]
+    close $handle
+    set start [lsearch -inline -index 0 [ports $ring] START]
+    set pad [lmap value [apuring::nand_start_pad 1.8 1.8 y] {format %.3f $value}]
+    list [regexp -all -line {^use nand_stage_n0p84x1p8_p0p84x1p8_y } $text] \
+        [regexp -all -line {^use nand_stage_n0p84x1p8_p0p84x1p8 } $text] \
+        [port_names $ring] [expr {[lrange $start 2 5] eq $pad}]
+} -result {1 0 {START Y VREG VSS} 1}
+
+# ---------------------------------------------------------------------------
+# NAND stack order
+# ---------------------------------------------------------------------------
+
+# Ports of a NAND stage drawn in the given order, as {name layer x1 y1 x2 y2}
+proc nand_ports {sizes order} {
+    set name [fresh]
+    set width [apuring::nand_stage {*}$sizes -order $order]
+    save $name.mag
+    return [list $width [lmap port [ports $name] {lrange $port 0 5}]]
+}
+
+# A, Y and the rails keep their places, so either order abuts the same
+# stages; only START moves
+foreach sizes {
+    {-wn 0.42 -wp 0.42 -ln 0.35 -lp 0.35}
+    {-wn 0.42 -wp 0.42 -ln 0.15 -lp 0.35}
+    {-wn 0.84 -wp 0.84 -ln 1.8 -lp 1.8}
+    {-wn 1.5 -wp 2.0 -ln 0.5 -lp 0.5}
+    {-wn 0.84 -wp 0.84 -ln 4.0 -lp 0.5}
+    {-wn 0.84 -wp 0.84 -ln 0.5 -lp 4.0}
+} {
+    test order-ports-[join $sizes _] "A, Y and the rails match in both orders, $sizes" -body {
+        lassign [nand_ports $sizes vss] width_vss ports_vss
+        lassign [nand_ports $sizes y] width_y ports_y
+        set row $apuring::stage(ypin)
+        set start [lsearch -inline -index 0 $ports_y START]
+        lassign [lrange $start 2 5] x1 y1 x2 y2
+        list [expr {$width_vss == $width_y}] \
+            [lmap port $ports_y {lindex $port 0}] \
+            [expr {[lsearch -all -inline -not -index 0 $ports_vss START]
+                eq [lsearch -all -inline -not -index 0 $ports_y START]}] \
+            [lindex $start 1] [expr {$x1 > 0 && $x2 < $width_y && $y1 > $row + 0.145}]
+    } -result {1 {A START Y VREG VSS} 1 metal1 1}
+}
+
+# Each nfet extracted as {gate {drain source}}, the diffusion nets sorted
+# and the node between the nfets named internal
+proc nfet_terminals {sizes order} {
+    set name [fresh]
+    apuring::nand_stage {*}$sizes -order $order
+    save $name.mag
+    extract all
+    ext2spice lvs
+    ext2spice -o $name.spice
+    set handle [open $name.spice]
+    set text [read $handle]
+    close $handle
+    set result {}
+    foreach {- drain gate source} [regexp -all -inline -line \
+            {^X\S+ (\S+) (\S+) (\S+) \S+ sky130_fd_pr__nfet_01v8_lvt } $text] {
+        set nets [lmap net [list $drain $source] {
+            expr {[string match a_* $net] ? "internal" : $net}
+        }]
+        lappend result [list $gate [lsort $nets]]
+    }
+    return [lsort $result]
+}
+
+foreach {order result} {
+    vss {{A {VSS internal}} {START {Y internal}}}
+    y   {{A {Y internal}} {START {VSS internal}}}
+} {
+    foreach sizes {
+        {-wn 0.84 -wp 0.84 -ln 1.8 -lp 1.8}
+        {-wn 0.42 -wp 0.42 -ln 0.15 -lp 0.35}
+    } {
+        test order-stack-$order-[join $sizes _] "with -order $order, A's nfet sits next to [string toupper $order]" -body {
+            nfet_terminals $sizes $order
+        } -result $result
+    }
+}
 
 # ---------------------------------------------------------------------------
 # Diffusion of stages with unequal lengths

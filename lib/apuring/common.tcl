@@ -101,17 +101,18 @@ proc apuring::net_name {procname name value} {
 }
 
 # Parse and check the sizes shared by both ring stages, then make sure
-# Magic is there to draw them unless told not to
-proc apuring::stage_sizes {procname arguments {drawing 1}} {
+# Magic is there to draw them unless told not to.  Options in defaults
+# are parsed but left to the caller to check.
+proc apuring::stage_sizes {procname arguments {drawing 1} {defaults {}}} {
     variable stage
     variable wmin
     variable lmin_n
     variable lmin_p
     variable lmax
 
-    set sizes [options $procname {wn wp ln lp} $arguments]
-    dict for {name value} $sizes {
-        on_grid $procname $name $value
+    set sizes [options $procname {wn wp ln lp} $arguments $defaults]
+    foreach name {wn wp ln lp} {
+        on_grid $procname $name [dict get $sizes $name]
     }
     in_range $procname wn [dict get $sizes wn] $wmin $stage(wn_max) \
         "kit minimum width to the stage template's nfet row"

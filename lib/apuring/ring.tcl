@@ -2,7 +2,7 @@
 # ring.tcl  Ring of one NAND stage and inverter stages
 # ===========================================================================
 
-# apuring::ring -stages K -nand {-wn .. -wp .. -ln .. -lp ..} -inverter {..}
+# apuring::ring -stages K -nand {-wn .. -wp .. -ln .. -lp .. ?-order ..?} -inverter {..}
 # Places the NAND stage and K-1 inverter stages side by side, Y on A, and
 # returns the ring's x and y extent.  The stages are subcells named by
 # their sizes, drawn here unless they exist.  The last Y runs back to the
@@ -16,7 +16,7 @@ proc apuring::ring {args} {
             || $stages % 2 == 0} {
         error "ring: -stages must be an odd count from 3 to 31, got \"$stages\""
     }
-    set nand_sizes [stage_sizes ring $nand 0]
+    set nand_sizes [nand_options ring $nand 0]
     set inverter_sizes [stage_sizes ring $inverter 0]
     need_magic ring
 
@@ -36,7 +36,8 @@ proc apuring::ring {args} {
 
     # START pad copied to the top level, and the feedback on metal2 from
     # the last Y over the ring to the NAND's A
-    set start [nand_start_pad [dict get $nand_sizes ln] [dict get $nand_sizes lp]]
+    set start [nand_start_pad [dict get $nand_sizes ln] [dict get $nand_sizes lp] \
+        [dict get $nand_sizes order]]
     rect m1 {*}$start
     pin START m1 {*}$start signal input
     set y  $stage(ypin)

@@ -70,14 +70,14 @@ proc write_file {path text} {
 }
 
 # One instance of the cell's symbol, each of its pins wired out to a port
-proc write_schematic {path procedure values pins ports} {
+proc write_schematic {path symbol values pins ports} {
     set text [banner [file tail $path] "Sign-off wrapper, written by wrappers.tcl"]
     append text "K {}\nV {}\nS {}\nE {}\n"
     set settings [list name=x1]
     foreach {name value} $values {
         lappend settings $name=$value
     }
-    append text "C {apuring/$procedure.sym} 0 0 0 0 {[join $settings]}\n"
+    append text "C {apuring/$symbol.sym} 0 0 0 0 {[join $settings]}\n"
 
     set kinds {in ipin out opin inout iopin}
     set index 0
@@ -186,15 +186,27 @@ set layout_names {
     lpfet  lp
 }
 
+# The twin of a stage drawn with these options.  A NAND stage drawn
+# with -order y has a schematic of its own, with its nfets in that order.
+proc stage_symbol {procedure arguments} {
+    if {$procedure ne "nand_stage" || ![dict exists $arguments -order]} {
+        return $procedure
+    }
+    set order [dict get $arguments -order]
+    apuring::nand_order wrappers.tcl $order
+    return [expr {$order eq "vss" ? "nand_stage" : "nand_stage_$order"}]
+}
+
 # A stage symbol's parameters and values from its layout options
 proc stage_values {procedure arguments} {
     global root layout_names
-    set symbol [file join $root xschem apuring $procedure.sym]
+    set name [stage_symbol $procedure $arguments]
+    set symbol [file join $root xschem apuring $name.sym]
     set values {}
     foreach parameter [symbol_parameters $symbol] {
         set option -[dict get $layout_names $parameter]
         if {![dict exists $arguments $option]} {
-            error "wrappers.tcl: no $option for $parameter of $procedure.sym"
+            error "wrappers.tcl: no $option for $parameter of $name.sym"
         }
         lappend values $parameter [dict get $arguments $option]
     }
@@ -211,7 +223,8 @@ proc ring_instances {arguments} {
         set procedure [expr {$index == 1 ? "nand_stage" : "inv_stage"}]
         set sizes [dict get $arguments [expr {$index == 1 ? "-nand" : "-inverter"}]]
         set output [expr {$index == $stages ? "Y" : "n$index"}]
-        set pins [symbol_pins [file join $root xschem apuring $procedure.sym]]
+        set symbol [stage_symbol $procedure $sizes]
+        set pins [symbol_pins [file join $root xschem apuring $symbol.sym]]
         set nets {}
         foreach pin $pins {
             set pin_name [lindex $pin 0]
@@ -221,7 +234,7 @@ proc ring_instances {arguments} {
         foreach {parameter value} [stage_values $procedure $sizes] {
             lappend settings $parameter=$value
         }
-        lappend instances [list apuring/$procedure.sym $settings $nets $pins]
+        lappend instances [list apuring/$symbol.sym $settings $nets $pins]
         set previous $output
     }
     return $instances
@@ -340,8 +353,8 @@ foreach {cell procedure arguments} $apuring_instances {
                 [moscap_instances $arguments] $ports $directions
         }
         default {
-            set symbol [file join $root xschem apuring $procedure.sym]
-            set pins [symbol_pins $symbol]
+            set symbol [stage_symbol $procedure $arguments]
+            set pins [symbol_pins [file join $root xschem apuring $symbol.sym]]
             set ports {}
             set directions {}
             foreach pin $pins {
@@ -349,7 +362,7 @@ foreach {cell procedure arguments} $apuring_instances {
                 lappend directions [lindex $pin 1]
             }
             set values [stage_values $procedure $arguments]
-            write_schematic [file join $here $cell.sch] $procedure $values $pins $ports
+            write_schematic [file join $here $cell.sch] $symbol $values $pins $ports
         }
     }
     set pins [lmap port $ports direction $directions {list $port $direction}]
