@@ -571,7 +571,8 @@ proc sizing::ring::choose {level slope} {
         budget_ua $budget_ua]
 }
 
-# Drive currents and node capacitance of the chosen stages
+# Drive currents, gate capacitance and node capacitance of the chosen
+# inverter
 proc sizing::ring::device_rows {choice rails temperatures} {
     set rows {}
     dict for {process table} [dict get $choice tables] {
@@ -579,9 +580,10 @@ proc sizing::ring::device_rows {choice rails temperatures} {
             foreach rail $rails {
                 set point [point $table $temperature $rail]
                 lassign [node $point inv inv $rail] charge down up
+                set gate [expr {[dict get $point inv_qin_hi] - [dict get $point inv_qin_lo]}]
                 lappend rows [list $process $temperature $rail \
                     [expr {$down * 1e6}] [expr {$up * 1e6}] \
-                    [expr {$charge / $rail * 1e15}]]
+                    [expr {$gate / $rail * 1e15}] [expr {$charge / $rail * 1e15}]]
             }
         }
     }
@@ -730,4 +732,15 @@ proc sizing::ring::zero_tc_rail {choice {rails {0.6 0.65 0.7 0.75 0.8 0.85 0.9 0
         lappend changes [error_pct [lindex $periods 1] [lindex $periods 0]]
     }
     return [list [sizing::crossing $rails $changes] $rails $changes]
+}
+
+# Period sensitivity to the rail at tt and 27 C, d ln T / dV, from two
+# transients 25 mV either side of the level
+proc sizing::ring::rail_sensitivity {choice} {
+    set level [dict get $choice level]
+    set expected [dict get $choice confirm_tt period]
+    set points [list [list 27 [expr {$level - 0.025}] $expected] [list 27 [expr {$level + 0.025}] $expected]]
+    lassign [transients ring/sensitivity [dict get $choice candidate] [dict get $choice stages] tt $points] periods
+    lassign $periods low high
+    return [expr {log(double($high) / $low) / 0.05}]
 }

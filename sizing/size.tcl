@@ -128,10 +128,12 @@ say [sizing::table "Chosen ring, prediction against transient" \
     {%s %.2f %.2f %+.2f %.2f %.2f} $rows]
 say "\n"
 
-say [sizing::table "Chosen stages: inverter drive currents and node capacitance (inverter into inverter)" \
-    {process "temp C" "rail V" "Ieff n uA" "Ieff p uA" "node fF"} {%s %g %.2f %.3f %.3f %.2f} \
+say [sizing::table "Chosen inverter: effective drive currents, gate capacitance, and node capacitance into the next inverter" \
+    {process "temp C" "rail V" "Ieff n uA" "Ieff p uA" "gate fF" "node fF"} {%s %g %.2f %.3f %.3f %.2f %.2f} \
     [sizing::ring::device_rows $choice {1.0 1.15 1.3} {-40 27 125}]]
-say "\n"
+set sensitivity [sizing::ring::rail_sensitivity $choice]
+say "\nPeriod sensitivity at tt 27 C: [format %+.3f $sensitivity] /V, so 1 % of period is\
+[format %.1f [expr {10.0 / abs($sensitivity)}]] mV of rail\n\n"
 
 # rail slope
 set slope_rows [sizing::ring::slope_study $choice [dict get $targets slopes]]
@@ -230,4 +232,5 @@ sizing::write_sizes [file join $here sizes.tcl] $sizes
 exec tclsh [file join $root xschem sense_osc ring.tcl]
 
 say "Wrote sizing/sizes.tcl and xschem/sense_osc/ring.sch in [expr {[clock seconds] - $started}] s\n"
-sizing::write_text [file join $sizing::build report.txt] $report
+set banner "# [string repeat = 75]\n# report.txt  Choice and tables of make size (generated)\n# [string repeat = 75]\n\n"
+sizing::write_text [file join $here report.txt] $banner$report

@@ -5,6 +5,7 @@
 XSCHEM      := xschem -n -s -q -x --rcfile xschem/xschemrc
 XSCHEM_SIM  := $(XSCHEM) --tcl 'set undo_type memory'
 XSCHEM_LVS  := $(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_netlist 1'
+XSCHEM_PART := $(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1'
 
 CELL_VIEWS  := $(wildcard xschem/apuring/*.sym xschem/apuring/*.sch) xschem/xschemrc
 WRAPPERS    := $(wildcard xschem/signoff/*.sch)
@@ -30,7 +31,8 @@ build/xschem/%.spice: xschem/signoff/%.sch xschem/signoff/%.sym $(CELL_VIEWS)
 build/benches/%.spice: benches/%.sch $(wildcard xschem/signoff/*.sym) xschem/xschemrc
 	@$(XSCHEM_SIM) -o build/benches -N $*.spice $< || { rm -f $@; false; }
 
-# Parts of the sensing oscillator, sized by sizing/sizes.tcl
+# Parts of the sensing oscillator, sized by sizing/sizes.tcl, as
+# subcircuits for simulation with their drain areas
 build/xschem/sense_osc/%.spice: xschem/sense_osc/%.sch xschem/sense_osc/%.sym sizing/sizes.tcl $(CELL_VIEWS) $(wildcard xschem/sense_osc/*.sym)
 	@mkdir -p $(@D)
-	@$(XSCHEM_LVS) -o $(@D) -N $*.spice $< || { rm -f $@; false; }
+	@$(XSCHEM_PART) -o $(@D) -N $*.spice $< || { rm -f $@; false; }
