@@ -89,7 +89,8 @@ proc sizing::reference::solve {matrix right} {
 # which VREF = VGS (1 + R2/R1) + Iinj R2 is nearly linear.
 proc sizing::reference::knobs_to_lengths {ratio upper} {
     if {$ratio <= 1.0 || $upper <= 0} {
-        error "no resistor string for ratio $ratio and R2 length $upper"
+        error "no resistor string for ratio $ratio and R2 length $upper:\
+            the level and slope asked are out of the knobs' reach"
     }
     return [list [expr {$upper / ($ratio - 1.0)}] $upper]
 }
@@ -433,11 +434,16 @@ proc sizing::reference::vref_curves {sizes processes temperatures} {
 
 # From a start point, three tt sweeps (the point and one step in each
 # knob) give a Jacobian of {level slope}; one Newton step, then one more
-# from the new point with the same Jacobian, then a check run.
-proc sizing::reference::choose {{level 1.15} {slope -1.0} {start {}}} {
+# from the new point with the same Jacobian, then a check run. With
+# resistors card the sweeps use ideal resistors with the card's
+# coefficients in place of the kit's res_xhigh_po.
+proc sizing::reference::choose {{level 1.15} {slope -1.0} {start {}} {resistors kit}} {
     variable base_sizes
     if {$slope >= 0} {
         error "the reference must fall with temperature, asked $slope mV/K"
+    }
+    if {$resistors ni {kit card}} {
+        error "resistors are kit or card, not \"$resistors\""
     }
     if {$start eq ""} {
         if {[file exists $base_sizes]} {
@@ -456,14 +462,14 @@ proc sizing::reference::choose {{level 1.15} {slope -1.0} {start {}}} {
     set points [list $knobs \
         [list [expr {[lindex $knobs 0] + [lindex $steps 0]}] [lindex $knobs 1]] \
         [list [lindex $knobs 0] [expr {[lindex $knobs 1] + [lindex $steps 1]}]]]
-    set results [evaluate choose0 $points $temperatures]
+    set results [evaluate choose0 $points $temperatures $resistors]
     lassign [newton $knobs [lindex $results 0] $steps [lrange $results 1 2] $want] \
         ratio upper matrix
     set history [list [list $knobs [lindex $results 0]]]
 
     foreach pass {1 2} {
         set knobs [list $ratio $upper]
-        set figures [lindex [evaluate choose$pass [list $knobs] $temperatures] 0]
+        set figures [lindex [evaluate choose$pass [list $knobs] $temperatures $resistors] 0]
         lappend history [list $knobs $figures]
         lassign $figures level_got slope_got
         if {abs($level_got - $level) < 1e-3 && abs($slope_got - $slope) < 5e-3} {
@@ -500,7 +506,7 @@ proc sizing::reference::start_from {path} {
 }
 
 # {level slope} at tt for each knob point
-proc sizing::reference::evaluate {tag points temperatures} {
+proc sizing::reference::evaluate {tag points temperatures {resistors kit}} {
     set runs {}
     set index 0
     foreach point $points {
@@ -508,6 +514,9 @@ proc sizing::reference::evaluate {tag points temperatures} {
         set sizes [dict create reference_r1_length [format %.3f $lower] \
             reference_r2_length [format %.3f $upper]]
         set netlist [netlist ${tag}_$index $sizes]
+        if {$resistors eq "card"} {
+            set netlist [card_netlist $netlist]
+        }
         lappend runs reference/${tag}_${index}_tt \
             [sweep_deck $netlist tt $temperatures $sizing::reference::vdd_nominal]
         incr index
@@ -537,4 +546,343 @@ proc sizing::reference::check_window {values what} {
                 a wrong operating point"
         }
     }
+}
+
+# ---------------------------------------------------------------------------
+# Corner tables
+# ---------------------------------------------------------------------------
+
+# Every table of the reference for one set of sizes, as a dict
+proc sizing::reference::report {sizes {targets {}}} {
+    variable limits
+    variable processes
+    variable temperatures
+    variable vdd_nominal
+    variable vdd_low
+    variable vdd_high
+    variable sources
+    set limits_now [dict merge $limits $targets]
+    set netlist [netlist report $sizes]
+    set card_path [card_netlist $netlist]
+    set points [lsort -real -unique [concat $temperatures {0 90}]]
+
+    # Temperature sweeps at nominal supply, kit and card resistors
+    set sweeps [sweeps report $netlist $processes $points $vdd_nominal]
+    set card_sweeps [sweeps card $card_path $processes $points $vdd_nominal]
+    dict for {process sweep} $sweeps {
+        check_window [dict get $sweep vref] "$process sweep"
+    }
+
+    # Line, disabled current and start-up
+    set runs {}
+    foreach process $processes {
+        foreach temperature {-40 125} {
+            set name [corner $process $temperature]
+            lappend runs reference/line_$name [line_deck $netlist $process $temperature]
+            lappend runs reference/disabled_$name \
+                [disabled_deck $netlist $process $temperature $vdd_high]
+        }
+    }
+    set starts [list ss_m40_1p80 $vdd_nominal ss_m40_1p62 $vdd_low]
+    foreach {name vdd} $starts {
+        lappend runs reference/startup_$name [startup_deck $netlist ss -40 $vdd]
+    }
+    set logs [run $runs]
+
+    set report [dict create sizes $sizes limits $limits_now netlist $netlist]
+
+    # Level and slope
+    set level [lindex [figures [dict get $sweeps tt]] 0]
+    dict set report level [dict create value $level corner tt_27 \
+        run reference/report_tt \
+        pass [expr {abs($level - [dict get $limits_now level]) < 0.005}]]
+    set slopes {}
+    set card_slopes {}
+    dict for {process sweep} $sweeps {
+        dict set slopes $process [lindex [figures $sweep] 1]
+        dict set card_slopes $process [lindex [figures [dict get $card_sweeps $process]] 1]
+    }
+    dict set report slope [slope_table $slopes $limits_now reference/report]
+    dict set report card [dict create \
+        slope [slope_table $card_slopes $limits_now reference/card] \
+        level [lindex [figures [dict get $card_sweeps tt]] 0] \
+        current [current_table $card_sweeps $temperatures $limits_now reference/card]]
+
+    # Highest VREF
+    set highs {}
+    dict for {process sweep} $sweeps {
+        foreach temperature $temperatures {
+            dict set highs [corner $process $temperature] [vref_at $sweep $temperature]
+        }
+    }
+    set highest [sizing::extreme max $highs]
+    dict set report highest [dict create values $highs corner $highest \
+        value [dict get $highs $highest] run reference/report \
+        pass [pass [dict get $highs $highest] [dict get $limits_now vref_max] max]]
+
+    # Line
+    set changes {}
+    foreach process $processes {
+        foreach temperature {-40 125} {
+            set name [corner $process $temperature]
+            set log [dict get $logs reference/line_$name]
+            sizing::check_temperatures $log [list $temperature]
+            set low [sizing::value $log vref_low]
+            set high [sizing::value $log vref_high]
+            check_window [list $low $high] "line $name"
+            dict set changes $name [change_mv $low $high]
+        }
+    }
+    set worst [sizing::extreme max $changes]
+    dict set report line [dict create values $changes corner $worst \
+        value [dict get $changes $worst] run reference/line_$worst \
+        pass [pass [dict get $changes $worst] [dict get $limits_now line_mv] max]]
+
+    # Headroom at the highest corner and at ff, 125 C, both at low supply
+    lassign [split $highest _] high_process high_temperature
+    set high_temperature [string map {m -} $high_temperature]
+    set margin_runs [list \
+        reference/margin_$highest [margin_deck $netlist $high_process $high_temperature $vdd_low] \
+        reference/margin_ff_125 [margin_deck $netlist ff 125 $vdd_low]]
+    set margin_logs [run $margin_runs]
+    set margins {}
+    foreach {name temperature} [list $highest $high_temperature ff_125 125] {
+        set log [dict get $margin_logs reference/margin_$name]
+        sizing::check_temperatures $log [list $temperature]
+        check_window [list [sizing::value $log vref_op]] "headroom $name"
+        set values {}
+        foreach {device model role} $sources {
+            dict set values $device [sizing::value $log margin_[string tolower $device]]
+        }
+        set least [sizing::extreme min $values]
+        dict set margins $name [dict create values $values device $least \
+            value [dict get $values $least] run reference/margin_$name \
+            pass [pass [dict get $values $least] 0 above]]
+    }
+    dict set report margins $margins
+
+    # Start-up
+    set settles {}
+    foreach {name vdd} $starts {
+        set run reference/startup_$name
+        set log [dict get $logs $run]
+        sizing::check_temperatures $log {-40 -40}
+        set target [sizing::value $log vref_settled]
+        check_window [list $target] "start-up $name"
+        lassign [read_trace [file join $sizing::build $run vref.txt]] times values
+        set time [settling $times $values $target 0.01 100e-9]
+        dict set settles $name [dict create value [expr {$time * 1e6}] vdd $vdd \
+            target $target run $run \
+            pass [pass [expr {$time * 1e6}] [dict get $limits_now settle_us] max]]
+    }
+    dict set report settle $settles
+
+    # Supply current
+    dict set report current [current_table $sweeps $temperatures $limits_now reference/report]
+
+    # Disabled current
+    set leaks {}
+    foreach process $processes {
+        foreach temperature {-40 125} {
+            set name [corner $process $temperature]
+            set log [dict get $logs reference/disabled_$name]
+            sizing::check_temperatures $log [list $temperature]
+            dict set leaks $name [sizing::value $log disabled_ua]
+        }
+    }
+    set worst [sizing::extreme max $leaks]
+    dict set report disabled [dict create values $leaks corner $worst \
+        value [dict get $leaks $worst] run reference/disabled_$worst \
+        pass [pass [dict get $leaks $worst] [dict get $limits_now disabled_ua] max]]
+
+    # Resistor area
+    set areas {}
+    set total 0.0
+    dict for {name length} [resistors $netlist] {
+        set each [area $length]
+        dict set areas $name [dict create length $length area $each \
+            resistance [resistance $length]]
+        set total [expr {$total + $each}]
+    }
+    dict set report area [dict create values $areas value $total \
+        pass [pass $total [dict get $limits_now area_um2] max]]
+    return $report
+}
+
+proc sizing::reference::slope_table {slopes limits run} {
+    set target [dict get $limits slope]
+    set tolerance [dict get $limits slope_tolerance]
+    set steepest [sizing::extreme min $slopes]
+    set flattest [sizing::extreme max $slopes]
+    set ok 1
+    dict for {process value} $slopes {
+        if {![pass $value 0 below] || abs($value - $target) > $tolerance} {
+            set ok 0
+        }
+    }
+    return [dict create values $slopes steepest $steepest flattest $flattest \
+        run $run pass $ok]
+}
+
+proc sizing::reference::current_table {sweeps temperatures limits run} {
+    set values {}
+    dict for {process sweep} $sweeps {
+        foreach temperature $temperatures {
+            set index [lsearch -real [dict get $sweep temperatures] $temperature]
+            dict set values [corner $process $temperature] \
+                [lindex [dict get $sweep supply_ua] $index]
+        }
+    }
+    set worst [sizing::extreme max $values]
+    set ok [pass [dict get $values $worst] [dict get $limits current_ua] max]
+    return [dict create values $values corner $worst value [dict get $values $worst] \
+        ff_m40 [dict get $values ff_m40] ff_125 [dict get $values ff_125] \
+        run $run pass $ok]
+}
+
+# Time and value columns of an ngspice wrdata file
+proc sizing::reference::read_trace {path} {
+    set times {}
+    set values {}
+    foreach line [split [sizing::read_text $path] \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {[llength $line] != 2 || ![string is double -strict [lindex $line 0]]
+                || ![string is double -strict [lindex $line 1]]} {
+            error "garbled line \"$line\" in $path"
+        }
+        lappend times [lindex $line 0]
+        lappend values [lindex $line 1]
+    }
+    if {[llength $times] < 2} {
+        error "no trace in $path"
+    }
+    return [list $times $values]
+}
+
+# ---------------------------------------------------------------------------
+# Printing
+# ---------------------------------------------------------------------------
+
+proc sizing::reference::verdict {flag} {
+    return [expr {$flag ? "pass" : "MISS"}]
+}
+
+proc sizing::reference::format_report {report} {
+    variable sources
+    set limits [dict get $report limits]
+    set lines {}
+    set sizes [dict get $report sizes]
+    lappend lines "Reference sizes"
+    dict for {key value} $sizes {
+        lappend lines [format "  %-24s %10s um" $key $value]
+    }
+
+    lappend lines "" "Level and slope (VDD 1.8 V, VREF over 0 to 90 C)"
+    lappend lines [format "  %-10s %12s %12s %8s" corner {VREF 27 C} {slope mV/K} {}]
+    set level [dict get $report level]
+    dict for {process slope} [dict get $report slope values] {
+        set vref [expr {$process eq "tt" ? [format %.4f [dict get $level value]] : ""}]
+        lappend lines [format "  %-10s %12s %12.3f" $process $vref $slope]
+    }
+    lappend lines [format "  level %.4f V against %.3f V: %s; slopes against %.2f +- %.2f mV/K: %s" \
+        [dict get $level value] [dict get $limits level] [verdict [dict get $level pass]] \
+        [dict get $limits slope] [dict get $limits slope_tolerance] \
+        [verdict [dict get $report slope pass]]]
+
+    lappend lines "" "Highest VREF (VDD 1.8 V)"
+    dict for {name value} [dict get $report highest values] {
+        lappend lines [format "  %-10s %10.4f V" $name $value]
+    }
+    lappend lines [format "  highest %s %.4f V, at most %.2f V: %s" \
+        [dict get $report highest corner] [dict get $report highest value] \
+        [dict get $limits vref_max] [verdict [dict get $report highest pass]]]
+
+    lappend lines "" "VREF change over VDD 1.62 to 1.98 V"
+    dict for {name value} [dict get $report line values] {
+        lappend lines [format "  %-10s %10.3f mV" $name $value]
+    }
+    lappend lines [format "  worst %s %.3f mV, at most %.1f mV: %s" \
+        [dict get $report line corner] [dict get $report line value] \
+        [dict get $limits line_mv] [verdict [dict get $report line pass]]]
+
+    set corners [dict keys [dict get $report margins]]
+    lappend lines "" "Headroom VDS - VDSAT at VDD 1.62 V (V)"
+    set header [format "  %-5s %-26s" device role]
+    foreach name $corners {
+        append header [format " %10s" $name]
+    }
+    lappend lines $header
+    foreach {device model role} $sources {
+        set line [format "  %-5s %-26s" $device $role]
+        foreach name $corners {
+            append line [format " %10.4f" [dict get $report margins $name values $device]]
+        }
+        lappend lines $line
+    }
+    foreach name $corners {
+        set entry [dict get $report margins $name]
+        lappend lines [format "  least at %s: %s %.4f V: %s" $name [dict get $entry device] \
+            [dict get $entry value] [verdict [dict get $entry pass]]]
+    }
+
+    lappend lines "" "Start-up, 1 % of VREF from EN rising, ss -40 C, 50 fF on VREF"
+    dict for {name entry} [dict get $report settle] {
+        lappend lines [format "  VDD %.2f V %8.3f us (settled %.4f V), aim at most %.1f us: %s" \
+            [dict get $entry vdd] [dict get $entry value] [dict get $entry target] \
+            [dict get $limits settle_us] [verdict [dict get $entry pass]]]
+    }
+
+    lappend lines "" "Supply current, bias and reference (VDD 1.8 V, uA)"
+    dict for {name value} [dict get $report current values] {
+        lappend lines [format "  %-10s %10.3f" $name $value]
+    }
+    set current [dict get $report current]
+    lappend lines [format "  ff_m40 %.3f, ff_125 %.3f, worst %s %.3f uA, at most %.1f uA: %s" \
+        [dict get $current ff_m40] [dict get $current ff_125] [dict get $current corner] \
+        [dict get $current value] [dict get $limits current_ua] [verdict [dict get $current pass]]]
+
+    lappend lines "" "EN low, VDD 1.98 V (uA)"
+    dict for {name value} [dict get $report disabled values] {
+        lappend lines [format "  %-10s %12.6f" $name $value]
+    }
+    lappend lines [format "  worst %s %.6f uA, at most %.2f uA: %s" \
+        [dict get $report disabled corner] [dict get $report disabled value] \
+        [dict get $limits disabled_ua] [verdict [dict get $report disabled pass]]]
+
+    lappend lines "" "Resistor area (res_xhigh_po_0p35)"
+    lappend lines [format "  %-6s %10s %12s %10s" name {L um} {R kOhm} {area um2}]
+    dict for {name entry} [dict get $report area values] {
+        lappend lines [format "  %-6s %10s %12.1f %10.1f" $name [dict get $entry length] \
+            [expr {[dict get $entry resistance] / 1e3}] [dict get $entry area]]
+    }
+    lappend lines [format "  total %.1f um2, at most %.0f um2: %s" [dict get $report area value] \
+        [dict get $limits area_um2] [verdict [dict get $report area pass]]]
+
+    set card [dict get $report card]
+    lappend lines "" "Card coefficient check (ideal resistors, tc1 -2.47e-3, tc2 2.7e-6, bench only)"
+    dict for {process slope} [dict get $card slope values] {
+        lappend lines [format "  %-10s %12.3f mV/K" $process $slope]
+    }
+    lappend lines [format "  level tt 27 C %.4f V; current ff_m40 %.3f, ff_125 %.3f, worst %s %.3f uA" \
+        [dict get $card level] [dict get $card current ff_m40] [dict get $card current ff_125] \
+        [dict get $card current corner] [dict get $card current value]]
+    return [join $lines \n]
+}
+
+proc sizing::reference::print_report {report} {
+    puts [format_report $report]
+}
+
+# ---------------------------------------------------------------------------
+# Command line: choose, then print the tables
+# ---------------------------------------------------------------------------
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    lassign [concat $argv {1.15 -1.0}] level slope
+    set chosen [sizing::reference::choose $level $slope]
+    set sizes [dict filter $chosen key reference_*]
+    sizing::reference::print_report \
+        [sizing::reference::report $sizes [dict create level $level slope $slope]]
 }
