@@ -8,5 +8,5 @@
 # Reference
 # ---------------------------------------------------------------------------
 
-set sizes(reference_r1_length)  224
-set sizes(reference_r2_length)  342
+set sizes(reference_r1_length)  224.22
+set sizes(reference_r2_length)  341.28

@@ -54,7 +54,7 @@ proc sizing::models {process} {
 # is read from it.
 proc sizing::log_errors {log} {
     set patterns {
-        {^\s*error\b}
+        {^\s*error\y}
         {could not find a valid modelname}
         {no such vector}
         {measure .* failed}

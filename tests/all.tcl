@@ -12,6 +12,7 @@ set suites [list \
         magic -dnull -noconsole -rcfile $magicrc tests/magic_suite.tcl] \
 ]
 lappend suites benches.test [list tclsh tests/benches.test]
+lappend suites reference.test [list tclsh tests/reference.test]
 
 # A suite counts only through its own summary line, so a crash, a
 # missing tool or a lost summary fails the run.
