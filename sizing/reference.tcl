@@ -432,11 +432,12 @@ proc sizing::reference::vref_curves {sizes processes temperatures} {
 # Choice of the two knobs
 # ---------------------------------------------------------------------------
 
-# From a start point, three tt sweeps (the point and one step in each
-# knob) give a Jacobian of {level slope}; one Newton step, then one more
-# from the new point with the same Jacobian, then a check run. With
-# resistors card the sweeps use ideal resistors with the card's
-# coefficients in place of the kit's res_xhigh_po.
+# Each step runs three tt sweeps at once, the point and one step in each
+# knob, for a fresh Jacobian of {level slope}, and takes a Newton step
+# shortened to at most 20 % in the ratio and 30 % in R2. The plant is
+# nearly linear near the default target but bends where the string
+# current starves the VGS device. With resistors card the sweeps use
+# ideal resistors with the card's coefficients in place of res_xhigh_po.
 proc sizing::reference::choose {{level 1.15} {slope -1.0} {start {}} {resistors kit}} {
     variable base_sizes
     if {$slope >= 0} {
@@ -446,41 +447,59 @@ proc sizing::reference::choose {{level 1.15} {slope -1.0} {start {}} {resistors 
         error "resistors are kit or card, not \"$resistors\""
     }
     if {$start eq ""} {
-        if {[file exists $base_sizes]} {
-            set start [start_from $base_sizes]
-        } else {
-            set start {reference_r1_length 224 reference_r2_length 342}
-        }
+        set start [start_from $base_sizes]
     }
     set knobs [lengths_to_knobs [dict get $start reference_r1_length] \
         [dict get $start reference_r2_length]]
-    set steps [list [expr {0.05 * ([lindex $knobs 0] - 1.0)}] \
-        [expr {0.05 * [lindex $knobs 1]}]]
     set temperatures {0 27 90}
     set want [list $level $slope]
+    set history {}
 
-    set points [list $knobs \
-        [list [expr {[lindex $knobs 0] + [lindex $steps 0]}] [lindex $knobs 1]] \
-        [list [lindex $knobs 0] [expr {[lindex $knobs 1] + [lindex $steps 1]}]]]
-    set results [evaluate choose0 $points $temperatures $resistors]
-    lassign [newton $knobs [lindex $results 0] $steps [lrange $results 1 2] $want] \
-        ratio upper matrix
-    set history [list [list $knobs [lindex $results 0]]]
-
-    foreach pass {1 2} {
-        set knobs [list $ratio $upper]
-        set figures [lindex [evaluate choose$pass [list $knobs] $temperatures $resistors] 0]
+    for {set step 0} {$step < 8} {incr step} {
+        lassign $knobs ratio upper
+        set steps [list [expr {0.03 * ($ratio - 1.0)}] [expr {0.03 * $upper}]]
+        set points [list $knobs \
+            [list [expr {$ratio + [lindex $steps 0]}] $upper] \
+            [list $ratio [expr {$upper + [lindex $steps 1]}]]]
+        set results [evaluate choose$step $points $temperatures $resistors]
+        set figures [lindex $results 0]
         lappend history [list $knobs $figures]
-        lassign $figures level_got slope_got
-        if {abs($level_got - $level) < 1e-3 && abs($slope_got - $slope) < 5e-3} {
-            break
+        if {[close_enough $figures $want]} {
+            return [chosen $knobs $figures $history]
         }
-        set move [solve $matrix [list [expr {$level - $level_got}] \
-            [expr {$slope - $slope_got}]]]
-        set ratio [expr {$ratio + [lindex $move 0]}]
-        set upper [expr {$upper + [lindex $move 1]}]
+        lassign [newton $knobs $figures $steps [lrange $results 1 2] $want] \
+            ratio_next upper_next
+        set knobs [damp $knobs [list $ratio_next $upper_next]]
     }
+    error "no knob pair within 1 mV and 0.005 mV/K of $level V and $slope mV/K\
+        after 8 steps: last [format {%.4f V, %.4f mV/K} {*}$figures]\
+        at R1 [format %.1f [lindex [knobs_to_lengths {*}[lindex $history end 0]] 0]] um"
+}
 
+# A step shortened to at most 20 % in the ratio less one and 30 % in R2
+proc sizing::reference::damp {from to} {
+    lassign $from ratio upper
+    lassign $to ratio_to upper_to
+    set scale 1.0
+    set ratio_move [expr {abs($ratio_to - $ratio) / ($ratio - 1.0)}]
+    set upper_move [expr {abs($upper_to - $upper) / $upper}]
+    if {$ratio_move > 0.2} {
+        set scale [expr {min($scale, 0.2 / $ratio_move)}]
+    }
+    if {$upper_move > 0.3} {
+        set scale [expr {min($scale, 0.3 / $upper_move)}]
+    }
+    return [list [expr {$ratio + $scale * ($ratio_to - $ratio)}] \
+                 [expr {$upper + $scale * ($upper_to - $upper)}]]
+}
+
+proc sizing::reference::close_enough {figures want} {
+    lassign $figures level_got slope_got
+    lassign $want level slope
+    return [expr {abs($level_got - $level) < 1e-3 && abs($slope_got - $slope) < 5e-3}]
+}
+
+proc sizing::reference::chosen {knobs figures history} {
     lassign [knobs_to_lengths {*}$knobs] lower upper
     return [dict create \
         reference_r1_length [format %.2f $lower] \

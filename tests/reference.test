@@ -71,6 +71,27 @@ test newton-linear "one step on a linear plant reaches the target" -body {
     list [near $level 1.15 1e-9] [near $slope -1.0 1e-9]
 } -result {1 1}
 
+test damp-short "a long step is cut to 30 % of R2 and keeps its direction" -body {
+    lassign [sizing::reference::damp {2.5 300.0} {2.6 -300.0}] ratio upper
+    list [near $ratio [expr {2.5 + 0.1 * 0.15}] 1e-9] [near $upper 210.0 1e-9]
+} -result {1 1}
+
+test damp-ratio "a ratio step just past 20 % is cut, one at 20 % is kept" -body {
+    lassign [sizing::reference::damp {2.0 300.0} {2.21 300.0}] ratio_cut
+    lassign [sizing::reference::damp {2.0 300.0} {2.2 300.0}] ratio_kept
+    list [near $ratio_cut 2.2 1e-9] [near $ratio_kept 2.2 1e-9]
+} -result {1 1}
+
+test close-enough "the choice stops within 1 mV and 0.005 mV/K, not past it" -body {
+    list [sizing::reference::close_enough {1.15099 -1.00499} {1.15 -1.0}] \
+         [sizing::reference::close_enough {1.15101 -1.0} {1.15 -1.0}] \
+         [sizing::reference::close_enough {1.15 -1.00501} {1.15 -1.0}]
+} -result {1 0 0}
+
+test choose-rising "a rising target is refused before any run" -body {
+    sizing::reference::choose 1.15 0.1
+} -returnCodes error -match glob -result "*must fall with temperature*"
+
 # ---------------------------------------------------------------------------
 # Settling
 # ---------------------------------------------------------------------------
