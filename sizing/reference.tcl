@@ -271,13 +271,13 @@ proc sizing::reference::resistors {path} {
 # Decks
 # ---------------------------------------------------------------------------
 
+# rshunt: without it the first Newton solve at some corners lands on a
+# state with pgate at -10 kV, which ngspice accepts.
 proc sizing::reference::header {title netlist process} {
     return "* $title\n[sizing::models $process]\n.include [list $netlist]\n\
 .option rshunt=1e14\n"
 }
 
-# rshunt: without it the first Newton solve at some corners lands on a
-# state with pgate at -10 kV, which ngspice accepts.
 proc sizing::reference::bench {vdd enabled} {
     if {$enabled} {
         set source "ven en vdd 0"
