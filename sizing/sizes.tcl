@@ -15,3 +15,5 @@ set sizes(ring_rail_tt)      1.15
 set sizes(ring_stages)       5
 set sizes(ring_wn)           0.42
 set sizes(ring_wp)           0.84
+set sizes(reference_r1_length) 224.22
+set sizes(reference_r2_length) 341.28
