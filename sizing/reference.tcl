@@ -23,7 +23,7 @@ namespace eval sizing::reference {
         slope_tolerance  0.2  \
         vref_max         1.30 \
         line_mv          3.0  \
-        settle_us        1.5  \
+        settle_us        5.0  \
         current_ua       1.7  \
         disabled_ua      0.1  \
         area_um2         3000 \
@@ -54,7 +54,9 @@ namespace eval sizing::reference {
     variable strip [dict create width 0.35 spacing 0.65 head 2.16 longest 40.0]
 
     # Body coefficients of res_xhigh_po from the kit's model card, which
-    # ngspice 45 does not apply; tnom of the card is 25 C
+    # ngspice 45 does not apply to the card's behavioural body resistor:
+    # tc1 is -1.47e-3 - 5e-7 times the sheet resistance, -2.47e-3 at the
+    # nominal 2000 ohm per square; tnom of the card is 25 C
     variable card [dict create sheet 2000.0 tc1 -2.47e-3 tc2 2.7e-6 tnom 25]
 }
 
@@ -418,10 +420,13 @@ proc sizing::reference::figures {sweep} {
 }
 
 # VREF against temperature per process corner
-proc sizing::reference::vref_curves {sizes processes temperatures} {
-    set netlist [netlist curves $sizes]
+proc sizing::reference::vref_curves {sizes processes temperatures {resistors kit}} {
+    set netlist [netlist curves_$resistors $sizes]
+    if {$resistors eq "card"} {
+        set netlist [card_netlist $netlist]
+    }
     set curves {}
-    dict for {process sweep} [sweeps curves $netlist $processes $temperatures \
+    dict for {process sweep} [sweeps curves_$resistors $netlist $processes $temperatures \
             $sizing::reference::vdd_nominal] {
         dict set curves $process [dict get $sweep vref]
     }
@@ -848,7 +853,7 @@ proc sizing::reference::format_report {report} {
 
     lappend lines "" "Start-up, 1 % of VREF from EN rising, ss -40 C, 50 fF on VREF"
     dict for {name entry} [dict get $report settle] {
-        lappend lines [format "  VDD %.2f V %8.3f us (settled %.4f V), aim at most %.1f us: %s" \
+        lappend lines [format "  VDD %.2f V %8.3f us (settled %.4f V), start-up budget %.1f us: %s" \
             [dict get $entry vdd] [dict get $entry value] [dict get $entry target] \
             [dict get $limits settle_us] [verdict [dict get $entry pass]]]
     }

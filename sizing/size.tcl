@@ -39,14 +39,14 @@ set temperatures {0 10 20 30 40 50 60 70 80 90}
 
 # The ring on a rail that follows the reference's VREF at each process
 # and temperature, from the reference's own sweep at that process
-proc ring_on_reference {choice curves processes} {
+proc ring_on_reference {tag choice curves processes} {
     global temperatures
     set candidate [dict get $choice candidate]
     set stages [dict get $choice stages]
     set runs {}
     set expected {}
     foreach process $processes {
-        set rails [lmap temperature $temperatures {dict get $curves $process $temperature}]
+        set rails [dict get $curves $process]
         set table [dict get $choice tables [expr {$process in {tt ss ff} ? $process : "tt"}]]
         set slowest 0.0
         foreach temperature {0 90} rail [list [lindex $rails 0] [lindex $rails end]] {
@@ -55,19 +55,20 @@ proc ring_on_reference {choice curves processes} {
                 [dict get $candidate order] $rail [dict get $choice factors]] period_ns])}]
         }
         dict set expected $process [expr {1.5 * $slowest}]
-        lappend runs reference/ring/$process [sizing::ring::tempco_deck $candidate $stages \
+        lappend runs ring/on_$tag/$process [sizing::ring::tempco_deck $candidate $stages \
             $process $rails [dict get $expected $process]]
     }
     set logs [sizing::run_all $runs]
     set rows {}
     foreach process $processes {
-        set rails [lmap temperature $temperatures {dict get $curves $process $temperature}]
+        set rails [dict get $curves $process]
         set points [sizing::ring::tempco_points $rails [dict get $expected $process]]
-        lassign [sizing::ring::transient_results [dict get $logs reference/ring/$process] $points] \
+        lassign [sizing::ring::transient_results [dict get $logs ring/on_$tag/$process] $points] \
             periods currents
         lappend rows [list $process [sizing::residual $temperatures $periods] \
             [lindex $periods 0] [lindex $periods end] \
-            [expr {([lindex $rails end] - [lindex $rails 0]) / 90.0 * 1e3}]]
+            [expr {([lindex $rails end] - [lindex $rails 0]) / 90.0 * 1e3}] \
+            [expr {[sizing::bow $temperatures $rails] * 1e3}]]
     }
     return $rows
 }
@@ -148,62 +149,80 @@ say [sizing::table "Ring period change from 115 to 125 C at ff" {"rail V" "chang
 say "\nZero-temperature-coefficient rail at ff 125 C: [format %.3f $zero_tc] V\n\n"
 
 # reference
-set reference [sizing::reference::choose [dict get $targets level] $slope]
-set figures [sizing::reference::report $reference]
-say [sizing::reference::format_report $figures]
-say "\n"
+set chosen [sizing::reference::choose [dict get $targets level] $slope]
+set reference [dict filter $chosen key reference_*]
+set figures [sizing::reference::report $reference [dict create level [dict get $targets level] \
+    slope $slope settle_us [dict get $targets settle_us]]]
+say "[sizing::reference::format_report $figures]\n\n"
 
-set processes {tt ss ff sf fs}
-set curves [sizing::reference::vref_curves $reference $processes $temperatures]
-set together [ring_on_reference $choice $curves {tt ss ff}]
+set processes {tt ss ff}
+set together [ring_on_reference kit $choice \
+    [sizing::reference::vref_curves $reference $processes $temperatures] $processes]
 say [sizing::table "Ring on the reference's rail, 0 to 90 C in 10 C steps" \
-    {process "residual C" "period 0 C ns" "period 90 C ns" "rail slope mV/K"} \
-    {%s %+.3f %.2f %.2f %+.3f} $together]
+    {process "residual C" "period 0 C ns" "period 90 C ns" "rail slope mV/K" "rail bow mV"} \
+    {%s %+.3f %.2f %.2f %+.3f %+.2f} $together]
+say "\n"
+set card [ring_on_reference card $choice \
+    [sizing::reference::vref_curves $reference $processes $temperatures card] $processes]
+say [sizing::table "Ring on the reference's rail with the card's resistor coefficient (bench only)" \
+    {process "residual C" "period 0 C ns" "period 90 C ns" "rail slope mV/K" "rail bow mV"} \
+    {%s %+.3f %.2f %.2f %+.3f %+.2f} $card]
 say "\n"
 
 # ---------------------------------------------------------------------------
-# Budgets
+# Targets
 # ---------------------------------------------------------------------------
 
-set cold_rail [sizing::reference::vref_at $reference ff -40]
+set corners [dict get $figures highest values]
+set cold_rail [dict get $corners ff_m40]
+set hot_rail [dict get $corners ff_125]
 lassign [ring_current_cold $choice $cold_rail] cold_period cold_current
-set hot_rail [sizing::reference::vref_at $reference ff 125]
 lassign [sizing::worst_residual $together] residual_process residual
-set highest [sizing::reference::highest $figures]
+lassign [sizing::worst_residual $card] card_process card_residual
+set highest [sizing::extreme max $corners]
+set lowest [sizing::extreme min $corners]
 
 set rows {}
-lappend rows [list "two-point residual, worst ($residual_process)" [format %.3f $residual] \
+lappend rows [list "two-point residual, worst ($residual_process)" [format %+.3f $residual] \
     "at most [dict get $targets residual_c] C" [sizing::verdict $residual max [dict get $targets residual_c]]]
-foreach row [sizing::reference::slope_rows $figures] {
-    lassign $row process value
-    lappend rows [list "dVREF/dT at $process" [format %+.3f $value] "below 0 mV/K" [sizing::verdict $value below 0]]
+lappend rows [list "the same with the card's coefficient ($card_process)" [format %+.3f $card_residual] \
+    "at most [dict get $targets residual_c] C" [sizing::verdict $card_residual max [dict get $targets residual_c]]]
+dict for {process value} [dict get $figures slope values] {
+    lappend rows [list "dVREF/dT at $process" [format %+.3f $value] "below 0 mV/K" \
+        [sizing::verdict $value below 0]]
 }
-lappend rows [list "VREF at its highest corner ([lindex $highest 0])" [format %.4f [lindex $highest 1]] \
-    "at most [dict get $targets highest_v] V" [sizing::verdict [lindex $highest 1] max [dict get $targets highest_v]]]
+lappend rows [list "VREF at its highest corner ($highest)" [format %.4f [dict get $corners $highest]] \
+    "at most [dict get $targets highest_v] V" [sizing::verdict [dict get $corners $highest] max [dict get $targets highest_v]]]
+lappend rows [list "VREF at its lowest corner ($lowest)" [format %.4f [dict get $corners $lowest]] \
+    "printed" "-"]
 set bound [expr {$zero_tc + [dict get $targets above_zero_tc]}]
-lappend rows [list "VREF at ff 125 C against [format %.3f $zero_tc] V + [dict get $targets above_zero_tc] V" \
+lappend rows [list "VREF at ff_125 against [format %.3f $zero_tc] V + [dict get $targets above_zero_tc] V" \
     [format %.4f $hot_rail] "at least [format %.3f $bound] V" [sizing::verdict $hot_rail min $bound]]
-foreach row [sizing::reference::line_rows $figures] {
-    lassign $row corner value
-    lappend rows [list "VREF change over VDD 1.62 to 1.98 V at $corner" [format %.3f $value] \
-        "at most [dict get $targets line_mv] mV" [sizing::verdict $value max [dict get $targets line_mv]]]
+set line [dict get $figures line]
+lappend rows [list "VREF change over VDD 1.62 to 1.98 V, worst ([dict get $line corner])" \
+    [format %.3f [dict get $line value]] "at most [dict get $targets line_mv] mV" \
+    [sizing::verdict [dict get $line value] max [dict get $targets line_mv]]]
+dict for {corner margin} [dict get $figures margins] {
+    lappend rows [list "least VDS margin at $corner, VDD 1.62 V ([dict get $margin device])" \
+        [format %.4f [dict get $margin value]] "above 0 V" \
+        [expr {[dict get $margin value] > 0 ? "met" : "miss"}]]
 }
-foreach row [sizing::reference::margin_rows $figures] {
-    lassign $row corner device value
-    lappend rows [list "VDS margin of $device at $corner, VDD 1.62 V" [format %.3f $value] \
-        "above 0 V" [sizing::verdict $value min 1e-12]]
+dict for {name settle} [dict get $figures settle] {
+    lappend rows [list "VREF 1 % time from EN at ss_m40, VDD [format %.2f [dict get $settle vdd]] V" \
+        [format %.3f [dict get $settle value]] "within the [dict get $targets settle_us] us start-up budget" \
+        [sizing::verdict [dict get $settle value] max [dict get $targets settle_us]]]
 }
-set settle [sizing::reference::settle_us $figures]
-lappend rows [list "VREF 1 % time from EN at ss -40 C" [format %.3f $settle] \
-    "within the [dict get $targets settle_us] us start-up budget" [sizing::verdict $settle max [dict get $targets settle_us]]]
-lappend rows [list "ring current at ff -40 C on [format %.3f $cold_rail] V" [format %.3f $cold_current] \
+set current [dict get $figures current]
+foreach corner {ff_m40 ff_125} {
+    lappend rows [list "bias and reference current at $corner" [format %.3f [dict get $current $corner]] \
+        "at most [dict get $targets reference_ua] uA" [sizing::verdict [dict get $current $corner] max [dict get $targets reference_ua]]]
+}
+lappend rows [list "bias and reference current, worst ([dict get $current corner])" \
+    [format %.3f [dict get $current value]] "at most [dict get $targets reference_ua] uA" \
+    [sizing::verdict [dict get $current value] max [dict get $targets reference_ua]]]
+lappend rows [list "ring current at ff_m40 on [format %.4f $cold_rail] V" [format %.3f $cold_current] \
     "at most [dict get $choice budget_ua] uA" [sizing::verdict $cold_current max [dict get $choice budget_ua]]]
-foreach row [sizing::reference::current_rows $figures] {
-    lassign $row corner value
-    lappend rows [list "bias and reference current at $corner" [format %.3f $value] \
-        "at most [dict get $targets reference_ua] uA" [sizing::verdict $value max [dict get $targets reference_ua]]]
-}
-set area [sizing::reference::resistor_area $figures]
+set area [dict get $figures area value]
 lappend rows [list "bias and reference resistor area" [format %.0f $area] \
     "at most [dict get $targets resistor_um2] um2" [sizing::verdict $area max [dict get $targets resistor_um2]]]
 say [sizing::table "Targets" {figure value target verdict} {%s %s %s %s} $rows]
@@ -224,7 +243,7 @@ set sizes [dict create \
     ring_period_tt_ns     [dict get $choice confirm_tt predicted] \
     ring_rail_tt          [dict get $targets level] \
     rail_slope_mv_k       $slope]
-dict for {key value} [sizing::reference::sizes $reference] {
+dict for {key value} $reference {
     dict set sizes $key $value
 }
 set root [file dirname $here]

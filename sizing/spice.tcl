@@ -234,6 +234,31 @@ proc sizing::residual {temperatures periods} {
     return $worst
 }
 
+# Largest signed deviation of values from the line through their end
+# points, in the values' own unit: the bow of a rail against temperature
+proc sizing::bow {temperatures values} {
+    if {[llength $temperatures] != [llength $values] || [llength $values] < 3} {
+        error "bow needs three or more matching points"
+    }
+    set temperatures [lmap value $temperatures {expr {double($value)}}]
+    set values [lmap value $values {expr {double($value)}}]
+    set t0 [lindex $temperatures 0]
+    set t1 [lindex $temperatures end]
+    if {$t1 <= $t0} {
+        error "temperatures must rise"
+    }
+    set v0 [lindex $values 0]
+    set slope [expr {([lindex $values end] - $v0) / ($t1 - $t0)}]
+    set worst 0.0
+    foreach t $temperatures v $values {
+        set deviation [expr {$v - $v0 - $slope * ($t - $t0)}]
+        if {abs($deviation) > abs($worst)} {
+            set worst $deviation
+        }
+    }
+    return $worst
+}
+
 # Zero crossing by linear interpolation of y against x
 proc sizing::crossing {xs ys} {
     foreach x0 [lrange $xs 0 end-1] x1 [lrange $xs 1 end] \

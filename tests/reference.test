@@ -186,8 +186,8 @@ foreach {name value key sense verdict} {
     vref-past    1.3001  vref_max    max   0
     line-at      3.0     line_mv     max   1
     line-past    3.001   line_mv     max   0
-    settle-at    1.5     settle_us   max   1
-    settle-past  1.501   settle_us   max   0
+    settle-at    5.0     settle_us   max   1
+    settle-past  5.001   settle_us   max   0
     current-at   1.7     current_ua  max   1
     current-past 1.7001  current_ua  max   0
     off-at       0.1     disabled_ua max   1

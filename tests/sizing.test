@@ -106,6 +106,28 @@ test residual-short "two points fail" -body {
     sizing::residual {0 90} {10 12}
 } -returnCodes error -match glob -result {residual needs*}
 
+test bow-below "a rail below its chord gives a negative bow at the worst point" -body {
+    near [sizing::bow {0 30 60 90} {1.2 1.155 1.12 1.08}] -0.005 1e-12
+} -result 1
+
+test bow-above "a rail above its chord, worst point first or last in the scan" -body {
+    list [near [sizing::bow {0 30 60 90} {1.2 1.172 1.14 1.11}] 0.002 1e-12] \
+         [near [sizing::bow {0 30 60 90} {1.2 1.17 1.142 1.11}] 0.002 1e-12]
+} -result {1 1}
+
+test bow-orders "the larger deviation wins whichever comes first" -body {
+    list [near [sizing::bow {0 30 60 90} {0 0.003 -0.004 0}] -0.004 1e-12] \
+         [near [sizing::bow {0 30 60 90} {0 -0.004 0.003 0}] -0.004 1e-12]
+} -result {1 1}
+
+test bow-garbled "a value that is not a number fails" -body {
+    sizing::bow {0 45 90} {1.2 nan? 1.1}
+} -returnCodes error -match glob -result {*}
+
+test bow-short "two points fail" -body {
+    sizing::bow {0 90} {1.2 1.1}
+} -returnCodes error -match glob -result {bow needs*}
+
 test worst-residual-orders "the worst process by magnitude, in both orders" -body {
     list [sizing::worst_residual {{tt 0.4} {ss -0.6}}] [sizing::worst_residual {{ss -0.6} {tt 0.4}}] \
         [sizing::worst_residual {{tt 0.7} {ss -0.6}}]
