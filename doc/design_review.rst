@@ -112,7 +112,7 @@ Each case was run as the shortest simulation that shows it, with ngspice 45 and 
 4 Findings of the third review
 ==============================
 
-The third review gave the changed plan and the brief to one reviewer with no part in the plan, who worked each case in ngspice with kit devices and an ideal regulator where stated. The figures in the second column are the reviewer's; the last column names what in the project covers the finding. The reviewer's decks are not part of the project and were not repeated here.
+In the third review the changed plan and the brief went to one fresh review that had no part in the plan, and each case was worked in ngspice with kit devices and an ideal regulator where stated. The figures in the second column come from that review's decks, which are not part of the project and were not repeated here; the last column names what in the project covers the finding.
 
 .. list-table::
    :header-rows: 1
@@ -156,6 +156,6 @@ The NAND stage was compared with input A next to VSS (as first drawn) and next t
 
 The reference's resistors are res_xhigh_po, 1811 um² in all. ngspice 45 applies no temperature coefficient to that card's body resistor, so the sizing also runs the reference on ideal resistors with the card's coefficient. The second review quoted the card's coefficient as -2.47e-3 /K; the card gives -1.47e-3 less 5e-7 times the sheet resistance, which is -2.47e-3 at the nominal 2000 ohm per square, and the card check uses that value. The resistor choice stays open while that check misses (plan:sizing:residual_card).
 
-The rail's bow, not its slope, sets the residual. A DC temperature sweep of the chosen reference netlist at tt, run by hand outside make size, showed the tap (M20's VGS) bowing 0.67 mV and VREF 2.56 mV; widening M20 to 64 um lowered VREF's bow to 2.08 mV at a steeper slope, narrowing it to 4 um raised it to 2.99 mV, and M22 at L 1 um (a quarter of the core current, mirroring exactly) left it at 2.50 mV. These are not sizes of the block; they show where the bow comes from, for the next attempt.
+The rail's bow, not its slope, sets the residual. A DC temperature sweep of the chosen reference netlist at tt, run outside make size (its deck is not committed), showed the tap (M20's VGS) bowing 0.67 mV and VREF 2.56 mV; widening M20 to 64 um lowered VREF's bow to 2.08 mV at a steeper slope, narrowing it to 4 um raised it to 2.99 mV, and M22 at L 1 um (a quarter of the core current, mirroring exactly) left it at 2.50 mV. These are not sizes of the block; they show where the bow comes from, for the next attempt.
 
 The PTAT sink cascode M21 keeps 13.4 mV of VDS margin at ff_125 and VDD 1.62 V. That meets the sizing's target of a positive margin but leaves nothing for mismatch; a longer M21 gave no valid operating point at sf_m40 (ngspice returned a VREF outside the 0.8 to 1.5 V window), so M21 stays at L 0.5 um.

@@ -211,27 +211,17 @@ proc sizing::residual {temperatures periods} {
     if {[llength $temperatures] != [llength $periods] || [llength $periods] < 3} {
         error "residual needs three or more matching points"
     }
-    set temperatures [lmap value $temperatures {expr {double($value)}}]
-    set periods [lmap value $periods {expr {double($value)}}]
-    set t0 [lindex $temperatures 0]
-    set t1 [lindex $temperatures end]
-    set p0 [lindex $periods 0]
-    set p1 [lindex $periods end]
+    set t0 [expr {double([lindex $temperatures 0])}]
+    set t1 [expr {double([lindex $temperatures end])}]
     if {$t1 <= $t0} {
         error "temperatures must rise"
     }
-    set slope [expr {($p1 - $p0) / ($t1 - $t0)}]
+    set slope [expr {(double([lindex $periods end]) - [lindex $periods 0]) / ($t1 - $t0)}]
     if {$slope == 0} {
         error "flat period: no temperature can be read from it"
     }
-    set worst 0.0
-    foreach t $temperatures p $periods {
-        set error [expr {($p - $p0) / $slope + $t0 - $t}]
-        if {abs($error) > abs($worst)} {
-            set worst $error
-        }
-    }
-    return $worst
+    # The deviation read as temperature through the line's slope
+    return [expr {[bow $temperatures $periods] / $slope}]
 }
 
 # Largest signed deviation of values from the line through their end
