@@ -460,13 +460,23 @@ proc sizing::reference::choose {{level 1.15} {slope -1.0} {start {}} {resistors 
     set want [list $level $slope]
     set history {}
 
-    for {set step 0} {$step < 8} {incr step} {
+    for {set step 0} {$step < 10} {incr step} {
         lassign $knobs ratio upper
         set steps [list [expr {0.03 * ($ratio - 1.0)}] [expr {0.03 * $upper}]]
         set points [list $knobs \
             [list [expr {$ratio + [lindex $steps 0]}] $upper] \
             [list $ratio [expr {$upper + [lindex $steps 1]}]]]
-        set results [evaluate choose$step $points $temperatures $resistors]
+
+        # A step into the core's zero-current state is halved back
+        # toward the last good knobs rather than followed
+        if {[catch {evaluate choose$step $points $temperatures $resistors} results]} {
+            if {![string match "*wrong operating point*" $results] || $history eq ""} {
+                error $results
+            }
+            set good [lindex $history end 0]
+            set knobs [lmap from $good to $knobs {expr {0.5 * ($from + $to)}}]
+            continue
+        }
         set figures [lindex $results 0]
         lappend history [list $knobs $figures]
         if {[close_enough $figures $want]} {
@@ -477,7 +487,7 @@ proc sizing::reference::choose {{level 1.15} {slope -1.0} {start {}} {resistors 
         set knobs [damp $knobs [list $ratio_next $upper_next]]
     }
     error "no knob pair within 1 mV and 0.005 mV/K of $level V and $slope mV/K\
-        after 8 steps: last [format {%.4f V, %.4f mV/K} {*}$figures]\
+        after 10 steps: last [format {%.4f V, %.4f mV/K} {*}$figures]\
         at R1 [format %.1f [lindex [knobs_to_lengths {*}[lindex $history end 0]] 0]] um"
 }
 

@@ -92,6 +92,51 @@ test choose-rising "a rising target is refused before any run" -body {
     sizing::reference::choose 1.15 0.1
 } -returnCodes error -match glob -result "*must fall with temperature*"
 
+# Stand-in for the ngspice sweeps: level and slope linear in the knobs,
+# and a wrong operating point on the first try of step 1
+proc linear_evaluate {tag points temperatures {resistors kit}} {
+    global evaluate_calls
+    incr evaluate_calls
+    if {$tag eq "choose1" && ![info exists ::halved]} {
+        set ::halved 1
+        error "tt sweep $tag: VREF 0.0067 V is outside 0.8 to 1.5 V, a wrong operating point"
+    }
+    lmap point $points {
+        lassign $point ratio upper
+        list [expr {0.4 + 0.3 * $ratio}] [expr {-0.5 * $ratio + 0.0005 * $upper}]
+    }
+}
+
+proc with_linear_evaluate {script} {
+    rename sizing::reference::evaluate real_evaluate
+    rename linear_evaluate sizing::reference::evaluate
+    set status [catch {uplevel 1 $script} result]
+    rename sizing::reference::evaluate linear_evaluate
+    rename real_evaluate sizing::reference::evaluate
+    return -code $status $result
+}
+
+test choose-halves "a step into a wrong operating point is halved back, then the choice converges" -body {
+    set ::evaluate_calls 0
+    unset -nocomplain ::halved
+    with_linear_evaluate {
+        set result [sizing::reference::choose 1.15 -1.0 \
+            [dict create reference_r1_length 400 reference_r2_length 600]]
+    }
+    list [info exists ::halved] [expr {$::evaluate_calls > 2}] \
+        [near [dict get $result level] 1.15 1e-3] [near [dict get $result slope] -1.0 5e-3]
+} -result {1 1 1 1}
+
+test choose-other-errors "an error other than a wrong operating point stops the choice" -body {
+    rename sizing::reference::evaluate real_evaluate
+    proc sizing::reference::evaluate {args} { error "ngspice crashed" }
+    set status [catch {sizing::reference::choose 1.15 -1.0 \
+        [dict create reference_r1_length 400 reference_r2_length 600]} result]
+    rename sizing::reference::evaluate {}
+    rename real_evaluate sizing::reference::evaluate
+    list $status $result
+} -result {1 {ngspice crashed}}
+
 # ---------------------------------------------------------------------------
 # Settling
 # ---------------------------------------------------------------------------

@@ -217,11 +217,11 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1100 200 0 0 {name=R5 L="tcleval($sizes(r
 C {lab_pin.sym} 1100 170 0 1 {name=l89 lab=tap}
 C {lab_pin.sym} 1100 230 0 1 {name=l90 lab=VSS}
 C {lab_pin.sym} 1080 200 0 0 {name=l91 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 60 0 0 {name=M20 W=16 L=1 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1200 60 0 0 {name=M20 W=16 L=1 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8_lvt spiceprefix=X}
+model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 1 {name=l92 lab=VREF}
 C {lab_pin.sym} 1180 60 0 0 {name=l93 lab=tap}
 C {lab_pin.sym} 1220 90 0 1 {name=l94 lab=VSS}
