@@ -1,0 +1,68 @@
+===================================
+Sensing oscillator sizing datasheet
+===================================
+
+1 Ring
+======
+
+The ring is one NAND stage and four inverter stages of nfet_01v8_lvt and pfet_01v8_lvt on VREG. The sizing estimates each candidate's stage delay from operating-point charges and drive currents, corrected by one calibration transient, and keeps the fastest candidate whose current at ff_m40 stays within 85 % of the ring's 4 uA share. The least stage count whose period at tt is at least 20 ns is then used. The figures below come from the make size run of 2026-12-24 (sizing report).
+
+The chosen sizes are given in the table below.
+
+=====================  =============  ============================================
+Item                   Value          Note
+=====================  =============  ============================================
+stages                 5              one NAND, four inverters
+L                      4.0 um         every device
+inverter nfet W        0.42 um
+inverter pfet W        0.84 um
+NAND nfet and pfet W   0.84 um
+NAND input A           next to Y      104.71 ns against 117.25 ns next to VSS
+=====================  =============  ============================================
+
+The ring's period and current at two points are given in the table below, with the prediction of the sizing against a transient of the same ring.
+
+=========  ======  ============  ============  ==========
+Corner     Rail V  Predicted ns  Transient ns  Current uA
+=========  ======  ============  ============  ==========
+tt 27 C    1.150   108.10        104.71        1.92
+ff -40 C   1.217   72.10         69.60         3.10
+=========  ======  ============  ============  ==========
+
+The period's sensitivity to the rail at tt is -1.80 /V, so 1 % of period is 5.5 mV of VREG. On a straight rail the ring's two-point residual over 0 to 90 °C is least near a slope of -1.30 mV/K, which the reference is sized for. The ring's period at ff and 125 °C has no temperature coefficient on a rail of 0.822 V.
+
+2 Reference
+===========
+
+The reference is a cascoded K = 8 PTAT core on res_xhigh_po with pfet_01v8 mirrors, an EN switch set and a start-up kick. VREF is the VGS of M20 (nfet_01v8, W 16 um in four fingers, L 1 um) multiplied by 1 + R4/R5, plus the drop of a PTAT current that M21 and M22 sink from the tap through R4. R4 and R5 are the two knobs that set level and slope. They are chosen for 1.15 V and -1.30 mV/K at tt, 27 °C, giving lengths of 356.38 um and 282.58 um of res_xhigh_po_0p35.
+
+The figures of the chosen reference are given in the table below.
+
+===================================================  ================  ================  =======
+Figure                                               Value             Target            Verdict
+===================================================  ================  ================  =======
+dVREF/dT over 0 to 90 C, tt ss ff sf fs              -1.287 to -1.315  below 0 mV/K      met
+VREF at its highest corner (fs_m40)                  1.2892 V          at most 1.30 V    met
+VREF at ff_125                                       1.0001 V          at least 1.022 V  miss
+VREF change over VDD 1.62 to 1.98 V, worst (sf_m40)  0.395 mV          at most 3 mV      met
+least VDS margin at VDD 1.62 V (M10, fs_m40)         0.0506 V          above 0 V         met
+VREF 1 % time from EN, ss_m40, VDD 1.62 V            1.604 us          within 5 us       met
+bias and reference current, worst (ss_125)           1.222 uA          at most 1.7 uA    met
+current with EN low, VDD 1.98 V, worst (sf_125)      0.0004 uA         at most 0.1 uA    met
+resistor area                                        1204 um2          at most 3000 um2  met
+===================================================  ================  ================  =======
+
+3 Ring on the reference
+=======================
+
+The ring was simulated on a rail equal to VREF at each temperature of 0 to 90 °C in 10 °C steps. Its two-point residual is given in the table below for the kit's models and for ideal resistors carrying the res_xhigh_po card's temperature coefficient (-2.47e-3 /K), which ngspice 45 does not apply to the kit's resistor.
+
+=======  ===============  =========  ====================  ===============
+Process  Kit residual C   Kit bow    Card residual C       Card bow
+=======  ===============  =========  ====================  ===============
+tt       +0.629           -1.41 mV   +2.144                -2.70 mV
+ss       +0.663           -1.13 mV   +2.296                -2.49 mV
+ff       +0.608           -1.68 mV   +2.035                -2.88 mV
+=======  ===============  =========  ====================  ===============
+
+The sizing's target is 0.75 °C, half the specification's 1.5 °C. It is met with the kit's models and missed with the card's coefficient, and VREF at ff_125 misses its bound by 22 mV. Both stand as open items of the sizing.

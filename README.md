@@ -40,7 +40,7 @@ apuring::ring -stages 5 -nand {-wn 0.84 -wp 0.84 -ln 1.8 -lp 1.8} \
 
 Adding `-order y` to the NAND options draws the NAND stage with A's nfet next to Y and START's next to VSS.
 
-The procedures and their sign-off figures are described in doc/apuring.rst, and the review of the design in doc/design_review.rst.
+The procedures and their sign-off figures are described in doc/apuring.rst, the sensing oscillator's sizing in doc/sizing.rst, and the review of the design in doc/design_review.rst.
 
 ## 3 Layout of the repository
 
