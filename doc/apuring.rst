@@ -490,4 +490,6 @@ dnw_tub_missing       the deep n-well under the tub left out        lvs of the r
                                                                     substrate
 moscap_nominal_pitch  the array's nominal taken over the column     spec row moscap_value: -16.0 % at
                       pitch, L + 0.28 um, in place of L             fs_125, every corner outside the row
+nand_y_input_open     the metal1 strap that carries A to the right  lvs of the A-next-to-Y NAND stage: port
+                      gate in the A-next-to-Y order left out        A lacks both gates
 ====================  ============================================  ==========================================
