@@ -27,7 +27,7 @@ The table lists each finding with its severity (breaks: a binding row or CI fail
      - A minimum cross-coupled shifter with buffer draws 7 to 8 uA at ff_m40 and 278 MHz, and a ring of about 5 ns draws 8 to 14 uA, so the block totals 16.8 to 20.4 uA against 15 uA.
      - breaks iq
      - A slow ring of about 20 ns at tt from few stages with long channels, an optional divide-by-two before the shifter, and every part budgeted as C·VDD·f from a simulated cell at ff_m40 and ff_125.
-     - The sizing report, tables "Ring candidates", "Chosen ring" and "Targets": five stages at L 4.0 um, 104.7 ns at tt on 1.15 V, draw 3.09 uA at ff_m40 on the reference's 1.216 V against the ring's 4 uA share, and the bias and reference draw 0.763 and 1.191 uA at ff_m40 and ff_125 against 1.7 uA. Open: plan:sizing:budget (OTA, bleed, idle load, divider and shifter), plan:sense_osc:spec:iq.
+     - The sizing report, tables "Ring candidates", "Chosen ring" and "Targets": five stages at L 4.0 um, 104.7 ns at tt on 1.15 V, draw 3.08 uA at ff_m40 on the reference's 1.215 V against the ring's 4 uA share, and the bias and reference draw 0.759 and 1.081 uA at ff_m40 and ff_125 against 1.7 uA. Open: plan:sizing:budget (OTA, bleed, idle load, divider and shifter), plan:sense_osc:spec:iq.
    * - R2
      - With START low the follower has no load, its phase margin drops to 14 to 19 degrees, and after START the first 64 periods are 6.5 to 10.6 % long.
      - breaks tD
@@ -47,12 +47,12 @@ The table lists each finding with its severity (breaks: a binding row or CI fail
      - The stack divided to 1.2 V at tt gives 1.417 V at ss_m40, which leaves the OTA pair 0.08 V and moves the period +1.3 % at VDD 1.62 V.
      - breaks period_vdd
      - VREG about 1.15 V at tt and at most 1.30 V at ss_m40, with the headroom table held by the sizing script at ss_m40 and 1.62 V.
-     - The stage bench fixes the rail at 1.15 V (signoff/apuring.toml). The sizing report, table "Targets": VREF is 1.150 V at tt, 27 °C, and 1.2892 V at its highest corner, fs_m40 (not ss_m40, see T1). Open: plan:sizing:regulator (the headroom table at ss_m40 and 1.62 V), plan:sense_osc:spec:period_vdd.
+     - The stage bench fixes the rail at 1.15 V (signoff/apuring.toml). The sizing report, table "Targets": VREF is 1.150 V at tt, 27 °C, and 1.2858 V at its highest corner, fs_m40 (not ss_m40, see T1). Open: plan:sizing:regulator (the headroom table at ss_m40 and 1.62 V), plan:sense_osc:spec:period_vdd.
    * - R6
      - A ring on a fixed 1.2 V rail misses the residual row (+1.8 °C at 45 °C), while on the falling stack it gives -0.6 °C.
      - risks residual
      - The rail's temperature coefficient is a design variable, the ring and reference are sized together, and the ring is never signed off against a fixed rail.
-     - The sizing report, table "Ring on the reference's rail": the chosen ring and reference simulated together over 0 to 90 °C at tt, ss and ff give +0.629, +0.663 and +0.608 °C, within the sizing's target of 0.75 °C (half the specification's 1.5 °C). On a straight rail falling by 1.25 mV/K the same ring gives at most 0.29 °C (table "Two-point residual"). The rest comes from the reference's bow of 1.13 to 1.68 mV below its chord (same table), at about 0.47 °C a millivolt. With the card's resistor coefficient the residual is +2.296 °C (plan:sizing:residual_card). Open: plan:sense_osc:spec:residual. The stage rows on a fixed rail judge the stages alone, not the ring's residual.
+     - The sizing report, table "Ring on the reference's rail": the chosen ring and reference simulated together over 0 to 90 °C at tt, ss and ff give +0.531, +0.548 and +0.527 °C, within the sizing's target of 0.75 °C (half the specification's 1.5 °C). On a straight rail falling by 1.25 mV/K the same ring gives at most 0.29 °C (table "Two-point residual"). The rest comes from the reference's bow of 0.92 to 1.50 mV below its chord (same table), at about 0.47 °C a millivolt. With res_xhigh_po's card coefficient on R1 and R2 the residual is at most +0.692 °C. Open: plan:sense_osc:spec:residual. The stage rows on a fixed rail judge the stages alone, not the ring's residual.
    * - R7
      - At ss_m40 a 0.66 uA tail slews a 2 pF gate by 1.5 V in 4.5 us, leaving 0.7 us of the 5 us for bias and reference.
      - risks settle
@@ -102,7 +102,7 @@ Each case was run as the shortest simulation that shows it, with ngspice 45 and 
      - The undivided lvt stack on an ideal 0.5 uA is 1.593 V at ss_m40, 1.348 V at tt and 1.046 V at ff_125 (case3/stack_*.sp). A nine-stage lvt ring on a fixed rail at ff_125 has its zero temperature coefficient at 0.735 V (case3/ring_ff_fine.sp). VREG of at most 1.30 V at ss_m40 needs a ratio of at most 0.816, and 0.2 V above that point at ff_125 needs at least 0.894, so no ratio serves both. A pfet mirror feeding the stack at ss_m40 and VDD 1.62 V has 0.098 V across it and loses 31 % of its current, and the stack moves 69 mV over the supply range (case3/headroom_ss.sp).
      - holds
      - The reference's spread from ss_m40 to ff_125 stays within 1.30 V over (the ring's zero-coefficient supply at ff_125 plus 0.2 V), 1.39 for this ring, and its source stays saturated at ss_m40 and VDD 1.62 V. A diode with a res_xhigh_po drop met both limits in ngspice (case3/alt_*.sp), but res_xhigh_po showed no temperature coefficient there (case3/res_tc.sp) although its model card gives -2.47e-3 /K. With the card's coefficient on an ideal resistor the drop reaches 1.312 V at ss_m40, so a reference using res_xhigh_po is also checked with that coefficient, or uses res_high_po, whose coefficient ngspice applies.
-     - The reference is no longer a divided stack (T1). The sizing report, table "Targets": the highest VREF is 1.2892 V at fs_m40 (met), VREF at ff_125 is 1.0001 V against the ring's zero-coefficient rail of 0.822 V plus 0.2 V (missed by 22 mV), and the least VDS margin at VDD 1.62 V is 0.0506 V at fs_m40 and 0.0942 V at ff_125 (M10 at both). The card check applies tc1 = -2.47e-3 /K (the card's -1.47e-3 less 5e-7 times the 2000 ohm sheet) and tc2 = 2.7e-6 to ideal resistors. The slope then falls to -1.02 to -1.05 mV/K and the residual rises to +2.296 °C. Open: plan:sizing:vref_window, plan:sizing:residual_card, plan:sense_osc:reference.
+     - The reference is no longer a divided stack (T1). The sizing report, table "Targets": the highest VREF is 1.2858 V at fs_m40 (met), VREF at ff_125 is 0.9983 V against the ring's zero-coefficient rail of 0.822 V plus 0.2 V (missed by 24 mV), and the least VDS margin at VDD 1.62 V is 0.0541 V at fs_m40 and 0.0781 V at ff_125 (M10 at both). R3, R4 and R5, which set the core current and the PTAT drop, are res_high_po, whose coefficient ngspice applies. R1 and R2 stay res_xhigh_po and only set cascode gates, and the card check runs them as ideal resistors with tc1 = -2.47e-3 /K (the card's -1.47e-3 less 5e-7 times the 2000 ohm sheet) and tc2 = 2.7e-6, which moves the slopes by at most 0.02 mV/K. Open: plan:sizing:vref_window, plan:sizing:resistor_area, plan:sense_osc:reference.
    * - S4
      - The locked corners are all at VDD 1.8 V. With an ideal amplifier holding VREG at 1.15 V and an ideal cascode gate (case4/follower_ss.sp), the nvt cascode and follower both stay saturated at ss_m40 and 1.62 V (0.231 V and 0.239 V at a 1.45 V cascode gate), and the cascoded rejection falls from 41.7 dB to 37.8 dB. At ff_125 and 1.62 V (case4/follower_ff.sp) a follower without a cascode gives 19.5 dB, under the 20 dB limit, and the only cascode gate that serves both corners (1.30 V) leaves the ff_125 cascode 0.086 V.
      - partly holds
@@ -127,17 +127,17 @@ In the third review the changed plan and the brief went to one fresh review that
      - A diode plus a resistor drop carrying the self-biased (PTAT) current rises with temperature: VREF rises by 0.98 mV/K at tt and the ring's residual is meaningless.
      - breaks residual
      - VREF is a scaled CTAT voltage plus a scaled PTAT voltage, two knobs for level and slope, with the headroom corner wherever VREF is highest.
-     - The reference schematic: the VGS of M20 (nfet_01v8) through the R4/R5 multiplier with a PTAT current sunk from the tap; the sizing chooses R4 and R5 for 1.15 V and -1.30 mV/K at tt. The sizing report, table "Targets": dVREF/dT is -1.287 to -1.315 mV/K at tt, ss, ff, sf and fs, all below zero, and the highest corner found is fs_m40.
+     - The reference schematic: the VGS of M20 (nfet_01v8) through the R4/R5 multiplier with a PTAT current sunk from the tap; the sizing chooses R4 and R5 for 1.15 V and -1.30 mV/K at tt. The sizing report, table "Targets": dVREF/dT is -1.286 to -1.315 mV/K at tt, ss, ff, sf and fs, all below zero, and the highest corner found is fs_m40.
    * - T2
      - The uncascoded bias current moves 0.329 to 0.351 uA over VDD 1.62 to 1.98 V, and VREF with it by 21.5 mV (period +3.40 % and -2.94 %).
      - breaks period_vdd
      - Cascoded bias and reference sources; VREF's own change over 1.62 to 1.98 V at most 3 mV at every corner, the regulator taking the rest of the budget.
-     - The sizing report, tables "VREF change over VDD 1.62 to 1.98 V" and "Targets": at most 0.395 mV (sf_m40) over tt, ss, ff, sf and fs at -40 and 125 °C. The ring's sensitivity at tt is -1.80 /V, so the 1 % row allows 5.5 mV of rail in all, not the plan's 6.4 mV. The regulator's share: plan:sizing:regulator; the block: plan:sense_osc:spec:period_vdd.
+     - The sizing report, tables "VREF change over VDD 1.62 to 1.98 V" and "Targets": at most 0.367 mV (sf_m40) over tt, ss, ff, sf and fs at -40 and 125 °C. The ring's sensitivity at tt is -1.80 /V, so the 1 % row allows 5.5 mV of rail in all, not the plan's 6.4 mV. The regulator's share: plan:sizing:regulator; the block: plan:sense_osc:spec:period_vdd.
    * - T3
      - The reference's output resistance of about 1.72 MΩ with 1 pF on VREF reaches 1 % at 9.5 us at ss_m40.
      - risks settle
      - No filter capacitor on the high-impedance node; VREF's 1 % time at ss_m40 bounded with the bias start-up included.
-     - The sizing report, table "Start-up": 1 % of VREF from EN rising at ss_m40 with 50 fF on VREF, 1.161 us at VDD 1.8 V and 1.604 us at 1.62 V, within the 5 us start-up budget. The block with the regulator: plan:sense_osc:spec:settle.
+     - The sizing report, table "Start-up": 1 % of VREF from EN rising at ss_m40 with 50 fF on VREF, 1.852 us at VDD 1.8 V and 2.092 us at 1.62 V, within the 5 us start-up budget. The block with the regulator: plan:sense_osc:spec:settle.
    * - T4
      - An idle sink scaled by the PTAT bias gives 4.36 uA at ff_m40 where the ring draws 6.66 uA; the first 32 periods are off by +0.76 % at ff_m40 and -0.49 % at ss_125.
      - breaks retrigger
@@ -154,8 +154,8 @@ In the third review the changed plan and the brief went to one fresh review that
 
 The NAND stage was compared with input A next to VSS (as first drawn) and next to Y. At tt on 1.15 V the five-stage ring at the chosen sizes runs 117.25 ns with A next to VSS and 104.71 ns with A next to Y (sizing report, table "NAND input order"), so the ring schematic uses the A-next-to-Y stage; the sign-off rows nand_threshold_y, ring_period_y and ring_current_y judge that stage.
 
-The reference's resistors are res_xhigh_po, 1204 um² in all. ngspice 45 applies no temperature coefficient to that card's body resistor, so the sizing also runs the reference on ideal resistors with the card's coefficient. The second review quoted the card's coefficient as -2.47e-3 /K. The card gives -1.47e-3 less 5e-7 times the sheet resistance, which is -2.47e-3 at the nominal 2000 ohm per square, and the card check uses that value. The resistor choice stays open while that check misses (plan:sizing:residual_card).
+The reference's resistors were first all res_xhigh_po, 1204 um² in all. ngspice 45 applies no temperature coefficient to that card's behavioural body resistor, so the sizing also ran the reference on ideal resistors with the card's coefficient. The second review quoted the card's coefficient as -2.47e-3 /K. The card gives -1.47e-3 less 5e-7 times the sheet resistance, which is -2.47e-3 at the nominal 2000 ohm per square, and the card check uses that value. With it the core current rose faster than PTAT, the slope fell to -1.02 to -1.05 mV/K and the ring's residual rose to +2.296 °C in the make size run of 2026-12-24 on that design, beyond the specification's 1.5 °C. R3, R4 and R5 are therefore res_high_po, whose coefficient (+0.514e-3 /K) ngspice applies, and the kit's models and the card now agree within 0.15 °C. Their 6197 um of strip take 7286 um² with R1 and R2, against the plan's 3000 um² (plan:sizing:resistor_area).
 
-The rail's bow, not its slope, set the residual of the first reference, whose VGS device M20 was nfet_01v8_lvt (W 16 um, L 1 um). That reference bowed 2.13 to 2.98 mV below its chord and the ring's residual was +1.046 to +1.358 °C in the make size run of 2026-12-24 before the change. A DC temperature sweep of the reference netlist at tt, run outside make size (its deck is not committed), split the bow at tt into about 1.8 mV from M20's VGS and 0.8 mV from the core current's own bow. In the same sweeps, a wider lvt M20 (64 um) or a longer one lowered the VGS bow but needed more PTAT drop and so kept 2.7 to 3.3 mV in all. Larger core devices (W 16 um, L 2 um) flattened the bow over process but left tt at -40 °C in the zero-current state. An nfet_01v8 of the same size gave the least bow (1.1 to 1.7 mV), a tighter slope spread and a lower highest VREF, so M20 is now nfet_01v8, and the ring's residual is within the sizing's target. The plan's lvt device for the VGS is thereby replaced.
+The rail's bow, not its slope, set the residual of the first reference, whose VGS device M20 was nfet_01v8_lvt (W 16 um, L 1 um). That reference bowed 2.13 to 2.98 mV below its chord and the ring's residual was +1.046 to +1.358 °C in the make size run of 2026-12-24 before the change. A DC temperature sweep of the reference netlist at tt, run outside make size (its deck is not committed), split the bow at tt into about 1.8 mV from M20's VGS and 0.8 mV from the core current's own bow. In the same sweeps, a wider lvt M20 (64 um) or a longer one lowered the VGS bow but needed more PTAT drop and so kept 2.7 to 3.3 mV in all. Larger core devices (W 16 um, L 2 um) flattened the bow over process but left tt at -40 °C in the zero-current state. An nfet_01v8 of the same size gave the least bow (1.1 to 1.7 mV), a tighter slope spread and a lower highest VREF, so M20 is now nfet_01v8, and the ring's residual came within the sizing's target. The plan's lvt device for the VGS is thereby replaced.
 
-The reference's choice of R4 and R5 is a damped Newton search. A step that lands in the core's zero-current state (VREF outside 0.8 to 1.5 V) is halved back toward the last good pair, which the standard-threshold M20 needed on the way from the lvt design's lengths.
+The reference's choice of R4 and R5 is a damped Newton search. A step that lands in the core's zero-current state (VREF outside 0.8 to 1.5 V) is halved back toward the last good pair, which the standard-threshold M20 needed on the way from the lvt design's lengths. The change to res_high_po was started from lengths found by the same search outside make size, because a damped step covers only 30 % of a length.

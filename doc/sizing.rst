@@ -34,35 +34,35 @@ The period's sensitivity to the rail at tt is -1.80 /V, so 1 % of period is 5.5 
 2 Reference
 ===========
 
-The reference is a cascoded K = 8 PTAT core on res_xhigh_po with pfet_01v8 mirrors, an EN switch set and a start-up kick. VREF is the VGS of M20 (nfet_01v8, W 16 um in four fingers, L 1 um) multiplied by 1 + R4/R5, plus the drop of a PTAT current that M21 and M22 sink from the tap through R4. R4 and R5 are the two knobs that set level and slope. They are chosen for 1.15 V and -1.30 mV/K at tt, 27 °C, giving lengths of 356.38 um and 282.58 um of res_xhigh_po_0p35.
+The reference is a cascoded K = 8 PTAT core with pfet_01v8 mirrors, an EN switch set and a start-up kick. VREF is the VGS of M20 (nfet_01v8, W 16 um in four fingers, L 1 um) multiplied by 1 + R4/R5, plus the drop of a PTAT current that M21 and M22 sink from the tap through R4. R4 and R5 are the two knobs that set level and slope. They are chosen for 1.15 V and -1.30 mV/K at tt, 27 °C, giving lengths of 3134.0 um and 2590.5 um of res_high_po_0p35. The core resistor R3 is res_high_po too, so that ngspice applies the temperature coefficient of every resistor that sets VREF. R1 and R2 only bias cascode gates and are res_xhigh_po.
 
 The figures of the chosen reference are given in the table below.
 
 ===================================================  ================  ================  =======
 Figure                                               Value             Target            Verdict
 ===================================================  ================  ================  =======
-dVREF/dT over 0 to 90 C, tt ss ff sf fs              -1.287 to -1.315  below 0 mV/K      met
-VREF at its highest corner (fs_m40)                  1.2892 V          at most 1.30 V    met
-VREF at ff_125                                       1.0001 V          at least 1.022 V  miss
-VREF change over VDD 1.62 to 1.98 V, worst (sf_m40)  0.395 mV          at most 3 mV      met
-least VDS margin at VDD 1.62 V (M10, fs_m40)         0.0506 V          above 0 V         met
-VREF 1 % time from EN, ss_m40, VDD 1.62 V            1.604 us          within 5 us       met
-bias and reference current, worst (ss_125)           1.222 uA          at most 1.7 uA    met
+dVREF/dT over 0 to 90 C, tt ss ff sf fs              -1.286 to -1.315  below 0 mV/K      met
+VREF at its highest corner (fs_m40)                  1.2858 V          at most 1.30 V    met
+VREF at ff_125                                       0.9983 V          at least 1.022 V  miss
+VREF change over VDD 1.62 to 1.98 V, worst (sf_m40)  0.367 mV          at most 3 mV      met
+least VDS margin at VDD 1.62 V (M10, fs_m40)         0.0541 V          above 0 V         met
+VREF 1 % time from EN, ss_m40, VDD 1.62 V            2.092 us          within 5 us       met
+bias and reference current, worst (ss_125)           1.190 uA          at most 1.7 uA    met
 current with EN low, VDD 1.98 V, worst (sf_125)      0.0004 uA         at most 0.1 uA    met
-resistor area                                        1204 um2          at most 3000 um2  met
+resistor area                                        7286 um2          at most 3000 um2  miss
 ===================================================  ================  ================  =======
 
 3 Ring on the reference
 =======================
 
-The ring was simulated on a rail equal to VREF at each temperature of 0 to 90 °C in 10 °C steps. Its two-point residual is given in the table below for the kit's models and for ideal resistors carrying the res_xhigh_po card's temperature coefficient (-2.47e-3 /K), which ngspice 45 does not apply to the kit's resistor.
+The ring was simulated on a rail equal to VREF at each temperature of 0 to 90 °C in 10 °C steps. Its two-point residual is given in the table below with the kit's models, and with R1 and R2 replaced by ideal resistors carrying the res_xhigh_po card's temperature coefficient (-2.47e-3 /K), which ngspice 45 does not apply to the kit's resistor.
 
-=======  ===============  =========  ====================  ===============
-Process  Kit residual C   Kit bow    Card residual C       Card bow
-=======  ===============  =========  ====================  ===============
-tt       +0.629           -1.41 mV   +2.144                -2.70 mV
-ss       +0.663           -1.13 mV   +2.296                -2.49 mV
-ff       +0.608           -1.68 mV   +2.035                -2.88 mV
-=======  ===============  =========  ====================  ===============
+=======  ==============  ========  ===============  =========
+Process  Kit residual C  Kit bow   Card residual C  Card bow
+=======  ==============  ========  ===============  =========
+tt       +0.531          -1.22 mV  +0.676           -1.41 mV
+ss       +0.548          -0.92 mV  +0.692           -1.11 mV
+ff       +0.527          -1.50 mV  +0.683           -1.70 mV
+=======  ==============  ========  ===============  =========
 
-The sizing's target is 0.75 °C, half the specification's 1.5 °C. It is met with the kit's models and missed with the card's coefficient, and VREF at ff_125 misses its bound by 22 mV. Both stand as open items of the sizing.
+The sizing's target is 0.75 °C, half the specification's 1.5 °C, and it is met both ways. VREF at ff_125 misses its bound by 24 mV, and the resistors take more than the plan's area for them. Both stand as open items of the sizing.

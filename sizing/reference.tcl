@@ -48,10 +48,18 @@ namespace eval sizing::reference {
         M21 nfet_01v8 {PTAT sink cascode}
     }
 
-    # res_xhigh_po_0p35 as drawn: width, end-to-end spacing allowance to
-    # the next strip, one contact head per end (licon.1c + li.5) and the
-    # longest strip before a resistor is folded
+    # Poly resistors of 0.35 um as drawn: width, end-to-end spacing
+    # allowance to the next strip, one contact head per end (licon.1c +
+    # li.5) and the longest strip before a resistor is folded
     variable strip [dict create width 0.35 spacing 0.65 head 2.16 longest 40.0]
+
+    # Kit cells by kind, and the high_po card's sheet, length and width
+    # offsets, head sheet and tnom
+    variable models [dict create \
+        xhigh sky130_fd_pr__res_xhigh_po_0p35 \
+        high  sky130_fd_pr__res_high_po_0p35]
+    variable high_card [dict create sheet 325.0 length_offset 0.247 \
+        width_offset -0.001 head 345.8312 head_width 0.1558 tnom 30]
 
     # Body coefficients of res_xhigh_po from the kit's model card, which
     # ngspice 45 does not apply to the card's behavioural body resistor:
@@ -145,15 +153,30 @@ proc sizing::reference::settling {times values target band start} {
 }
 
 # Resistance of res_xhigh_po_0p35 at tnom from the card's equations
-proc sizing::reference::resistance {length} {
+proc sizing::reference::resistance {length {kind xhigh}} {
     variable card
+    variable high_card
     variable strip
     set width [dict get $strip width]
     set narrow [expr {0.0672 * max(0.69 - $width, 0)}]
-    set effective [expr {$width - 0.056 - $narrow}]
-    set body [expr {[dict get $card sheet] * ($length - 0.0592) / $effective}]
-    set head [expr {188.2 / ($effective + 1.41)}]
-    return [expr {$body + 2.0 * $head}]
+    switch -- $kind {
+        xhigh {
+            set effective [expr {$width - 0.056 - $narrow}]
+            set body [expr {[dict get $card sheet] * ($length - 0.0592) / $effective}]
+            set head [expr {188.2 / ($effective + 1.41)}]
+            return [expr {$body + 2.0 * $head}]
+        }
+        high {
+            # One head only, as the card draws it; the value is at tnom
+            dict with high_card {}
+            set effective [expr {$width + $width_offset - $narrow}]
+            return [expr {$sheet * ($length + $length_offset) / $effective \
+                + $head / ($effective + $head_width)}]
+        }
+        default {
+            error "unknown resistor kind \"$kind\""
+        }
+    }
 }
 
 # Drawn area of a resistor folded into strips no longer than the longest,
@@ -257,14 +280,17 @@ proc sizing::reference::card_netlist {path} {
 
 # Resistor lengths of a netlist, by instance
 proc sizing::reference::resistors {path} {
+    variable models
     set result {}
     foreach line [split [sizing::read_text $path] \n] {
-        if {[regexp {^X(R\S*)\s.*sky130_fd_pr__res_xhigh_po_0p35\s+L=(\S+)} $line -> name length]} {
-            dict set result $name $length
+        dict for {kind model} $models {
+            if {[regexp "^X(R\\S*)\\s.*$model\\s+L=(\\S+)" $line -> name length]} {
+                dict set result $name [list $length $kind]
+            }
         }
     }
     if {[dict size $result] == 0} {
-        error "no res_xhigh_po_0p35 in $path"
+        error "no poly resistor of the kit in $path"
     }
     return $result
 }
@@ -732,10 +758,11 @@ proc sizing::reference::report {sizes {targets {}}} {
     # Resistor area
     set areas {}
     set total 0.0
-    dict for {name length} [resistors $netlist] {
+    dict for {name entry} [resistors $netlist] {
+        lassign $entry length kind
         set each [area $length]
-        dict set areas $name [dict create length $length area $each \
-            resistance [resistance $length]]
+        dict set areas $name [dict create length $length kind $kind area $each \
+            resistance [resistance $length $kind]]
         set total [expr {$total + $each}]
     }
     dict set report area [dict create values $areas value $total \
@@ -885,17 +912,17 @@ proc sizing::reference::format_report {report} {
         [dict get $report disabled corner] [dict get $report disabled value] \
         [dict get $limits disabled_ua] [verdict [dict get $report disabled pass]]]
 
-    lappend lines "" "Resistor area (res_xhigh_po_0p35)"
-    lappend lines [format "  %-6s %10s %12s %10s" name {L um} {R kOhm} {area um2}]
+    lappend lines "" "Resistor area (poly strips of 0.35 um)"
+    lappend lines [format "  %-6s %-8s %10s %12s %10s" name kind {L um} {R kOhm} {area um2}]
     dict for {name entry} [dict get $report area values] {
-        lappend lines [format "  %-6s %10s %12.1f %10.1f" $name [dict get $entry length] \
-            [expr {[dict get $entry resistance] / 1e3}] [dict get $entry area]]
+        lappend lines [format "  %-6s %-8s %10s %12.1f %10.1f" $name [dict get $entry kind] \
+            [dict get $entry length] [expr {[dict get $entry resistance] / 1e3}] [dict get $entry area]]
     }
     lappend lines [format "  total %.1f um2, at most %.0f um2: %s" [dict get $report area value] \
         [dict get $limits area_um2] [verdict [dict get $report area pass]]]
 
     set card [dict get $report card]
-    lappend lines "" "Card coefficient check (ideal resistors, tc1 -2.47e-3, tc2 2.7e-6, bench only)"
+    lappend lines "" "Card coefficient check (res_xhigh_po as ideal resistors, tc1 -2.47e-3, tc2 2.7e-6, bench only)"
     dict for {process slope} [dict get $card slope values] {
         lappend lines [format "  %-10s %12.3f mV/K" $process $slope]
     }

@@ -164,7 +164,7 @@ say [sizing::table "Ring on the reference's rail, 0 to 90 C in 10 C steps" \
 say "\n"
 set card [ring_on_reference card $choice \
     [sizing::reference::vref_curves $reference $processes $temperatures card] $processes]
-say [sizing::table "Ring on the reference's rail with the card's resistor coefficient (bench only)" \
+say [sizing::table "Ring on the reference's rail with res_xhigh_po's card coefficient (bench only)" \
     {process "residual C" "period 0 C ns" "period 90 C ns" "rail slope mV/K" "rail bow mV"} \
     {%s %+.3f %.2f %.2f %+.3f %+.2f} $card]
 say "\n"

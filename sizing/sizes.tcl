@@ -6,8 +6,8 @@
 # make size rather than edit.
 
 set sizes(rail_slope_mv_k)     -1.3
-set sizes(reference_r1_length) 282.58
-set sizes(reference_r2_length) 356.38
+set sizes(reference_r1_length) 2590.5
+set sizes(reference_r2_length) 3134
 set sizes(ring_length)         4
 set sizes(ring_nand_order)     y
 set sizes(ring_nand_wn)        0.84

@@ -194,6 +194,23 @@ test resistance-hand "res_xhigh_po_0p35 of 100 um from the card" -body {
     near [sizing::reference::resistance 100] $want 1e-3
 } -result 1
 
+# High_po card: effective width 0.35 - 0.001 - 0.0672 * 0.34 = 0.326152 um,
+# body 325 * (100 + 0.247) / 0.326152, one head of 345.8312 / 0.481952
+test resistance-hand-high "res_high_po_0p35 of 100 um from the card, at its tnom" -body {
+    set want [expr {325.0 * 100.247 / 0.326152 + 345.8312 / 0.481952}]
+    near [sizing::reference::resistance 100 high] $want 1e-3
+} -result 1
+
+test resistance-kind "an unknown resistor kind fails" -body {
+    sizing::reference::resistance 100 nokit
+} -returnCodes error -match glob -result "*unknown resistor kind*"
+
+test resistors-kinds "both kinds are found with their lengths" -body {
+    set path [file join $root build tests reference kinds.spice]
+    sizing::write_text $path ".subckt reference a b VSS\nXR1 a b VSS sky130_fd_pr__res_xhigh_po_0p35 L=160 mult=1 m=1\nXR4 tap VREF VSS sky130_fd_pr__res_high_po_0p35 L=2590.5 mult=1 m=1\n.ends\n"
+    sizing::reference::resistors $path
+} -result {R1 {160 xhigh} R4 {2590.5 high}}
+
 test area-one-strip "40 um is one strip with two heads" -body {
     near [sizing::reference::area 40] [expr {1.0 * (40 + 4.32)}] 1e-9
 } -result 1
@@ -216,11 +233,11 @@ test card-netlist "kit resistors become ideal ones with the card's coefficients"
          [regexp {XM1 a b} $text]
 } -result {1 1 1 1}
 
-test resistors-none "a netlist without res_xhigh_po fails" -body {
+test resistors-none "a netlist without a kit poly resistor fails" -body {
     set path [file join $root build tests reference none.spice]
     sizing::write_text $path ".subckt reference a b\n.ends\n"
     sizing::reference::resistors $path
-} -returnCodes error -match glob -result "*no res_xhigh_po_0p35*"
+} -returnCodes error -match glob -result "*no poly resistor*"
 
 # ---------------------------------------------------------------------------
 # Limits, just past each
@@ -331,15 +348,22 @@ test log-temperature "a line run at 27 C where -40 C was asked fails" -body {
 # Cross-check with ngspice
 # ---------------------------------------------------------------------------
 
-testConstraint ngspice [expr {[auto_execok ngspice] ne "" && [info exists env(PDK_ROOT)]}]
-
 # The card formula against the kit's model at 25 C, 0.1 V across
-test resistance-kit "the card formula matches the kit resistor within 0.5 %" -constraints ngspice -body {
+test resistance-kit "the card formula matches the kit resistor within 0.5 %" -body {
     set deck "* res_xhigh_po against the card formula\n[sizing::models tt]\n\
 vr top 0 0.1\nxr top 0 0 sky130_fd_pr__res_xhigh_po_0p35 l=100\n\
 .control\nset num_threads=1\noption temp=25\nop\nlet ohms = 0.1 / abs(i(vr))\nprint ohms\n.endc\n.end\n"
     set ohms [sizing::value [sizing::run reference_test/resistor $deck] ohms]
     expr {abs($ohms / [sizing::reference::resistance 100] - 1) < 0.005}
+} -result 1
+
+# At the card's tnom of 30 C, where its coefficients drop out
+test resistance-kit-high "the high_po card formula matches the kit resistor within 0.5 %" -body {
+    set deck "* res_high_po against the card formula\n[sizing::models tt]\n\
+vr top 0 0.1\nxr top 0 0 sky130_fd_pr__res_high_po_0p35 l=100\n\
+.control\nset num_threads=1\noption temp=30\nop\nlet ohms = 0.1 / abs(i(vr))\nprint ohms\n.endc\n.end\n"
+    set ohms [sizing::value [sizing::run reference_test/resistor_high $deck] ohms]
+    expr {abs($ohms / [sizing::reference::resistance 100 high] - 1) < 0.005}
 } -result 1
 
 cleanupTests

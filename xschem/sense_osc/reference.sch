@@ -19,7 +19,10 @@ forward-biases the drain into NCASC at low VDD and cold.
 M16 is lvt so that it pulls the cascode gate low enough at ss, -40 C,
 and its source is pcasc rather than pgate so that it stays off
 at VDD 1.98 V and 125 C.} 540 180 0 0 0.2 0.2 {}
-T {R4 and R5 are the two knobs: sizing/reference.tcl chooses them.} 1040 290 0 0 0.2 0.2 {}
+T {R4 and R5 are the two knobs: sizing/reference.tcl chooses them.
+R3 to R5 are res_high_po, whose temperature coefficient ngspice
+applies, because the core current and the PTAT drop follow them.
+R1 and R2 only set cascode gates and stay res_xhigh_po.} 1040 290 0 0 0.2 0.2 {}
 C {iopin.sym} -880 -420 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -880 -390 0 1 {name=p2 lab=VSS}
 C {ipin.sym} -880 -360 0 0 {name=p3 lab=EN}
@@ -160,7 +163,7 @@ C {lab_pin.sym} 320 210 0 1 {name=l59 lab=core_right}
 C {lab_pin.sym} 280 240 0 0 {name=l60 lab=NBIAS}
 C {lab_pin.sym} 320 270 0 1 {name=l61 lab=degen}
 C {lab_pin.sym} 320 240 0 1 {name=l62 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 320 360 0 0 {name=R3 L=64 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 320 360 0 0 {name=R3 L=473 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 320 330 0 1 {name=l63 lab=degen}
 C {lab_pin.sym} 320 390 0 1 {name=l64 lab=VSS}
 C {lab_pin.sym} 300 360 0 0 {name=l65 lab=VSS}
@@ -209,11 +212,11 @@ C {lab_pin.sym} 920 -110 0 1 {name=l82 lab=feed_mid}
 C {lab_pin.sym} 880 -80 0 0 {name=l83 lab=pcasc}
 C {lab_pin.sym} 920 -50 0 1 {name=l84 lab=VREF}
 C {lab_pin.sym} 920 -80 0 1 {name=l85 lab=VDD}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1100 60 0 0 {name=R4 L="tcleval($sizes(reference_r2_length))" model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1100 60 0 0 {name=R4 L="tcleval($sizes(reference_r2_length))" model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1100 30 0 1 {name=l86 lab=VREF}
 C {lab_pin.sym} 1100 90 0 1 {name=l87 lab=tap}
 C {lab_pin.sym} 1080 60 0 0 {name=l88 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1100 200 0 0 {name=R5 L="tcleval($sizes(reference_r1_length))" model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1100 200 0 0 {name=R5 L="tcleval($sizes(reference_r1_length))" model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1100 170 0 1 {name=l89 lab=tap}
 C {lab_pin.sym} 1100 230 0 1 {name=l90 lab=VSS}
 C {lab_pin.sym} 1080 200 0 0 {name=l91 lab=VSS}
