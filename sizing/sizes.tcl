@@ -4,16 +4,20 @@
 
 # Written by sizing/size.tcl from its runs under build/sizing; rerun
 # make size rather than edit.
-
-set sizes(rail_slope_mv_k)     -1.3
-set sizes(reference_r1_length) 448.44
-set sizes(reference_r2_length) 736.9
-set sizes(ring_length)         4
-set sizes(ring_nand_order)     y
-set sizes(ring_nand_wn)        0.84
-set sizes(ring_nand_wp)        0.84
-set sizes(ring_period_tt_ns)   108.096
-set sizes(ring_rail_tt)        1.15
-set sizes(ring_stages)         5
-set sizes(ring_wn)             0.42
-set sizes(ring_wp)             0.84
+set sizes(rail_slope_mv_k)        -1.3
+set sizes(reference_r1_length)    448.44
+set sizes(reference_r2_length)    736.9
+set sizes(regulator_comp_units)   12
+set sizes(regulator_cout_units)   120
+set sizes(regulator_shift_length) 70
+set sizes(regulator_tail_fingers) 24
+set sizes(regulator_zero_length)  55
+set sizes(ring_length)            4
+set sizes(ring_nand_order)        y
+set sizes(ring_nand_wn)           0.84
+set sizes(ring_nand_wp)           0.84
+set sizes(ring_period_tt_ns)      108.096
+set sizes(ring_rail_tt)           1.15
+set sizes(ring_stages)            5
+set sizes(ring_wn)                0.42
+set sizes(ring_wp)                0.84

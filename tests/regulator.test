@@ -1,0 +1,255 @@
+# ===========================================================================
+# regulator.test  Arithmetic, limits and logs of the regulator sizing
+# ===========================================================================
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root sizing regulator.tcl]
+
+proc near {value want {tolerance 1e-9}} {
+    return [expr {abs($value - $want) <= $tolerance}]
+}
+
+set limits $sizing::regulator::limits
+
+# ---------------------------------------------------------------------------
+# Arithmetic
+# ---------------------------------------------------------------------------
+
+# gm 20 uS, gmb 4 uS, gds 1 uS: 25 times, 27.96 dB
+test floor-hand "supply rejection of a held-gate device by hand" -body {
+    near [sizing::regulator::floor_db 20e-6 4e-6 1e-6] [expr {20 * log10(25.0)}]
+} -result 1
+
+test floor-garbled "a device figure that is not a number fails" -body {
+    sizing::regulator::floor_db 20e-6 nan? 1e-6
+} -returnCodes error -match glob -result "*not a number*"
+
+test floor-zero "a zero gds fails" -body {
+    sizing::regulator::floor_db 20e-6 4e-6 0
+} -returnCodes error -match glob -result "*non-positive*"
+
+test change-sign "a rail that rises with VDD gives a positive change" -body {
+    list [near [sizing::regulator::change_mv 1.1500 1.1546] 4.6 1e-9] \
+         [near [sizing::regulator::change_mv 1.1546 1.1500] -4.6 1e-9]
+} -result {1 1}
+
+# -1.80 /V: 5.5 mV of rail is -0.99 % of period
+test period-hand "period change from a rail change" -body {
+    near [sizing::regulator::period_pct 5.5] -0.99 1e-12
+} -result 1
+
+test slew-hand "1.55 pF slewed by 1.3 V at 0.8 uA" -body {
+    near [sizing::regulator::slew_us 1.55 1.3 0.8] [expr {1.55 * 1.3 / 0.8}]
+} -result 1
+
+test slew-none "no tail current fails" -body {
+    sizing::regulator::slew_us 1.55 1.3 0
+} -returnCodes error -match glob -result "*no current*"
+
+test moscap-hand "120 units are 15 pF on 2778 um2" -body {
+    lassign [sizing::regulator::moscap 120] capacitance area
+    list [near $capacitance 15.0] [near $area [expr {15000.0 / 5.4}] 1e-6]
+} -result {1 1}
+
+test moscap-garbled "a unit count that is not an integer fails" -body {
+    sizing::regulator::moscap 12.5
+} -returnCodes error -match glob -result "*positive integer*"
+
+test corner-split "corner names both ways" -body {
+    list [sizing::regulator::split_corner ss_m40] [sizing::regulator::split_corner ff_125] \
+        [sizing::regulator::corner fs -40]
+} -result {{ss -40} {ff 125} fs_m40}
+
+test corner-bad "a corner of a process that does not exist fails" -body {
+    sizing::regulator::split_corner nokit_m40
+} -returnCodes error -match glob -result "*bad corner name*"
+
+# ---------------------------------------------------------------------------
+# Limits, just past each
+# ---------------------------------------------------------------------------
+
+foreach {name value key sense verdict} {
+    psrr-at        26.0     psrr_db      min 1
+    psrr-past      25.999   psrr_db      min 0
+    line-at        6.4      line_mv      max 1
+    line-past      6.401    line_mv      max 0
+    margin-at      45.0     margin_deg   min 1
+    margin-past    44.99    margin_deg   min 0
+    settle-at      5.0      settle_us    max 1
+    settle-past    5.001    settle_us    max 0
+    ota-at         3.0      ota_ua       max 1
+    ota-past       3.001    ota_ua       max 0
+    stack-at       0.3      stack_v      min 1
+    stack-past     0.2999   stack_v      min 0
+    gap-at         0.15     output_gap_v min 1
+    gap-past       0.1499   output_gap_v min 0
+    cross-at       2.0      cross_db     max 1
+    cross-past     2.001    cross_db     max 0
+} {
+    test limit-$name "$key against $value" -body {
+        sizing::regulator::pass $value [dict get $limits $key] $sense
+    } -result $verdict
+}
+
+test limit-headroom "a zero VDS - VDSAT margin fails, a positive one passes" -body {
+    list [sizing::regulator::pass 0.0 0 above] [sizing::regulator::pass 1e-4 0 above]
+} -result {0 1}
+
+test point-window "a VREF outside the window is a wrong operating point" -body {
+    sizing::regulator::check_point 0.0001 0.0001 "made up"
+} -returnCodes error -match glob -result "*VREF 0.0001 V is outside*"
+
+test point-tracking "a VREG just past 50 mV from VREF is a wrong operating point" -body {
+    sizing::regulator::check_point 1.15 1.2001 "made up"
+} -returnCodes error -match glob -result "*more than 0.05 V from VREF*"
+
+test point-good "a VREG that tracks VREF passes" -body {
+    sizing::regulator::check_point 1.15 1.1999 "made up"
+} -result {}
+
+# ---------------------------------------------------------------------------
+# Worst picks, in both orders
+# ---------------------------------------------------------------------------
+
+test line-worst-orders "the largest total change, either sign, in both orders" -body {
+    list [sizing::regulator::worst_line {tt_m40 {3.0 0.5 3.5} ss_m40 {-4.0 -0.2 -4.2}}] \
+         [sizing::regulator::worst_line {ss_m40 {-4.0 -0.2 -4.2} tt_m40 {3.0 0.5 3.5}}]
+} -result {{ss_m40 4.2} {ss_m40 4.2}}
+
+test loop-least-orders "the least phase margin in both orders" -body {
+    list [lindex [sizing::regulator::least_margin {{tt_m40 bleed} {margin_deg 70.5}
+            {ss_m40 heavy} {margin_deg 58.5}}] 0] \
+         [lindex [sizing::regulator::least_margin {{ss_m40 heavy} {margin_deg 58.5}
+            {tt_m40 bleed} {margin_deg 70.5}}] 0]
+} -result {{ss_m40 heavy} {ss_m40 heavy}}
+
+test floor-least-orders "the least cascoded floor in both orders, not the follower's" -body {
+    list [sizing::regulator::least_floor {{tt_m40 1.8} {14.0 38.5} {ff_125 1.62} {15.0 33.8}}] \
+         [sizing::regulator::least_floor {{ff_125 1.62} {15.0 33.8} {tt_m40 1.8} {14.0 38.5}}]
+} -result {{{ff_125 1.62} 33.8} {{ff_125 1.62} 33.8}}
+
+test headroom-least-orders "the least device margin in both orders" -body {
+    list [sizing::extreme min {M11 0.0507 M17 0.0685}] [sizing::extreme min {M17 0.0685 M11 0.0507}]
+} -result {M11 M11}
+
+# ---------------------------------------------------------------------------
+# Logs and netlists
+# ---------------------------------------------------------------------------
+
+proc op_log {args} {
+    set names {vref_op 1.15 vreg_op 1.152 gate_op 1.11 cg_op 1.16 mid_op 1.29 tail_op 0.5
+        fold_op 1.27 follower_gm 6e-5 follower_gmbs 1.2e-5 follower_gds 1.2e-5 follower_id 3.32e-6
+        cascode_gm 1.1e-4 cascode_gmbs 2e-5 cascode_gds 2e-6 cascode_id 3.32e-6
+        tail_id 9e-7 bias_id 5e-8 source_id 5e-8 sink_id 5e-8 supply_ua 5.0}
+    foreach {device model role} $sizing::regulator::sources {
+        lappend names margin_[string tolower $device] 0.1
+    }
+    set names [dict merge $names $args]
+    set log "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
+    dict for {name value} $names {
+        append log "$name = $value\n"
+    }
+    return $log
+}
+
+test op-figures "floors from a made-up log by hand" -body {
+    set figures [sizing::regulator::op_figures [op_log] 27 "made up"]
+    list [near [dict get $figures floor_follower_db] [expr {20 * log10(84e-6 / 12e-6)}] 1e-9] \
+         [near [dict get $figures floor_db] [expr {20 * log10(84e-6 / 12e-6 * 132e-6 / 2e-6)}] 1e-9]
+} -result {1 1}
+
+test op-empty "an empty log fails" -body {
+    sizing::regulator::op_figures "" 27 "made up"
+} -returnCodes error -match glob -result "*asked for 1 temperatures*"
+
+test op-garbled "a garbled value fails" -body {
+    sizing::regulator::op_figures [op_log follower_gds 1.2e-5uS] 27 "made up"
+} -returnCodes error -match glob -result "*garbled line*"
+
+test op-missing "a log without a margin fails" -body {
+    sizing::regulator::op_figures [string map {margin_m17 other} [op_log]] 27 "made up"
+} -returnCodes error -match glob -result "*no value of margin_m17*"
+
+test op-error "a log with an error line fails" -body {
+    sizing::regulator::op_figures "[op_log]Error: no such vector gm\n" 27 "made up"
+} -returnCodes error -match glob -result "*ngspice failed*"
+
+test op-temperature "a log run at 27 C where 125 C was asked fails" -body {
+    sizing::regulator::op_figures [op_log] 125 "made up"
+} -returnCodes error -match glob -result "*where 125 C was asked*"
+
+test op-not-dc "a supply current below the follower's is not a DC solution" -body {
+    sizing::regulator::op_figures [op_log supply_ua 3.31] 27 "made up"
+} -returnCodes error -match glob -result "*not a DC solution*"
+
+test loop-log "phase margin, crossover and gain from a made-up log" -body {
+    set log "Doing analysis at TEMP = 125.000000\nDoing analysis at TEMP = 125.000000\n"
+    append log "vref_op = 0.9933\nvreg_op = 0.999\ncrossover = 3.5e5\ngain_db = 33.7\nmargin_deg = 59.4\n"
+    sizing::regulator::loop_figures $log 125 "made up"
+} -result {margin_deg 59.4 crossover_hz 350000.0 gain_db 33.7}
+
+test loop-failed "a loop log whose crossover measure failed is refused" -body {
+    set log "Doing analysis at TEMP = 27.000000\nDoing analysis at TEMP = 27.000000\n"
+    append log "vref_op = 1.15\nvreg_op = 1.15\nError: measure  crossover  when(WHEN) : out of interval\n"
+    append log "gain_db = 33.7\nmargin_deg = 59.4\n"
+    sizing::regulator::loop_figures $log 27 "made up"
+} -returnCodes error -match glob -result "*ngspice failed*"
+
+test nodesets-log "nodesets from a seed log, model nodes left out" -body {
+    sizing::regulator::nodesets "vref = 1.15\nvreg = 1.152\nx2.gate = 1.11\nm.x2.xm1.m#body = 0.2\nvdd#branch = -5e-06\n"
+} -result ".nodeset v(vref)=1.15\n.nodeset v(vreg)=1.152\n.nodeset v(x2.gate)=1.11\n"
+
+test nodesets-empty "an empty seed log fails" -body {
+    sizing::regulator::nodesets ""
+} -returnCodes error -match glob -result "*no voltage of vref*"
+
+test loop-netlist "the feedback input moves to SENSE" -body {
+    set path [file join $root build tests regulator made_up.spice]
+    sizing::write_text $path ".subckt regulator VDD VSS EN VREF NBIAS NCASC VREG\nXM8 gate VREG tail VSS sky130_fd_pr__nfet_01v8 L=1 W=4\nXM17 mid gate VREG VSS sky130_fd_pr__nfet_03v3_nvt L=0.5 W=4\n.ends\n"
+    set text [sizing::read_text [sizing::regulator::loop_netlist $path]]
+    list [regexp {NCASC VREG SENSE\n} $text] [regexp {\nXM8 gate SENSE tail } $text] \
+         [regexp {\nXM17 mid gate VREG } $text]
+} -result {1 1 1}
+
+test loop-netlist-none "a netlist without the feedback input fails" -body {
+    set path [file join $root build tests regulator none.spice]
+    sizing::write_text $path ".subckt regulator VDD VSS EN VREF NBIAS NCASC VREG\n.ends\n"
+    sizing::regulator::loop_netlist $path
+} -returnCodes error -match glob -result "*no feedback input*"
+
+# ---------------------------------------------------------------------------
+# Floor against a second simulation
+# ---------------------------------------------------------------------------
+
+testConstraint tools [expr {[auto_execok ngspice] ne "" && [auto_execok xschem] ne ""
+    && [info exists env(PDK_ROOT)]}]
+
+# The committed regulator at tt, 27 C and VDD 1.8 V: the floor from the
+# operating point's device figures against an .ac of the follower and
+# cascode alone, gates held at their operating point, at 10 MHz
+test floor-ac "operating-point floor within 2 dB of the .ac at 10 MHz" -constraints tools -body {
+    set sizing::build [file join $root build tests sizing]
+    set sizing::jobs 2
+    set sizes [sizing::regulator::committed_sizes]
+    set paths [sizing::regulator::netlists floor $sizes]
+    set load [expr {[dict get $sizing::regulator::loads ring] + [dict get $sizing::regulator::loads bleed]}]
+    set seed [sizing::run regulator_test/seed [sizing::regulator::seed_deck $paths tt 27 1.8 $load]]
+    set log [sizing::run regulator_test/op [sizing::regulator::op_deck $paths tt 27 1.8 $load \
+        [sizing::regulator::nodesets $seed]]]
+    set figures [sizing::regulator::op_figures $log 27 "floor tt"]
+    set log [sizing::run regulator_test/ac [sizing::regulator::floor_ac_deck $paths tt 27 1.8 $load \
+        [dict get $figures gate_op] [dict get $figures cg_op]]]
+    set alone [sizing::value $log vreg_alone]
+    if {abs($alone - [dict get $figures vreg_op]) > 1e-3} {
+        error "follower alone sits at $alone V, not at the operating point's [dict get $figures vreg_op] V"
+    }
+    set rejection [sizing::value $log rejection_db]
+    set floor [dict get $figures floor_db]
+    puts "floor [format %.2f $floor] dB from the operating point, [format %.2f $rejection] dB by .ac at 10 MHz"
+    sizing::regulator::pass [expr {abs($floor - $rejection)}] [dict get $limits cross_db] max
+} -result 1
+
+cleanupTests
