@@ -280,10 +280,10 @@ proc sizing::regulator::prologue {{ramp 0}} {
     return $text
 }
 
-proc sizing::regulator::seed_deck {paths process temperature vdd load} {
+proc sizing::regulator::seed_deck {paths process temperature vdd load {enable {}}} {
     set deck [header "regulator seed, $process $temperature C, VDD $vdd V, load $load A" \
         $paths $process $temperature]
-    append deck [bench $vdd $load]
+    append deck [bench $vdd $load {} $enable]
     append deck [prologue 1]
     append deck "op\nprint all\n.endc\n.end\n"
     return $deck
@@ -314,8 +314,11 @@ proc sizing::regulator::nodesets {log} {
     return "[join $lines \n]\n"
 }
 
-proc sizing::regulator::bench {vdd load {sense {}}} {
-    set text "vdd vdd 0 $vdd\nven en 0 $vdd\n"
+proc sizing::regulator::bench {vdd load {sense {}} {enable {}}} {
+    if {$enable eq ""} {
+        set enable $vdd
+    }
+    set text "vdd vdd 0 $vdd\nven en 0 $enable\n"
     append text "x1 vdd 0 en vref nbias ncasc reference\n"
     append text "x2 vdd 0 en vref nbias ncasc vreg $sense regulator\n"
     append text "iload vreg 0 $load\n"
@@ -379,17 +382,17 @@ proc sizing::regulator::loop_deck {paths process temperature load seed} {
     return $deck
 }
 
-# EN rises at 100 ns from the disabled state. The settled rail comes
-# from an operating point with EN high in a deck of its own, because the
-# supply ramp of optran starts the pulse at its low level.
-proc sizing::regulator::startup_deck {paths process temperature vdd load} {
+# EN rises at 100 ns from the disabled state, which is seeded like every
+# operating point. The settled rail comes from an operating point with
+# EN high in a deck of its own.
+proc sizing::regulator::startup_deck {paths process temperature vdd load seed} {
     set deck [header "regulator start-up, $process $temperature C, VDD $vdd V" \
         $paths $process $temperature]
-    append deck "vdd vdd 0 $vdd\nven en 0 dc $vdd pulse(0 $vdd 100n 1n 1n 1 2)\n"
+    append deck "vdd vdd 0 $vdd\nven en 0 pulse(0 $vdd 100n 1n 1n 1 2)\n"
     append deck "x1 vdd 0 en vref nbias ncasc reference\n"
     append deck "x2 vdd 0 en vref nbias ncasc vreg regulator\n"
-    append deck "iload vreg 0 $load\n"
-    append deck [prologue 1]
+    append deck "iload vreg 0 $load\n" $seed
+    append deck [prologue]
     append deck "tran 2n 8u\nwrdata vreg.txt v(vreg)\n.endc\n.end\n"
     return $deck
 }
@@ -528,6 +531,7 @@ proc sizing::regulator::tables {sizes {highest fs_m40}} {
         lassign [split_corner $name] process temperature
         lappend runs regulator/seed_$tag [seed_deck $paths $process $temperature $vdd $load]
     }
+    lappend runs regulator/seed_disabled_ss_m40 [seed_deck $paths ss -40 $vdd_low $bleed 0]
     set seeds [run $runs]
 
     set runs {}
@@ -541,7 +545,8 @@ proc sizing::regulator::tables {sizes {highest fs_m40}} {
             lappend runs regulator/$tag [op_deck $paths $process $temperature $vdd $load $seed]
         }
     }
-    lappend runs regulator/startup_ss_m40 [startup_deck $paths ss -40 $vdd_low $bleed]
+    lappend runs regulator/startup_ss_m40 [startup_deck $paths ss -40 $vdd_low $bleed \
+        [nodesets [dict get $seeds regulator/seed_disabled_ss_m40]]]
     set logs [run $runs]
 
     set points {}
@@ -678,6 +683,112 @@ proc sizing::regulator::tables {sizes {highest fs_m40}} {
     return $report
 }
 
+# ---------------------------------------------------------------------------
+# Choice of the tail
+# ---------------------------------------------------------------------------
+
+# The tail mirrors NBIAS directly, and its gate charge comes from the
+# reference's core current while the reference starts: a tail of 60
+# fingers kept VREF from starting within 8 us at ss, -40 C. Each
+# candidate is therefore run from EN at ss, -40 C and VDD 1.62 V, and
+# its OTA current is taken at ff, 125 C and VDD 1.8 V. The candidate
+# that settles first within the OTA budget is chosen.
+proc sizing::regulator::choose_tail {sizes {candidates {16 24 32 40}}} {
+    variable vdd_low
+    variable vdd_nominal
+    variable loads
+    variable limits
+    set bleed [dict get $loads bleed]
+    set running [expr {[dict get $loads ring] + $bleed}]
+    set netlists {}
+    set runs {}
+    foreach fingers $candidates {
+        if {$fingers % 4 != 0 || $fingers <= 0} {
+            error "tail fingers come in fours to match the cascode, not $fingers"
+        }
+        set paths [netlists tail_$fingers [dict replace $sizes regulator_tail_fingers $fingers]]
+        dict set netlists $fingers $paths
+        lappend runs regulator/tail_$fingers/seed_disabled [seed_deck $paths ss -40 $vdd_low $bleed 0] \
+            regulator/tail_$fingers/seed_settled [seed_deck $paths ss -40 $vdd_low $bleed] \
+            regulator/tail_$fingers/seed_hot [seed_deck $paths ff 125 $vdd_nominal $running]
+    }
+    set seeds [run $runs]
+    set runs {}
+    dict for {fingers paths} $netlists {
+        set tag regulator/tail_$fingers
+        lappend runs $tag/startup [startup_deck $paths ss -40 $vdd_low $bleed \
+                [nodesets [dict get $seeds $tag/seed_disabled]]] \
+            $tag/settled [op_deck $paths ss -40 $vdd_low $bleed \
+                [nodesets [dict get $seeds $tag/seed_settled]]] \
+            $tag/hot [op_deck $paths ff 125 $vdd_nominal $running \
+                [nodesets [dict get $seeds $tag/seed_hot]]]
+    }
+    set logs [run $runs]
+
+    set rows {}
+    dict for {fingers paths} $netlists {
+        set tag regulator/tail_$fingers
+        set hot [op_figures [dict get $logs $tag/hot] 125 "tail $fingers at ff_125"]
+        set settled [op_figures [dict get $logs $tag/settled] -40 "tail $fingers at ss_m40"]
+        sizing::check_temperatures [dict get $logs $tag/startup] {-40}
+        lassign [sizing::reference::read_trace [file join $sizing::build $tag/startup vreg.txt]] \
+            times values
+        # A rail that has not settled by the end of the run is a failed
+        # start, never a time
+        if {[catch {sizing::reference::settling $times $values [dict get $settled vreg_op] 0.01 100e-9} \
+                settle]} {
+            set settle ""
+        } else {
+            set settle [expr {$settle * 1e6}]
+        }
+        lappend rows [dict create fingers $fingers settle_us $settle \
+            cold_ua [expr {[dict get $settled tail_id] * 1e6}] hot_ua [expr {[dict get $hot tail_id] * 1e6}]]
+    }
+    set chosen [pick_tail $rows [dict get $limits ota_ua] [dict get $limits settle_us]]
+    return [dict create sizes [dict replace $sizes regulator_tail_fingers $chosen] rows $rows \
+        text [format_choice $rows $chosen]]
+}
+
+# The candidate of least start-up time among those within the OTA
+# budget and the start-up limit
+proc sizing::regulator::pick_tail {rows budget limit} {
+    set times {}
+    foreach row $rows {
+        set settle [dict get $row settle_us]
+        if {$settle eq "" || ![pass $settle $limit max] || ![pass [dict get $row hot_ua] $budget max]} {
+            continue
+        }
+        dict set times [dict get $row fingers] $settle
+    }
+    if {[dict size $times] == 0} {
+        error "no tail candidate starts within $limit us inside the $budget uA OTA budget"
+    }
+    return [sizing::extreme min $times]
+}
+
+proc sizing::regulator::format_choice {rows chosen} {
+    set lines {}
+    foreach row $rows {
+        set settle [dict get $row settle_us]
+        lappend lines [list [dict get $row fingers] [dict get $row cold_ua] [dict get $row hot_ua] \
+            [expr {$settle eq "" ? "no start" : [format %.3f $settle]}]]
+    }
+    set text [sizing::table "OTA tail candidates: tail at ss_m40 (VDD 1.62 V) and ff_125 (VDD 1.8 V),\
+VREG 1 % time from EN at ss_m40, VDD 1.62 V, bleed load" \
+        {fingers "ss_m40 uA" "ff_125 uA" "1 % us"} {%s %.3f %.3f %s} $lines]
+    append text "  chosen: $chosen fingers\n\n"
+    return $text
+}
+
+# The tail choice, then every table at the chosen sizes
+proc sizing::regulator::size {sizes {highest fs_m40}} {
+    set choice [choose_tail $sizes]
+    set report [tables [dict get $choice sizes] $highest]
+    dict set report choice [dict get $choice rows]
+    dict set report text "[dict get $choice text][dict get $report text]"
+    return $report
+}
+
 # Gate area of every device and the moscap and resistor areas
 proc sizing::regulator::area {paths sizes} {
     set gates {}
@@ -783,7 +894,7 @@ proc sizing::regulator::format_tables {report} {
     foreach name $names {
         set entry [dict get $headroom $name]
         append text [format "  %s: least margin %s %.4f V (above 0), stack %.3f V (at least %.2f),\
-OTA output %.3f V below VDD (at least %.2f), VREF input room above its source %.3f V: %s\n" \
+OTA output %.3f V below VDD (at least %.2f), VREF input device VDS %.3f V: %s\n" \
             $name [dict get $entry device] [dict get $entry value] [dict get $entry stack] \
             [dict get $limits stack_v] [dict get $entry gap] [dict get $limits output_gap_v] \
             [expr {[dict get $entry fold] - [dict get $entry tail]}] [verdict [dict get $entry pass]]]
@@ -870,7 +981,7 @@ running load (dB)" {corner "VDD V" follower "with cascode"} {%s %s %.2f %.2f} $r
 }
 
 # ---------------------------------------------------------------------------
-# Command line: print the tables for the committed sizes
+# Command line: choose the tail, then print the tables
 # ---------------------------------------------------------------------------
 
 proc sizing::regulator::committed_sizes {} {
@@ -892,7 +1003,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {[info exists env(SIZING_JOBS)]} {
         set sizing::jobs $env(SIZING_JOBS)
     }
-    set report [sizing::regulator::tables [sizing::regulator::committed_sizes] \
+    set report [sizing::regulator::size [sizing::regulator::committed_sizes] \
         [lindex [concat $argv fs_m40] 0]]
     puts [dict get $report text]
 }

@@ -136,6 +136,40 @@ test headroom-least-orders "the least device margin in both orders" -body {
 } -result {M11 M11}
 
 # ---------------------------------------------------------------------------
+# Tail choice
+# ---------------------------------------------------------------------------
+
+proc tail_row {fingers settle hot} {
+    dict create fingers $fingers settle_us $settle cold_ua 0.5 hot_ua $hot
+}
+
+test tail-orders "the tail that settles first, rows in both orders" -body {
+    set rows [list [tail_row 16 4.1 0.8] [tail_row 24 3.6 1.2] [tail_row 32 3.7 1.5]]
+    list [sizing::regulator::pick_tail $rows 3.0 5.0] [sizing::regulator::pick_tail [lreverse $rows] 3.0 5.0]
+} -result {24 24}
+
+test tail-budget "a tail just past the OTA budget is dropped, one on it is kept" -body {
+    list [sizing::regulator::pick_tail [list [tail_row 60 1.0 3.001] [tail_row 24 3.6 1.2]] 3.0 5.0] \
+         [sizing::regulator::pick_tail [list [tail_row 60 1.0 3.0] [tail_row 24 3.6 1.2]] 3.0 5.0]
+} -result {24 60}
+
+test tail-settle "a start-up just past 5 us is dropped" -body {
+    sizing::regulator::pick_tail [list [tail_row 16 5.001 0.8] [tail_row 24 5.0 1.2]] 3.0 5.0
+} -result 24
+
+test tail-no-start "a candidate that never settled is never chosen" -body {
+    sizing::regulator::pick_tail [list [tail_row 60 "" 1.0] [tail_row 24 3.6 1.2]] 3.0 5.0
+} -result 24
+
+test tail-none "no candidate that fits fails" -body {
+    sizing::regulator::pick_tail [list [tail_row 60 "" 1.0] [tail_row 64 4.0 3.1]] 3.0 5.0
+} -returnCodes error -match glob -result "*no tail candidate*"
+
+test tail-fours "a finger count that the cascode cannot match fails before any run" -body {
+    sizing::regulator::choose_tail {} {18}
+} -returnCodes error -match glob -result "*come in fours*"
+
+# ---------------------------------------------------------------------------
 # Logs and netlists
 # ---------------------------------------------------------------------------
 
