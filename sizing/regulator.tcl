@@ -785,6 +785,7 @@ proc sizing::regulator::size {sizes {highest fs_m40}} {
     set choice [choose_tail $sizes]
     set report [tables [dict get $choice sizes] $highest]
     dict set report choice [dict get $choice rows]
+    dict set report sizes [dict filter [dict get $choice sizes] key regulator_*]
     dict set report text "[dict get $choice text][dict get $report text]"
     return $report
 }

@@ -1,11 +1,12 @@
 # ===========================================================================
-# size.tcl  Sizes the ring and its reference, prints the choice
+# size.tcl  Sizes the ring, reference and regulator, prints the choice
 # ===========================================================================
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here spice.tcl]
 source [file join $here ring.tcl]
 source [file join $here reference.tcl]
+source [file join $here regulator.tcl]
 
 if {[info exists env(SIZING_JOBS)]} {
     set sizing::jobs $env(SIZING_JOBS)
@@ -25,7 +26,10 @@ set targets [dict create \
     line_mv        3.0 \
     settle_us      5.0 \
     reference_ua   1.7 \
-    resistor_um2   3000]
+    resistor_um2   3000 \
+    shifter_ua     2.5 \
+    block_ua       15.0 \
+    margin_ua      3.5]
 
 set temperatures {0 10 20 30 40 50 60 70 80 90}
 
@@ -74,13 +78,14 @@ proc ring_on_reference {tag choice curves processes} {
 }
 
 # Ring current at ff and -40 C on the reference's rail there
-proc ring_current_cold {choice rail} {
+proc ring_current {choice process temperature rail} {
     set candidate [dict get $choice candidate]
     set stages [dict get $choice stages]
-    set predicted [sizing::ring::predict [sizing::ring::point [dict get $choice tables ff] -40 $rail] \
+    set predicted [sizing::ring::predict \
+        [sizing::ring::point [dict get $choice tables $process] $temperature $rail] \
         $stages [dict get $candidate order] $rail [dict get $choice factors]]
-    lassign [sizing::ring::transients ring/cold $candidate $stages ff \
-        [list [list -40 $rail [dict get $predicted period_ns]]]] periods currents
+    lassign [sizing::ring::transients ring/current_${process}_$temperature $candidate $stages $process \
+        [list [list $temperature $rail [dict get $predicted period_ns]]]] periods currents
     return [list [lindex $periods 0] [lindex $currents 0]]
 }
 
@@ -176,7 +181,8 @@ say "\n"
 set corners [dict get $figures highest values]
 set cold_rail [dict get $corners ff_m40]
 set hot_rail [dict get $corners ff_125]
-lassign [ring_current_cold $choice $cold_rail] cold_period cold_current
+lassign [ring_current $choice ff -40 $cold_rail] cold_period cold_current
+lassign [ring_current $choice ff 125 $hot_rail] hot_period hot_current
 lassign [sizing::worst_residual $together] residual_process residual
 lassign [sizing::worst_residual $card] card_process card_residual
 set highest [sizing::extreme max $corners]
@@ -229,6 +235,61 @@ say [sizing::table "Targets" {figure value target verdict} {%s %s %s %s} $rows]
 say "\n"
 
 # ---------------------------------------------------------------------------
+# Regulator
+# ---------------------------------------------------------------------------
+
+# Its benches take the ring's current at ff_m40 and VREF's start-up at
+# ss_m40 and VDD 1.62 V from the runs above
+set reference_settle ""
+dict for {name settle} [dict get $figures settle] {
+    if {abs([dict get $settle vdd] - $sizing::reference::vdd_low) < 1e-9} {
+        set reference_settle [dict get $settle value]
+    }
+}
+if {$reference_settle eq ""} {
+    error "no start-up of the reference at VDD $sizing::reference::vdd_low V"
+}
+set sizing::regulator::reference_settle_us $reference_settle
+dict set sizing::regulator::loads ring [expr {$cold_current * 1e-6}]
+
+set regulator [sizing::regulator::size \
+    [dict merge [sizing::regulator::committed_sizes] $reference] $highest]
+say "[dict get $regulator text]\n\n"
+
+# ---------------------------------------------------------------------------
+# Current budget
+# ---------------------------------------------------------------------------
+
+set regulator_current [dict get $regulator current values]
+set reference_current [dict get $figures current]
+set parts [list \
+    [list ring "transient on VREF" $cold_current $hot_current] \
+    [list "bias and reference" "reference sweep" \
+        [dict get $reference_current ff_m40] [dict get $reference_current ff_125]] \
+    [list "OTA tail" "regulator operating point" \
+        [dict get $regulator_current ff_m40 ota] [dict get $regulator_current ff_125 ota]] \
+    [list "cascode gate bias" "regulator operating point" \
+        [dict get $regulator_current ff_m40 bias] [dict get $regulator_current ff_125 bias]] \
+    [list bleed "bench sink, not yet a circuit" \
+        [expr {[dict get $sizing::regulator::loads bleed] * 1e6}] \
+        [expr {[dict get $sizing::regulator::loads bleed] * 1e6}]] \
+    [list "divider, shifter and buffer" "plan's budget, not designed" \
+        [dict get $targets shifter_ua] [dict get $targets shifter_ua]]]
+set rows {}
+set totals {0.0 0.0}
+foreach part $parts {
+    lassign $part name source cold hot
+    lappend rows [list $name $source [format %.3f $cold] [format %.3f $hot]]
+    set totals [list [expr {[lindex $totals 0] + $cold}] [expr {[lindex $totals 1] + $hot}]]
+}
+lappend rows [list total "" [format %.3f [lindex $totals 0]] [format %.3f [lindex $totals 1]]]
+say [sizing::table "Current at VDD 1.8 V, running (uA)" {part source ff_m40 ff_125} {%s %s %s %s} $rows]
+set worst [tcl::mathfunc::max {*}$totals]
+say "\nworst [format %.3f $worst] uA, at most [dict get $targets block_ua] uA with\
+    [dict get $targets margin_ua] uA of margin kept: [sizing::verdict $worst max \
+    [expr {[dict get $targets block_ua] - [dict get $targets margin_ua]}]]\n\n"
+
+# ---------------------------------------------------------------------------
 # Output
 # ---------------------------------------------------------------------------
 
@@ -243,7 +304,7 @@ set sizes [dict create \
     ring_period_tt_ns     [dict get $choice confirm_tt predicted] \
     ring_rail_tt          [dict get $targets level] \
     rail_slope_mv_k       $slope]
-dict for {key value} $reference {
+dict for {key value} [dict merge $reference [dict get $regulator sizes]] {
     dict set sizes $key $value
 }
 set root [file dirname $here]
