@@ -17,3 +17,5 @@ set sizes(ring_rail_tt)        1.15
 set sizes(ring_stages)         5
 set sizes(ring_wn)             0.42
 set sizes(ring_wp)             0.84
+set sizes(idle_bleed_count)    2
+set sizes(idle_sink_count)     2

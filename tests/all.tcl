@@ -14,6 +14,7 @@ set suites [list \
 lappend suites benches.test [list tclsh tests/benches.test]
 lappend suites sizing.test [list tclsh tests/sizing.test]
 lappend suites reference.test [list tclsh tests/reference.test]
+lappend suites idle.test [list tclsh tests/idle.test]
 
 # A suite counts only through its own summary line, so a crash, a
 # missing tool or a lost summary fails the run.

@@ -1,0 +1,67 @@
+v {xschem version=3.4.7 file_version=1.2
+* ===========================================================================
+* idle_load.sch  Replica ring and bleed, idle load of VREG
+* ===========================================================================
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {The inverter on replica_y stands in for the divider's input until
+the divider is designed. The ring under test carries the same one.} -440 140 0 0 0.2 0.2 {}
+C {iopin.sym} -880 -420 0 1 {name=p1 lab=VDD}
+C {iopin.sym} -880 -390 0 1 {name=p2 lab=VSS}
+C {ipin.sym} -880 -360 0 0 {name=p3 lab=START}
+C {ipin.sym} -880 -330 0 0 {name=p4 lab=NBIAS}
+C {ipin.sym} -880 -300 0 0 {name=p5 lab=NCASC}
+C {iopin.sym} -880 -270 0 1 {name=p6 lab=VREG}
+T {START inverted on VDD} -740 -290 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} -700 -200 0 0 {name=M1 W=0.42 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -680 -230 0 1 {name=l1 lab=VDD}
+C {lab_pin.sym} -720 -200 0 0 {name=l2 lab=START}
+C {lab_pin.sym} -680 -170 0 1 {name=l3 lab=start_b}
+C {lab_pin.sym} -680 -200 0 1 {name=l4 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -700 -60 0 0 {name=M2 W=0.42 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -680 -90 0 1 {name=l5 lab=start_b}
+C {lab_pin.sym} -720 -60 0 0 {name=l6 lab=START}
+C {lab_pin.sym} -680 -30 0 1 {name=l7 lab=VSS}
+C {lab_pin.sym} -680 -60 0 1 {name=l8 lab=VSS}
+T {replica ring, runs while START is low} -440 -290 0 0 0.3 0.3 {}
+C {sense_osc/ring.sym} -340 -200 0 0 {name=x1}
+C {lab_pin.sym} -400 -200 0 0 {name=l9 lab=start_b}
+C {lab_pin.sym} -280 -200 0 1 {name=l10 lab=replica_y}
+C {lab_pin.sym} -400 -180 0 0 {name=l11 lab=VREG}
+C {lab_pin.sym} -400 -160 0 0 {name=l12 lab=VSS}
+C {apuring/inv_stage.sym} -160 -200 0 0 {name=x2 wn=tcleval($sizes(ring_wn)) wp=tcleval($sizes(ring_wp)) lnfet=tcleval($sizes(ring_length)) lpfet=tcleval($sizes(ring_length))}
+C {lab_pin.sym} -220 -200 0 0 {name=l13 lab=replica_y}
+C {lab_pin.sym} -100 -200 0 1 {name=l14 lab=replica_div}
+C {lab_pin.sym} -160 -240 0 1 {name=l15 lab=VREG}
+C {lab_pin.sym} -160 -160 0 1 {name=l16 lab=VSS}
+T {bleed, copies of the reference's unit nfet} 60 -290 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -200 0 0 {name=M3 W=1 L=0.5 nf=1 mult=tcleval($sizes(idle_bleed_count))
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 -230 0 1 {name=l17 lab=VREG}
+C {lab_pin.sym} 80 -200 0 0 {name=l18 lab=NCASC}
+C {lab_pin.sym} 120 -170 0 1 {name=l19 lab=bleed_mid}
+C {lab_pin.sym} 120 -200 0 1 {name=l20 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -60 0 0 {name=M4 W=2 L=1 nf=4 mult=tcleval($sizes(idle_bleed_count))
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 -90 0 1 {name=l21 lab=bleed_mid}
+C {lab_pin.sym} 80 -60 0 0 {name=l22 lab=NBIAS}
+C {lab_pin.sym} 120 -30 0 1 {name=l23 lab=VSS}
+C {lab_pin.sym} 120 -60 0 1 {name=l24 lab=VSS}
