@@ -201,13 +201,22 @@ from=${window}_a to=${window}_b\n"
         append deck "let ${window}_period = (${window}_b - ${window}_a) / 8 * 1e9\n"
         append deck "echo \"${window}_period_ns = \$&${window}_period\"\n"
     }
+    append deck "let idle_end = idle_b * 1e6\necho \"idle_end_us = \$&idle_end\"\n"
+    append deck "echo \"start_us = $rise\"\n"
     append deck ".endc\n.end\n"
     return $deck
 }
 
-# Currents of a match log in uA, and the periods in ns
+# Currents of a match log in uA, and the periods in ns. The replica's
+# window must close before START rises, or its current is partly that of
+# a stopped ring.
 proc sizing::idle::match_values {log temperature} {
     sizing::check_temperatures $log [list $temperature]
+    set end [sizing::value $log idle_end_us]
+    set start [sizing::value $log start_us]
+    if {$end >= $start} {
+        error "the replica's window ends at $end us, after START at $start us"
+    }
     set names {}
     foreach window {idle run} {
         foreach source {ring rep snk} {
