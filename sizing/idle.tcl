@@ -526,35 +526,48 @@ periods [join $steady { to }] after START" \
 # Main
 # ---------------------------------------------------------------------------
 
-# tclsh sizing/idle.tcl match ?corners?
-# tclsh sizing/idle.tcl retrigger regulator.spice ?corners? ?variants?
+# Options of the command line over their defaults
+proc sizing::idle::options {arguments defaults} {
+    if {[llength $arguments] % 2 != 0} {
+        error "options come in pairs: $arguments"
+    }
+    foreach {option value} $arguments {
+        set key [string trimleft $option -]
+        if {![dict exists $defaults $key]} {
+            error "unknown option $option, expected one of -[join [dict keys $defaults] { -}]"
+        }
+        dict set defaults $key $value
+    }
+    return $defaults
+}
+
+# tclsh sizing/idle.tcl match|retrigger ?-corners list? ?-loads list?
+#     ?-regulator netlist?
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[info exists env(SIZING_JOBS)]} {
         set sizing::jobs $env(SIZING_JOBS)
     }
-    set command [lindex $argv 0]
-    switch -- $command {
-        match {
-            set corners [lindex [concat [lrange $argv 1 1] [list [dict keys $sizing::idle::rails]]] 0]
-            puts [sizing::idle::match_table [sizing::idle::match $corners $sizing::idle::rails]]
+    set defaults [dict create corners {ff_m40 tt_27 ss_125 ff_125} loads {replica sink} \
+        regulator [file join $sizing::idle::netlists regulator.spice]]
+    set status [catch {sizing::idle::options [lrange $argv 1 end] $defaults} settings]
+    if {$status || [lindex $argv 0] ni {match retrigger}} {
+        if {$status} {
+            puts stderr $settings
         }
-        retrigger {
-            set regulator [file normalize [lindex $argv 1]]
-            set corners [lindex [concat [lrange $argv 2 2] {{ff_m40 ss_125}}] 0]
-            set variants [lindex [concat [lrange $argv 3 3] {{replica sink}}] 0]
-            set rows [sizing::idle::match $corners $sizing::idle::rails]
-            puts [sizing::idle::match_table $rows]
-            set expected {}
-            foreach row $rows {
-                dict set expected [lindex $row 0] [lindex $row 2]
-            }
-            puts [sizing::idle::retrigger_table \
-                [sizing::idle::retrigger $corners $variants $regulator $expected]]
+        puts stderr "usage: tclsh sizing/idle.tcl match|retrigger ?-corners list?\
+?-loads list? ?-regulator netlist?"
+        exit 2
+    }
+    dict with settings {}
+
+    set rows [sizing::idle::match $corners $sizing::idle::rails]
+    puts [sizing::idle::match_table $rows]
+    if {[lindex $argv 0] eq "retrigger"} {
+        set expected {}
+        foreach row $rows {
+            dict set expected [lindex $row 0] [lindex $row 2]
         }
-        default {
-            puts stderr "usage: tclsh sizing/idle.tcl match ?corners? |\
-retrigger regulator.spice ?corners? ?variants?"
-            exit 2
-        }
+        puts [sizing::idle::retrigger_table [sizing::idle::retrigger $corners $loads \
+            [file normalize $regulator] $expected]]
     }
 }
