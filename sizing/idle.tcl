@@ -101,6 +101,9 @@ proc sizing::idle::subcircuits {text} {
             set body {}
         }
         if {$name eq ""} {
+            if {![regexp -nocase {^\s*(\*|$|\.end\s*$)} $line]} {
+                error "line outside a subcircuit: \"[string trim $line]\""
+            }
             continue
         }
         if {![regexp {^\s*(\*|$)} $line]} {
