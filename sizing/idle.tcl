@@ -191,6 +191,7 @@ proc sizing::idle::match_deck {name rail expected_ns} {
 
     append deck ".control\nset num_threads=1\n"
     append deck "save y xrep.replica_y vring#branch vrep#branch vsnk#branch\n"
+    append deck "op\nlet rep_op = -i(vrep) * 1e6\necho \"rep_op_ua = \$&rep_op\"\n"
     append deck [format "tran %.4gn %.4gu 0 %.4gn\n" $step $stop $step]
     foreach {window node delay} [list idle xrep.replica_y 0 run y ${rise}u] {
         append deck "meas tran ${window}_a when v($node)=$half rise=6 td=$delay\n"
@@ -210,17 +211,17 @@ from=${window}_a to=${window}_b\n"
     return $deck
 }
 
-# Currents of a match log in uA, and the periods in ns. The replica's
-# window must close before START rises, or its current is partly that of
-# a stopped ring.
+# Currents of a match log in uA and the periods in ns, from its
+# operating point and its transient. The replica's window must close
+# before START rises, or its current is partly that of a stopped ring.
 proc sizing::idle::match_values {log temperature} {
-    sizing::check_temperatures $log [list $temperature]
+    sizing::check_temperatures $log [list $temperature $temperature]
     set end [sizing::value $log idle_end_us]
     set start [sizing::value $log start_us]
     if {$end >= $start} {
         error "the replica's window ends at $end us, after START at $start us"
     }
-    set names {}
+    set names {rep_op_ua}
     foreach window {idle run} {
         foreach source {ring rep snk} {
             lappend names ${source}_${window}_ua
@@ -238,7 +239,9 @@ proc sizing::idle::match_values {log temperature} {
     return $result
 }
 
-# One table row from the currents of a corner. The step is what the
+# One table row from the currents of a corner. Replica_op is the
+# replica's current at the operating point, held at its metastable
+# point, which is the load that an .ac bench linearises at. The step is what the
 # follower sees when START rises: the load idle, with the ring stopped
 # and the idle load on, less the load with the ring running and the idle
 # load off. The bleed is in both and drops out.
@@ -252,7 +255,8 @@ proc sizing::idle::match_row {name rail values} {
     set step_replica [expr {$ring_idle_ua + $rep_idle_ua - $running_replica}]
     set step_sink [expr {$ring_idle_ua + $snk_idle_ua - $running_sink}]
     return [list $name $rail $run_period_ns $ring_run_ua \
-        [expr {$rep_idle_ua - $rep_run_ua}] [expr {$snk_idle_ua - $snk_run_ua}] $snk_run_ua \
+        [expr {$rep_idle_ua - $rep_run_ua}] [expr {$rep_op_ua - $rep_run_ua}] \
+        [expr {$snk_idle_ua - $snk_run_ua}] $snk_run_ua \
         $step_replica [expr {100.0 * $step_replica / $running_replica}] \
         $step_sink [expr {100.0 * $step_sink / $running_sink}]]
 }
@@ -275,8 +279,8 @@ proc sizing::idle::match {corners rails {expected {}}} {
 
 proc sizing::idle::match_table {rows} {
     return [sizing::table "Idle load against the running ring, on a fixed rail at VREF (uA)" \
-        {corner rail_V period_ns ring replica sink bleed replica_step replica_% sink_step sink_%} \
-        {%s %.4f %.2f %.3f %.3f %.3f %.3f %+.3f %+.2f %+.3f %+.2f} $rows]
+        {corner rail_V period_ns ring replica replica_op sink bleed replica_step replica_% sink_step sink_%} \
+        {%s %.4f %.2f %.3f %.3f %.3f %.3f %.3f %+.3f %+.2f %+.3f %+.2f} $rows]
 }
 
 # ---------------------------------------------------------------------------
