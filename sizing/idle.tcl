@@ -287,18 +287,29 @@ proc sizing::idle::match_table {rows} {
 # Retrigger transient
 # ---------------------------------------------------------------------------
 
+# START after the settling time and a fraction of a period, in us. The
+# charge that the replica takes to stop depends on its phase when START
+# rises, so a run can step START across one period.
+proc sizing::idle::start_time {expected_ns phase} {
+    variable settle_us
+    if {$phase < 0 || $phase >= 1} {
+        error "START phase $phase is outside 0 to 1"
+    }
+    return [expr {$settle_us + $phase * $expected_ns * 1e-3}]
+}
+
 # EN is high from the operating point and START low. The idle load runs
 # for the settling time, START rises, and the ring's Y and VREG are
 # written from just before START. An .ic on one replica node starts the
 # replica, which the operating point leaves at its metastable point.
-proc sizing::idle::retrigger_deck {name variant regulator expected_ns} {
+proc sizing::idle::retrigger_deck {name variant regulator expected_ns {phase 0.0}} {
     variable vdd
-    variable settle_us
     variable steady
     lassign [corner $name] process temperature
     set cell [load $variant cell]
     set start [load $variant start]
-    set stop [expr {$settle_us + ([lindex $steady 1] + 4) * $expected_ns * 1.2e-3}]
+    set rise [start_time $expected_ns $phase]
+    set stop [expr {$rise + ([lindex $steady 1] + 4) * $expected_ns * 1.2e-3}]
     set step [expr {$expected_ns / 100.0}]
     set text [merge [list [netlist reference] $regulator [netlist ring] [netlist $cell]]]
 
@@ -306,7 +317,7 @@ proc sizing::idle::retrigger_deck {name variant regulator expected_ns} {
     append deck ".option rshunt=1e14\n.option temp=$temperature\n"
     append deck ".options method=gear reltol=1e-4\n"
     append deck "vdd vdd 0 $vdd\nven en 0 $vdd\n"
-    append deck [format "vst start 0 pwl(0 0 %gu 0 %gu %g)\n" $settle_us [expr {$settle_us + 1e-3}] $vdd]
+    append deck [format "vst start 0 pwl(0 0 %.6gu 0 %.6gu %g)\n" $rise [expr {$rise + 1e-3}] $vdd]
     append deck "xref vdd 0 en vref nbias ncasc reference\n"
     append deck "xreg vdd 0 en vref nbias ncasc vreg regulator\n"
     append deck "xring start y vreg 0 ring\n"
@@ -317,8 +328,8 @@ proc sizing::idle::retrigger_deck {name variant regulator expected_ns} {
     }
 
     append deck ".control\nset num_threads=1\nsave y vreg\n"
-    append deck [format "tran %.4gn %.4gu %.4gu %.4gn\n" $step $stop [expr {$settle_us - 0.2}] $step]
-    append deck "meas tran m_idle avg v(vreg) from=[expr {$settle_us - 0.2}]u to=${settle_us}u\n"
+    append deck [format "tran %.4gn %.4gu %.6gu %.4gn\n" $step $stop [expr {$rise - 0.2}] $step]
+    append deck [format "meas tran m_idle avg v(vreg) from=%.6gu to=%.6gu\n" [expr {$rise - 0.2}] $rise]
     append deck "echo \"vreg_idle_v = \$&m_idle\"\n"
     append deck "wrdata wave.txt v(y) v(vreg)\n"
     append deck ".endc\n.end\n"
@@ -448,14 +459,13 @@ proc sizing::idle::window_mean {times values from to} {
 # Result of one retrigger run: the idle rail from the log, then edges,
 # period error and the rail's mean shift over the first periods against
 # the steady ones, from its wave
-proc sizing::idle::retrigger_result {log wave_text temperature} {
-    variable settle_us
+proc sizing::idle::retrigger_result {log wave_text temperature start_us} {
     variable first
     variable steady
     sizing::check_temperatures $log [list $temperature]
     set idle [sizing::value $log vreg_idle_v]
     lassign [wave $wave_text] times values rails
-    set edges [edges $times $values $rails [expr {$settle_us * 1e-6}]]
+    set edges [edges $times $values $rails [expr {$start_us * 1e-6}]]
     set result [retrigger_error $edges]
     set windows {}
     foreach range [list $first $steady] {
@@ -468,7 +478,7 @@ proc sizing::idle::retrigger_result {log wave_text temperature} {
     return $result
 }
 
-proc sizing::idle::retrigger {corners variants regulator expected} {
+proc sizing::idle::retrigger {corners variants regulator expected {phases {0.0}}} {
     if {![file readable $regulator]} {
         error "missing regulator netlist $regulator"
     }
@@ -478,8 +488,12 @@ proc sizing::idle::retrigger {corners variants regulator expected} {
             if {![dict exists $expected $name]} {
                 error "no expected period for $name"
             }
-            lappend runs idle/retrigger/$variant/$name \
-                [retrigger_deck $name $variant $regulator [dict get $expected $name]]
+            set index 0
+            foreach phase $phases {
+                lappend runs idle/retrigger/$variant/$name/$index \
+                    [retrigger_deck $name $variant $regulator [dict get $expected $name] $phase]
+                incr index
+            }
         }
     }
     set logs [sizing::run_all $runs]
@@ -487,14 +501,18 @@ proc sizing::idle::retrigger {corners variants regulator expected} {
     foreach variant $variants {
         foreach name $corners {
             lassign [corner $name] process temperature
-            set run idle/retrigger/$variant/$name
-            set wave_path [file join $sizing::build $run wave.txt]
-            set result [retrigger_result [dict get $logs $run] \
-                [sizing::read_text $wave_path] $temperature]
-            dict with result {}
-            lappend rows [list $variant $name $vreg_idle $shift_mv \
-                [expr {$first * 1e9}] [expr {$steady * 1e9}] $error_pct \
-                [sizing::verdict [expr {abs($error_pct)}] max $sizing::idle::limit_pct]]
+            set index 0
+            foreach phase $phases {
+                set run idle/retrigger/$variant/$name/$index
+                set wave_path [file join $sizing::build $run wave.txt]
+                set result [retrigger_result [dict get $logs $run] [sizing::read_text $wave_path] \
+                    $temperature [start_time [dict get $expected $name] $phase]]
+                dict with result {}
+                lappend rows [list $variant $name $phase $vreg_idle $shift_mv \
+                    [expr {$first * 1e9}] [expr {$steady * 1e9}] $error_pct \
+                    [sizing::verdict [expr {abs($error_pct)}] max $sizing::idle::limit_pct]]
+                incr index
+            }
         }
     }
     return $rows
@@ -521,11 +539,11 @@ proc sizing::idle::retrigger_table {rows} {
     variable limit_pct
     set text [sizing::table "Retrigger: mean of periods [join $first { to }] against\
 periods [join $steady { to }] after START" \
-        {load corner vreg_idle_V shift_mV first_ns steady_ns error_% verdict} \
-        {%s %s %.4f %.2f %.3f %.3f %+.4f %s} $rows]
+        {load corner phase vreg_idle_V shift_mV first_ns steady_ns error_% verdict} \
+        {%s %s %.2f %.4f %.2f %.3f %.3f %+.4f %s} $rows]
     set row [worst $rows]
-    append text [format "  worst %s %s %+.4f %%, at most %g %%: %s\n" \
-        [lindex $row 0] [lindex $row 1] [lindex $row end-1] $limit_pct [lindex $row end]]
+    append text [format "  worst %s %s phase %.2f %+.4f %%, at most %g %%: %s\n" \
+        [lindex $row 0] [lindex $row 1] [lindex $row 2] [lindex $row end-1] $limit_pct [lindex $row end]]
     return $text
 }
 
@@ -549,20 +567,20 @@ proc sizing::idle::options {arguments defaults} {
 }
 
 # tclsh sizing/idle.tcl match|retrigger ?-corners list? ?-loads list?
-#     ?-regulator netlist?
+#     ?-regulator netlist? ?-phases {0.0 0.2 0.4 0.6 0.8}?
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[info exists env(SIZING_JOBS)]} {
         set sizing::jobs $env(SIZING_JOBS)
     }
     set defaults [dict create corners {ff_m40 tt_27 ss_125 ff_125} loads {replica sink} \
-        regulator [file join $sizing::idle::netlists regulator.spice]]
+        regulator [file join $sizing::idle::netlists regulator.spice] phases {0.0}]
     set status [catch {sizing::idle::options [lrange $argv 1 end] $defaults} settings]
     if {$status || [lindex $argv 0] ni {match retrigger}} {
         if {$status} {
             puts stderr $settings
         }
         puts stderr "usage: tclsh sizing/idle.tcl match|retrigger ?-corners list?\
-?-loads list? ?-regulator netlist?"
+?-loads list? ?-regulator netlist? ?-phases list?"
         exit 2
     }
     dict with settings {}
@@ -575,6 +593,6 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             dict set expected [lindex $row 0] [lindex $row 2]
         }
         puts [sizing::idle::retrigger_table [sizing::idle::retrigger $corners $loads \
-            [file normalize $regulator] $expected]]
+            [file normalize $regulator] $expected $phases]]
     }
 }
