@@ -19,6 +19,7 @@ namespace eval sizing::idle {
     }
 
     variable settle_us 6.0
+    variable drift_mv  1.0
     variable first     {1 32}
     variable steady    {200 231}
     variable limit_pct 0.1
@@ -300,7 +301,7 @@ proc sizing::idle::start_time {expected_ns phase} {
 
 # EN is high from the operating point and START low. The idle load runs
 # for the settling time, START rises, and the ring's Y and VREG are
-# written from just before START. An .ic on one replica node starts the
+# written from 1 us before START. An .ic on one replica node starts the
 # replica, which the operating point leaves at its metastable point.
 proc sizing::idle::retrigger_deck {name variant regulator expected_ns {phase 0.0}} {
     variable vdd
@@ -328,9 +329,10 @@ proc sizing::idle::retrigger_deck {name variant regulator expected_ns {phase 0.0
     }
 
     append deck ".control\nset num_threads=1\nsave y vreg\n"
-    append deck [format "tran %.4gn %.4gu %.6gu %.4gn\n" $step $stop [expr {$rise - 0.2}] $step]
-    append deck [format "meas tran m_idle avg v(vreg) from=%.6gu to=%.6gu\n" [expr {$rise - 0.2}] $rise]
-    append deck "echo \"vreg_idle_v = \$&m_idle\"\n"
+    append deck [format "tran %.4gn %.4gu %.6gu %.4gn\n" $step $stop [expr {$rise - 1.0}] $step]
+    append deck [format "meas tran m_early avg v(vreg) from=%.6gu to=%.6gu\n" [expr {$rise - 1.0}] [expr {$rise - 0.5}]]
+    append deck [format "meas tran m_idle avg v(vreg) from=%.6gu to=%.6gu\n" [expr {$rise - 0.5}] $rise]
+    append deck "echo \"vreg_early_v = \$&m_early\"\necho \"vreg_idle_v = \$&m_idle\"\n"
     append deck "wrdata wave.txt v(y) v(vreg)\n"
     append deck ".endc\n.end\n"
     return $deck
@@ -458,12 +460,20 @@ proc sizing::idle::window_mean {times values from to} {
 
 # Result of one retrigger run: the idle rail from the log, then edges,
 # period error and the rail's mean shift over the first periods against
-# the steady ones, from its wave
+# the steady ones, from its wave. A rail that still moves in the last
+# microsecond before START has not settled from the operating point,
+# which at some corners is far from the idle state.
 proc sizing::idle::retrigger_result {log wave_text temperature start_us} {
     variable first
     variable steady
+    variable drift_mv
     sizing::check_temperatures $log [list $temperature]
     set idle [sizing::value $log vreg_idle_v]
+    set drift [expr {($idle - [sizing::value $log vreg_early_v]) * 1e3}]
+    if {abs($drift) > $drift_mv} {
+        error [format "VREG moved %+.2f mV in the last 1 us before START, more than %g mV:\
+            not settled" $drift $drift_mv]
+    }
     lassign [wave $wave_text] times values rails
     set edges [edges $times $values $rails [expr {$start_us * 1e-6}]]
     set result [retrigger_error $edges]
@@ -474,6 +484,7 @@ proc sizing::idle::retrigger_result {log wave_text temperature start_us} {
             [lindex $edges [expr {$from - 1}]] [lindex $edges $to]]
     }
     dict set result vreg_idle $idle
+    dict set result drift_mv $drift
     dict set result shift_mv [expr {([lindex $windows 0] - [lindex $windows 1]) * 1e3}]
     return $result
 }
@@ -508,7 +519,7 @@ proc sizing::idle::retrigger {corners variants regulator expected {phases {0.0}}
                 set result [retrigger_result [dict get $logs $run] [sizing::read_text $wave_path] \
                     $temperature [start_time [dict get $expected $name] $phase]]
                 dict with result {}
-                lappend rows [list $variant $name $phase $vreg_idle $shift_mv \
+                lappend rows [list $variant $name $phase $vreg_idle $drift_mv $shift_mv \
                     [expr {$first * 1e9}] [expr {$steady * 1e9}] $error_pct \
                     [sizing::verdict [expr {abs($error_pct)}] max $sizing::idle::limit_pct]]
                 incr index
@@ -539,8 +550,8 @@ proc sizing::idle::retrigger_table {rows} {
     variable limit_pct
     set text [sizing::table "Retrigger: mean of periods [join $first { to }] against\
 periods [join $steady { to }] after START" \
-        {load corner phase vreg_idle_V shift_mV first_ns steady_ns error_% verdict} \
-        {%s %s %.2f %.4f %.2f %.3f %.3f %+.4f %s} $rows]
+        {load corner phase vreg_idle_V drift_mV shift_mV first_ns steady_ns error_% verdict} \
+        {%s %s %.2f %.4f %+.3f %+.2f %.3f %.3f %+.4f %s} $rows]
     set row [worst $rows]
     append text [format "  worst %s %s phase %.2f %+.4f %%, at most %g %%: %s\n" \
         [lindex $row 0] [lindex $row 1] [lindex $row 2] [lindex $row end-1] $limit_pct [lindex $row end]]
