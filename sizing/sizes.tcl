@@ -5,6 +5,8 @@
 # Written by sizing/size.tcl from its runs under build/sizing; rerun
 # make size rather than edit.
 
+set sizes(idle_bleed_count)       2
+set sizes(idle_sink_count)        2
 set sizes(rail_slope_mv_k)        -1.3
 set sizes(reference_r1_length)    2590.5
 set sizes(reference_r2_length)    3134
