@@ -9,7 +9,8 @@ namespace eval sizing::idle {
     variable sizes_file [file join $sizing::root sizing sizes.tcl]
     variable vdd 1.8
 
-    # VREF of the chosen reference at VDD 1.8 V, from its corner table
+    # VREF at VDD 1.8 V for a standalone run; make size sets the rails
+    # from the reference it has just sized
     variable rails {ff_m40 1.2082 tt_27 1.15 ss_125 1.0664 ff_125 0.9934}
 
     # Idle loads by variant: schematic and the node whose .ic starts it

@@ -16,9 +16,10 @@ namespace eval sizing::regulator {
     variable vdd_low      1.62
     variable vdd_high     1.98
 
-    # Bench loads on VREG. The ring draws 3.02 uA at ff, -40 C on its
-    # rail, the most of any corner, so the running load is that plus
-    # the bleed everywhere, and the loop's heavy load is twice the ring.
+    # Bench loads on VREG. The ring draws the most at ff, -40 C on its
+    # rail, so the running load is that plus the bleed everywhere, and
+    # the loop's heavy load is twice the ring. make size replaces the
+    # ring's figure and VREF's start-up below with those of its own runs.
     variable loads [dict create bleed 0.3e-6 ring 3.02e-6]
 
     # Targets and limits

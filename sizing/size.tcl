@@ -7,6 +7,7 @@ source [file join $here spice.tcl]
 source [file join $here ring.tcl]
 source [file join $here reference.tcl]
 source [file join $here regulator.tcl]
+source [file join $here idle.tcl]
 
 if {[info exists env(SIZING_JOBS)]} {
     set sizing::jobs $env(SIZING_JOBS)
@@ -95,6 +96,31 @@ proc ring_current {choice process temperature rail} {
 
 set started [clock seconds]
 set report ""
+# Committed sizes whose keys match a pattern, read from sizes.tcl
+proc committed_sizes {pattern} {
+    global here
+    set interpreter [interp create -safe]
+    $interpreter eval [sizing::read_text [file join $here sizes.tcl]]
+    set result {}
+    foreach key [lsort [$interpreter eval [list array names sizes $pattern]]] {
+        dict set result $key [$interpreter eval [list set sizes($key)]]
+    }
+    interp delete $interpreter
+    if {[dict size $result] == 0} {
+        error "no sizes $pattern in sizing/sizes.tcl"
+    }
+    return $result
+}
+
+# The block's schematics netlisted by make at the sizes just written
+proc netlist_block {root} {
+    set home [file join $root build sizing home]
+    file mkdir [file join $home .xschem]
+    if {[catch {exec env HOME=$home make -s -C $root netlists 2>@1} output]} {
+        error "make netlists failed: $output"
+    }
+}
+
 proc say {text} {
     global report
     puts -nonewline $text
@@ -257,6 +283,59 @@ set regulator [sizing::regulator::size \
 say "[dict get $regulator text]\n\n"
 
 # ---------------------------------------------------------------------------
+# Sizes so far, and the block's netlists at them
+# ---------------------------------------------------------------------------
+
+set sizes [dict create \
+    ring_stages           $stages \
+    ring_length           [dict get $candidate length] \
+    ring_wn               [dict get $candidate wn] \
+    ring_wp               [dict get $candidate wp] \
+    ring_nand_wn          [dict get $candidate nand_wn] \
+    ring_nand_wp          [dict get $candidate nand_wp] \
+    ring_nand_order       [dict get $candidate order] \
+    ring_period_tt_ns     [dict get $choice confirm_tt predicted] \
+    ring_rail_tt          [dict get $targets level] \
+    rail_slope_mv_k       $slope]
+set sizes [dict merge $sizes $reference [dict get $regulator sizes] [committed_sizes idle_*]]
+set root [file dirname $here]
+sizing::write_sizes [file join $here sizes.tcl] $sizes
+exec tclsh [file join $root xschem sense_osc ring.tcl]
+netlist_block $root
+
+# ---------------------------------------------------------------------------
+# Idle load
+# ---------------------------------------------------------------------------
+
+# The replica ring is kept unless the DC sink meets the retrigger target
+# at ff_m40, tt and ss_125 as well
+set idle_corners {ff_m40 tt_27 ss_125 ff_125}
+set sizing::idle::rails [dict filter $corners script {name value} {expr {$name in $idle_corners}}]
+set match_rows [sizing::idle::match $idle_corners $sizing::idle::rails]
+say "[sizing::idle::match_table $match_rows]\n"
+set expected {}
+foreach row $match_rows {
+    dict set expected [lindex $row 0] [lindex $row 2]
+}
+set retrigger_rows [sizing::idle::retrigger $idle_corners {replica sink} \
+    [sizing::idle::netlist regulator] $expected]
+say "[sizing::idle::retrigger_table $retrigger_rows]\n"
+set sink_met 1
+foreach row $retrigger_rows {
+    lassign $row load name
+    if {$load eq "sink" && $name in {ff_m40 tt_27 ss_125} && [lindex $row end] ne "met"} {
+        set sink_met 0
+    }
+}
+set idle_cell [expr {$sink_met ? "idle_sink" : "idle_load"}]
+say "Idle load: $idle_cell ([expr {$sink_met ? "the DC sink meets the retrigger target at ff_m40, tt and ss_125" : "the DC sink misses the retrigger target"}])\n\n"
+dict set sizes idle_cell $idle_cell
+set bleed {}
+foreach row $match_rows {
+    dict set bleed [lindex $row 0] [lindex $row 7]
+}
+
+# ---------------------------------------------------------------------------
 # Current budget
 # ---------------------------------------------------------------------------
 
@@ -270,9 +349,7 @@ set parts [list \
         [dict get $regulator_current ff_m40 ota] [dict get $regulator_current ff_125 ota]] \
     [list "cascode gate bias" "regulator operating point" \
         [dict get $regulator_current ff_m40 bias] [dict get $regulator_current ff_125 bias]] \
-    [list bleed "bench sink, not yet a circuit" \
-        [expr {[dict get $sizing::regulator::loads bleed] * 1e6}] \
-        [expr {[dict get $sizing::regulator::loads bleed] * 1e6}]] \
+    [list bleed "idle load, match run" [dict get $bleed ff_m40] [dict get $bleed ff_125]] \
     [list "divider, shifter and buffer" "plan's budget, not designed" \
         [dict get $targets shifter_ua] [dict get $targets shifter_ua]]]
 set rows {}
@@ -293,23 +370,7 @@ say "\nworst [format %.3f $worst] uA, at most [dict get $targets block_ua] uA wi
 # Output
 # ---------------------------------------------------------------------------
 
-set sizes [dict create \
-    ring_stages           $stages \
-    ring_length           [dict get $candidate length] \
-    ring_wn               [dict get $candidate wn] \
-    ring_wp               [dict get $candidate wp] \
-    ring_nand_wn          [dict get $candidate nand_wn] \
-    ring_nand_wp          [dict get $candidate nand_wp] \
-    ring_nand_order       [dict get $candidate order] \
-    ring_period_tt_ns     [dict get $choice confirm_tt predicted] \
-    ring_rail_tt          [dict get $targets level] \
-    rail_slope_mv_k       $slope]
-dict for {key value} [dict merge $reference [dict get $regulator sizes]] {
-    dict set sizes $key $value
-}
-set root [file dirname $here]
 sizing::write_sizes [file join $here sizes.tcl] $sizes
-exec tclsh [file join $root xschem sense_osc ring.tcl]
 
 say "Wrote sizing/sizes.tcl and xschem/sense_osc/ring.sch in [expr {[clock seconds] - $started}] s\n"
 set banner "# [string repeat = 75]\n# report.txt  Choice and tables of make size (generated)\n# [string repeat = 75]\n\n"

@@ -6,6 +6,7 @@
 # make size rather than edit.
 
 set sizes(idle_bleed_count)       2
+set sizes(idle_cell)              idle_sink
 set sizes(idle_sink_count)        2
 set sizes(rail_slope_mv_k)        -1.3
 set sizes(reference_r1_length)    2590.5
