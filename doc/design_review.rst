@@ -27,27 +27,27 @@ The table lists each finding with its severity (breaks: a binding row or CI fail
      - A minimum cross-coupled shifter with buffer draws 7 to 8 uA at ff_m40 and 278 MHz, and a ring of about 5 ns draws 8 to 14 uA, so the block totals 16.8 to 20.4 uA against 15 uA.
      - breaks iq
      - A slow ring of about 20 ns at tt from few stages with long channels, an optional divide-by-two before the shifter, and every part budgeted as C·VDD·f from a simulated cell at ff_m40 and ff_125.
-     - The sizing report, tables "Ring candidates", "Chosen ring" and "Targets": five stages at L 4.0 um, 104.7 ns at tt on 1.15 V, draw 3.08 uA at ff_m40 on the reference's 1.215 V against the ring's 4 uA share, and the bias and reference draw 0.759 and 1.081 uA at ff_m40 and ff_125 against 1.7 uA. Open: plan:sizing:budget (OTA, bleed, idle load, divider and shifter), plan:sense_osc:spec:iq.
+     - The sizing report, tables "Ring candidates", "Chosen ring" and "Targets": five stages at L 4.0 um, 104.7 ns at tt on 1.15 V, draw 3.08 uA at ff_m40 on the reference's 1.215 V against the ring's 4 uA share, and the bias and reference draw 0.759 and 1.081 uA at ff_m40 and ff_125 against 1.7 uA. Table "Current at VDD 1.8 V, running" adds the OTA tail, the cascode-gate bias and the bleed: 7.452 uA at ff_m40 and 6.735 uA at ff_125, counting the plan's 2.5 uA for the divider, shifter and buffer. Open: plan:sizing:budget, plan:sense_osc:spec:iq.
    * - R2
      - With START low the follower has no load, its phase margin drops to 14 to 19 degrees, and after START the first 64 periods are 6.5 to 10.6 % long.
      - breaks tD
      - An idle load on VREG while START is low and a standing bleed. Timed benches start from the idle operating point. Own rows retrigger (0.1 %) and phase_margin (45 degrees).
-     - Open: plan:sense_osc:idle_load, plan:sense_osc:spec:retrigger, plan:sense_osc:spec:phase_margin.
+     - The sizing report, table "Loop broken at the OTA's VREG input": the least phase margin is 58.5 degrees (ff_125, 0.3 uA load) over tt, ss and ff at -40 and 125 °C, with the bleed alone and with twice the ring's current. The idle load is a DC sink with a standing bleed (table "Idle load against the running ring", 0.255 to 0.398 uA of bleed), chosen because it meets the retrigger target (T4). Open: plan:sense_osc:spec:retrigger, plan:sense_osc:spec:phase_margin.
    * - R3
      - The native follower conducts 0.14 to 0.48 mA with gate and source at VSS, so pulling VREG low in power-down shorts the supply.
      - breaks disabled mode
      - EN low pulls the follower gate to VSS and lets VREG fall. Own row disabled (1 uA).
-     - Open: plan:sense_osc:spec:disabled.
+     - The regulator schematic pulls the follower gate to VSS and opens the OTA tail when EN is low. The disabled current is not part of make size. Open: plan:sense_osc:spec:disabled.
    * - R4
      - The follower's own rejection, 20.6 to 25 dB, sets the PSRR above the loop bandwidth, and a quarter COUT changes the minimum by less than 0.1 dB.
      - risks psrr, breaks the COUT fault
      - An nvt cascode (or a dominant pole at VREG) to reach 26 dB at every corner on the schematic. The fault stays as an entry and is listed as a miss if it does not fail.
-     - Open: plan:sizing:regulator, plan:sense_osc:spec:psrr, plan:fault:cout_quarter.
+     - The sizing report, table "PSRR floor": (gm + gmb + gds)/gds is 14.34 to 16.10 dB for the follower alone and at least 33.70 dB with the nvt cascode (ff_125, VDD 1.62 V), against 26 dB. tests/regulator.test compares the floor from the operating point with an .ac of the follower and cascode at 10 MHz (37.72 dB both, tt). COUT is 120 MOS-capacitor units (15 pF), a fixed value (plan:sizing:regulator_fixed). Open: plan:sense_osc:spec:psrr, plan:fault:cout_quarter.
    * - R5
      - The stack divided to 1.2 V at tt gives 1.417 V at ss_m40, which leaves the OTA pair 0.08 V and moves the period +1.3 % at VDD 1.62 V.
      - breaks period_vdd
      - VREG about 1.15 V at tt and at most 1.30 V at ss_m40, with the headroom table held by the sizing script at ss_m40 and 1.62 V.
-     - The stage bench fixes the rail at 1.15 V (signoff/apuring.toml). The sizing report, table "Targets": VREF is 1.150 V at tt, 27 °C, and 1.2858 V at its highest corner, fs_m40 (not ss_m40, see T1). Open: plan:sizing:regulator (the headroom table at ss_m40 and 1.62 V), plan:sense_osc:spec:period_vdd.
+     - The stage bench fixes the rail at 1.15 V (signoff/apuring.toml). The sizing report, table "Targets": VREF is 1.150 V at tt, 27 °C, and 1.2858 V at its highest corner, fs_m40 (not ss_m40, see T1). The sizing report, table "Headroom" at VDD 1.62 V at fs_m40 (VREF's highest corner) and ff_125: the least margin is 0.0543 V (M11, fs_m40), the cascode and follower share 0.338 V, and the OTA output stays 0.236 V below VDD. Open: plan:sense_osc:spec:period_vdd.
    * - R6
      - A ring on a fixed 1.2 V rail misses the residual row (+1.8 °C at 45 °C), while on the falling stack it gives -0.6 °C.
      - risks residual
@@ -57,7 +57,7 @@ The table lists each finding with its severity (breaks: a binding row or CI fail
      - At ss_m40 a 0.66 uA tail slews a 2 pF gate by 1.5 V in 4.5 us, leaving 0.7 us of the 5 us for bias and reference.
      - risks settle
      - A tail of at least 2 uA at -40 °C, or a start-up switch that precharges the gate, with start-up measured from EN.
-     - Open: plan:sense_osc:spec:settle.
+     - The sizing report, table "OTA tail at -40 C": the tail is 0.870 uA at ss_m40 and VDD 1.62 V, under the 2 uA of the fix, and no switch precharges the gate. A transient of reference and regulator from EN at ss_m40, VDD 1.62 V, START low and a 0.3 uA load reaches 1 % of VREG at 3.649 us. A larger tail mirrored from NBIAS stopped the reference from starting (plan:sizing:nbias_load). Open: plan:sizing:tail_r7, plan:sense_osc:spec:settle.
    * - R8
      - pfet_01v8_lvt has no model below L 0.35 um, so the L 0.15 um fault stops ngspice and cannot fail the residual row.
      - breaks CI as planned
@@ -107,7 +107,7 @@ Each case was run as the shortest simulation that shows it, with ngspice 45 and 
      - The locked corners are all at VDD 1.8 V. With an ideal amplifier holding VREG at 1.15 V and an ideal cascode gate (case4/follower_ss.sp), the nvt cascode and follower both stay saturated at ss_m40 and 1.62 V (0.231 V and 0.239 V at a 1.45 V cascode gate), and the cascoded rejection falls from 41.7 dB to 37.8 dB. At ff_125 and 1.62 V (case4/follower_ff.sp) a follower without a cascode gives 19.5 dB, under the 20 dB limit, and the only cascode gate that serves both corners (1.30 V) leaves the ff_125 cascode 0.086 V.
      - partly holds
      - The cascode gate tracks the nvt VGS rather than a fixed tap of the reference. The sizing script prints both VDS and the rejection at ss_m40 and ff_125 with VDD 1.62 V. psrr, startup, loop and retrigger run at ss_m40 and ff_125 with VDD 1.62 V as rows of the project's own configuration.
-     - plan:sense_osc:supply_low, plan:sizing:regulator
+     - The cascode gate rides on an nvt diode and a 516 kOhm shift above the follower gate. The sizing report, tables "Headroom" and "PSRR floor": the cascode keeps 0.2155 V at fs_m40 and 0.4418 V at ff_125, both at VDD 1.62 V, and the floor is 35.00 and 33.70 dB at ss_m40 and ff_125 with VDD 1.62 V. Open: plan:sense_osc:supply_low.
 
 4 Findings of the third review
 ==============================
@@ -132,7 +132,7 @@ In the third review the changed plan and the brief went to one fresh review that
      - The uncascoded bias current moves 0.329 to 0.351 uA over VDD 1.62 to 1.98 V, and VREF with it by 21.5 mV (period +3.40 % and -2.94 %).
      - breaks period_vdd
      - Cascoded bias and reference sources; VREF's own change over 1.62 to 1.98 V at most 3 mV at every corner, the regulator taking the rest of the budget.
-     - The sizing report, tables "VREF change over VDD 1.62 to 1.98 V" and "Targets": at most 0.367 mV (sf_m40) over tt, ss, ff, sf and fs at -40 and 125 °C. The ring's sensitivity at tt is -1.80 /V, so the 1 % row allows 5.5 mV of rail in all, not the plan's 6.4 mV. The regulator's share: plan:sizing:regulator; the block: plan:sense_osc:spec:period_vdd.
+     - The sizing report, tables "VREF change over VDD 1.62 to 1.98 V" and "Targets": at most 0.367 mV (sf_m40) over tt, ss, ff, sf and fs at -40 and 125 °C. The ring's sensitivity at tt is -1.80 /V, so the 1 % row allows 5.5 mV of rail in all, not the plan's 6.4 mV. The sizing report, table "DC line": the loop and VREF together move VREG by at most 4.423 mV (ss_m40), -0.796 % of period, against 6.4 mV. Open for the block: plan:sense_osc:spec:period_vdd.
    * - T3
      - The reference's output resistance of about 1.72 MΩ with 1 pF on VREF reaches 1 % at 9.5 us at ss_m40.
      - risks settle
@@ -142,12 +142,12 @@ In the third review the changed plan and the brief went to one fresh review that
      - An idle sink scaled by the PTAT bias gives 4.36 uA at ff_m40 where the ring draws 6.66 uA; the first 32 periods are off by +0.76 % at ff_m40 and -0.49 % at ss_125.
      - breaks retrigger
      - The idle load is a replica ring with a replica of the divider's load, running on VREG while START is low.
-     - Open: plan:sizing:regulator (its retrigger table), plan:sense_osc:idle_load, plan:sense_osc:spec:retrigger.
+     - The sizing report, table "Retrigger": with the regulator, reference and ring from EN, 6 us of idle settling and START rising, the first 32 periods against periods 200 to 231 are off by at most -0.0311 % with the replica ring and -0.0522 % with the DC sink, at ff_m40, tt, ss_125 and ff_125. The DC sink meets the target at ff_m40, tt and ss_125, so it is the idle load, although its idle current differs from the running ring's by +16.12 % to -18.54 % (plan:sizing:sink_tracking). Open: plan:sense_osc:spec:retrigger.
    * - T5
      - With a replica ring, START 1 ns after the operating point gave -6.3 % at ff_m40 and -4.9 % at tt; after 6 us of idle settling, -0.003 %, +0.018 % and -0.001 %.
      - breaks every timed bench as planned
      - Every timed bench starts from the settled idle state, with the replica's start not resting on numerical noise; the regulator sizing compares a DC drive-replica sink.
-     - Open: plan:sizing:regulator, plan:sense_osc:spec:retrigger.
+     - The DC sink keeps a true DC idle state. The retrigger runs of the sizing report settle for 6 us with an .ic on the replica and refuse a rail that moves more than 1 mV in the last microsecond before START. Open: plan:sense_osc:spec:retrigger.
 
 5 Choices the sizing made
 =========================

@@ -66,3 +66,61 @@ ff       +0.527          -1.50 mV  +0.683           -1.70 mV
 =======  ==============  ========  ===============  =========
 
 The sizing's target is 0.75 °C, half the specification's 1.5 °C, and it is met both ways. VREF at ff_125 misses its bound by 24 mV, and the resistors take more than the plan's area for them. Both stand as open items of the sizing.
+
+4 Regulator
+===========
+
+An nfet_01v8 pair (W 4 um, L 1 um) with a pfet_01v8_lvt mirror load (W 8 um, L 4 um) drives the gate of an nfet_03v3_nvt follower (W 4 um, L 0.5 um) under an nvt cascode (W 10 um, L 0.5 um). The cascode gate sits on an nvt diode and a 516 kOhm res_xhigh_po shift above the follower gate, so that it tracks the nvt VGS. The tail copies 24 fingers of the reference core's unit device with a cascode on NCASC. The follower gate carries 1.5 pF of MOS capacitors with a 405 kOhm zero, and VREG carries 15 pF (120 units of nfet_01v8 W 6 um, L 2.5 um). EN low opens the tail and pulls the follower gate to VSS. make size chooses the tail among 16, 24, 32 and 40 fingers as the one that settles first within the OTA's 3 uA budget. The other sizes are fixed.
+
+The regulator's figures are given in the table below, from the same make size run.
+
+=================================================  ===============  ====================  =======
+Figure                                             Value            Target                Verdict
+=================================================  ===============  ====================  =======
+least VDS margin at VDD 1.62 V (M11, fs_m40)       0.0543 V         above 0 V             met
+cascode plus follower VDS at VDD 1.62 V (fs_m40)   0.338 V          at least 0.3 V        met
+OTA output below VDD at VDD 1.62 V (fs_m40)        0.236 V          at least 0.15 V       met
+PSRR floor with cascode (ff_125, VDD 1.62 V)       33.70 dB         at least 26 dB        met
+VREG change over VDD 1.62 to 1.98 V (ss_m40)       4.423 mV         at most 6.4 mV        met
+phase margin (ff_125, 0.3 uA load)                 58.5 degrees     at least 45 degrees   met
+VREG 1 % time from EN (ss_m40, VDD 1.62 V)         3.649 us         at most 5 us          met
+OTA tail current (ff_125)                          1.049 uA         at most 3 uA          met
+=================================================  ===============  ====================  =======
+
+5 Idle load
+===========
+
+While START is low a DC sink holds the regulator's load near the running ring's. It is two stacks of five nfet_01v8_lvt at the ring's nfet size (W 0.42 um, L 4 um) with their gates on VREG, switched off when START rises, beside a standing bleed copied from the reference core. A replica ring was also sized and simulated, and make size keeps the replica unless the DC sink meets the retrigger target at ff_m40, tt and ss_125, which it does. One inverter at the ring's sizes stands in for the divider's input on the ring's output, which lengthens the period at tt from 104.71 ns to 118.22 ns.
+
+The retrigger error is given in the table below, the first 32 periods after START against periods 200 to 231.
+
+=======  ===========  ==========
+Corner   Replica %    DC sink %
+=======  ===========  ==========
+ff_m40   -0.0311      -0.0522
+tt       -0.0049      -0.0022
+ss_125   -0.0142      +0.0281
+ff_125   -0.0058      +0.0520
+=======  ===========  ==========
+
+The target is 0.1 %. The DC sink's idle current differs from the running ring's by +16.12 % at ff_m40 and -18.54 % at ff_125, but VREG's mean over the first 32 periods stays within 0.33 mV of its steady mean (shift column of the retrigger table in the sizing report).
+
+6 Current
+=========
+
+The block's current while running is given in the table below. The divider, shifter and buffer are not designed, so the plan's budget stands in for them.
+
+===========================  ======  ======
+Part                         ff_m40  ff_125
+===========================  ======  ======
+ring                         3.078   1.552
+bias and reference           0.759   1.081
+OTA tail                     0.725   1.049
+cascode gate bias            0.136   0.191
+bleed                        0.255   0.362
+divider, shifter and buffer  2.500   2.500
+total                        7.452   6.735
+===========================  ======  ======
+
+The specification allows 15 uA, and the plan keeps 3.5 uA of margin.
+
