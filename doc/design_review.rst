@@ -112,7 +112,7 @@ Each case was run as the shortest simulation that shows it, with ngspice 45 and 
 4 Findings of the third review
 ==============================
 
-In the third review the changed plan and the brief went to one fresh review that had no part in the plan, and each case was worked in ngspice with kit devices and an ideal regulator where stated. The figures in the second column come from that review's decks, which are not part of the project and were not repeated here; the last column names what in the project covers the finding.
+In the third review the changed architecture ("apuring architecture") and the requirements ("Sensing oscillator brief") went to one fresh review that had no part in the architecture, and each case was worked in ngspice with kit devices and an ideal regulator where stated. The figures in the second column come from that review's decks, which are not part of the project and were not repeated here; the last column names what in the project covers the finding.
 
 .. list-table::
    :header-rows: 1

@@ -122,5 +122,5 @@ divider, shifter and buffer  2.500   2.500
 total                        7.452   6.735
 ===========================  ======  ======
 
-The specification allows 15 uA, and the plan keeps 3.5 uA of margin.
+The specification allows 15 uA, of which 3.5 uA is kept as margin.
 

@@ -398,14 +398,7 @@ proc sizing::reference::startup_deck {netlist process temperature vdd} {
 
 proc sizing::reference::run {runs} {
     variable jobs
-    set saved $sizing::jobs
-    set sizing::jobs [expr {min($saved, $jobs)}]
-    set status [catch {sizing::run_all $runs} result]
-    set sizing::jobs $saved
-    if {$status} {
-        return -code error $result
-    }
-    return $result
+    return [sizing::run_limited $jobs $runs]
 }
 
 # VREF in volts and supply current in uA at each temperature, per process

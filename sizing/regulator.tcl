@@ -427,14 +427,7 @@ proc sizing::regulator::floor_ac_deck {paths process temperature vdd load gate c
 
 proc sizing::regulator::run {runs} {
     variable jobs
-    set saved $sizing::jobs
-    set sizing::jobs [expr {min($saved, $jobs)}]
-    set status [catch {sizing::run_all $runs} result]
-    set sizing::jobs $saved
-    if {$status} {
-        return -code error $result
-    }
-    return $result
+    return [sizing::run_limited $jobs $runs]
 }
 
 # Figures of one operating-point log as a dict

@@ -197,6 +197,19 @@ proc sizing::run_all {runs} {
     return $logs
 }
 
+# run_all with at most limit runs at once
+proc sizing::run_limited {limit runs} {
+    variable jobs
+    set saved $jobs
+    set jobs [expr {min($saved, $limit)}]
+    set status [catch {run_all $runs} result]
+    set jobs $saved
+    if {$status} {
+        return -code error $result
+    }
+    return $result
+}
+
 proc sizing::run {name deck} {
     return [dict get [run_all [list $name $deck]] $name]
 }
