@@ -214,40 +214,12 @@ proc sizing::reference::corner {process temperature} {
 # Netlist
 # ---------------------------------------------------------------------------
 
-proc sizing::reference::sizes_text {sizes} {
-    variable base_sizes
-    set text "# candidate sizes of the reference\n"
-    if {[file exists $base_sizes]} {
-        append text "source [list $base_sizes]\n"
-    }
-    dict for {key value} $sizes {
-        append text "set sizes($key) $value\n"
-    }
-    return $text
-}
 
-# The schematic netlisted with a candidate's sizes. xschem still writes a
-# netlist when a symbol is missing, so its exit code and the file decide.
+# The schematic netlisted with a candidate's sizes
 proc sizing::reference::netlist {name sizes} {
     variable schematic
-    set folder [file join $sizing::build reference $name]
-    file delete -force $folder
-    file mkdir [file join $folder home .xschem]
-    set sizes_file [file join $folder sizes.tcl]
-    sizing::write_text $sizes_file [sizes_text $sizes]
-
-    set status [catch {
-        exec env APURING_SIZES=$sizes_file HOME=[file join $folder home] \
-            xschem -n -s -q -x --rcfile [file join $sizing::root xschem xschemrc] \
-            --tcl {set undo_type memory; set top_is_subckt 1} \
-            -o $folder -N reference.spice $schematic 2>@1
-    } output]
-
-    set path [file join $folder reference.spice]
-    if {$status != 0 || ![file exists $path]} {
-        file delete -force $path
-        error "xschem failed on the reference: $output"
-    }
+    set path [dict get [sizing::netlist_cells [file join $sizing::build reference $name] \
+        [sizing::sizes_text reference $sizes] [list $schematic]] reference]
     set text [sizing::read_text $path]
     dict for {key value} $sizes {
         if {![regexp "L=[string map {. \\.} $value]\\y" $text]} {

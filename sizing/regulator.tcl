@@ -170,43 +170,13 @@ proc sizing::regulator::check_point {vref vreg what} {
 # Netlists
 # ---------------------------------------------------------------------------
 
-proc sizing::regulator::sizes_text {sizes} {
-    variable base_sizes
-    set text "# candidate sizes of the regulator\n"
-    if {[file exists $base_sizes]} {
-        append text "source [list $base_sizes]\n"
-    }
-    dict for {key value} $sizes {
-        append text "set sizes($key) $value\n"
-    }
-    return $text
-}
 
-# The reference and the regulator netlisted from xschem with the sizes.
-# xschem still writes a netlist when a symbol is missing, so its exit
-# code and the file decide.
+# The reference and the regulator netlisted from xschem with the sizes
 proc sizing::regulator::netlists {name sizes} {
     variable folder
-    set build [file join $sizing::build regulator netlist $name]
-    file delete -force $build
-    file mkdir [file join $build home .xschem]
-    set sizes_file [file join $build sizes.tcl]
-    sizing::write_text $sizes_file [sizes_text $sizes]
-    set paths {}
-    foreach cell {reference regulator} {
-        set status [catch {
-            exec env APURING_SIZES=$sizes_file HOME=[file join $build home] \
-                xschem -n -s -q -x --rcfile [file join $sizing::root xschem xschemrc] \
-                --tcl {set undo_type memory; set top_is_subckt 1} \
-                -o $build -N $cell.spice [file join $folder $cell.sch] 2>@1
-        } output]
-        set path [file join $build $cell.spice]
-        if {$status != 0 || ![file exists $path]} {
-            file delete -force $path
-            error "xschem failed on the $cell: $output"
-        }
-        dict set paths $cell $path
-    }
+    set paths [sizing::netlist_cells [file join $sizing::build regulator netlist $name] \
+        [sizing::sizes_text regulator $sizes] \
+        [list [file join $folder reference.sch] [file join $folder regulator.sch]]]
     check_sizes [dict get $paths regulator] $sizes
     dict set paths loop [loop_netlist [dict get $paths regulator]]
     return $paths

@@ -339,9 +339,9 @@ proc sizing::ring::transient_control {points {node n1} {source vr}} {
     return $control
 }
 
-proc sizing::ring::transient_deck {candidate stages process points} {
+proc sizing::ring::transient_deck {candidate stages process points {title "ring transient"}} {
     variable start_level
-    set deck "* ring transient, $process\n[sizing::models $process]\n"
+    set deck "* $title, $process\n[sizing::models $process]\n"
     append deck "vr vr 0 1.0\nvst start 0 pwl(0 0 1n 0 1.1n $start_level)\n"
     append deck [ring_lines $candidate $stages]
     append deck ".options method=gear reltol=1e-4\n"
@@ -616,15 +616,8 @@ proc sizing::ring::tempco_points {rails expected} {
 }
 
 proc sizing::ring::tempco_deck {candidate stages process rails expected} {
-    variable start_level
-    set points [tempco_points $rails $expected]
-    set deck "* ring against temperature, $process\n[sizing::models $process]\n"
-    append deck "vr vr 0 1.0\nvst start 0 pwl(0 0 1n 0 1.1n $start_level)\n"
-    append deck [ring_lines $candidate $stages]
-    append deck ".options method=gear reltol=1e-4\n"
-    append deck [transient_control $points]
-    append deck ".end\n"
-    return $deck
+    return [transient_deck $candidate $stages $process [tempco_points $rails $expected] \
+        "ring against temperature"]
 }
 
 # Two-point residual of each process for each rail slope

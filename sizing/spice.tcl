@@ -210,6 +210,46 @@ proc sizing::run_limited {limit runs} {
     return $result
 }
 
+# Sizes file of a candidate: the committed sizes, then the candidate's
+proc sizing::sizes_text {title sizes} {
+    set base [file join $sizing::root sizing sizes.tcl]
+    set text "# candidate sizes of the $title\n"
+    if {[file exists $base]} {
+        append text "source [list $base]\n"
+    }
+    dict for {key value} $sizes {
+        append text "set sizes($key) $value\n"
+    }
+    return $text
+}
+
+# Schematics netlisted as subcircuits into one folder with a sizes file.
+# xschem still writes a netlist when a symbol is missing, so its exit
+# code and the file decide.
+proc sizing::netlist_cells {folder sizes_text schematics} {
+    file delete -force $folder
+    file mkdir [file join $folder home .xschem]
+    set sizes_file [file join $folder sizes.tcl]
+    write_text $sizes_file $sizes_text
+    set paths {}
+    foreach schematic $schematics {
+        set cell [file rootname [file tail $schematic]]
+        set status [catch {
+            exec env APURING_SIZES=$sizes_file HOME=[file join $folder home] \
+                xschem -n -s -q -x --rcfile [file join $sizing::root xschem xschemrc] \
+                --tcl {set undo_type memory; set top_is_subckt 1} \
+                -o $folder -N $cell.spice $schematic 2>@1
+        } output]
+        set path [file join $folder $cell.spice]
+        if {$status != 0 || ![file exists $path]} {
+            file delete -force $path
+            error "xschem failed on the $cell: $output"
+        }
+        dict set paths $cell $path
+    }
+    return $paths
+}
+
 proc sizing::run {name deck} {
     return [dict get [run_all [list $name $deck]] $name]
 }
