@@ -7,7 +7,7 @@ XSCHEM_SIM  := $(XSCHEM) --tcl 'set undo_type memory'
 XSCHEM_LVS  := $(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_netlist 1'
 XSCHEM_PART := $(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1'
 
-CELL_VIEWS  := $(wildcard xschem/apuring/*.sym xschem/apuring/*.sch) xschem/xschemrc
+CELL_VIEWS  := $(wildcard xschem/apuring/*.sym xschem/apuring/*.sch xschem/apuring/*.tcl) xschem/xschemrc
 WRAPPERS    := $(wildcard xschem/signoff/*.sch)
 NETLISTS    := $(patsubst xschem/signoff/%.sch,build/xschem/%.spice,$(WRAPPERS))
 DECKS       := $(patsubst benches/%.sch,build/benches/%.spice,$(wildcard benches/*.sch))

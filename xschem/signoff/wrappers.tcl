@@ -5,8 +5,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 source [file join $root layout instances.tcl]
-lappend auto_path [file join $root lib]
-package require apuring
+source [file join $root xschem apuring twin.tcl]
 set kit_symbols [file join $env(PDK_ROOT) sky130A libs.tech xschem sky130_fd_pr]
 
 # ---------------------------------------------------------------------------
@@ -213,31 +212,53 @@ proc stage_values {procedure arguments} {
     return $values
 }
 
-# One NAND stage and stages-1 inverters, the last Y back on the NAND's A
-proc ring_instances {arguments} {
-    global root
-    set stages [dict get $arguments -stages]
-    set instances {}
-    set previous Y
-    for {set index 1} {$index <= $stages} {incr index} {
-        set procedure [expr {$index == 1 ? "nand_stage" : "inv_stage"}]
-        set sizes [dict get $arguments [expr {$index == 1 ? "-nand" : "-inverter"}]]
-        set output [expr {$index == $stages ? "Y" : "n$index"}]
-        set symbol [stage_symbol $procedure $sizes]
-        set pins [symbol_pins [file join $root xschem apuring $symbol.sym]]
-        set nets {}
-        foreach pin $pins {
-            set pin_name [lindex $pin 0]
-            lappend nets [dict get [list A $previous Y $output START START VREG VREG VSS VSS] $pin_name]
+# The twin of a ring, pair, mirror or array drawn with these options,
+# as the one instance of a wrapper with its pins on the ports of the
+# same names
+proc twin_instance {procedure arguments} {
+    global layout_names
+    switch -- $procedure {
+        ring - isolated_ring {
+            set nand [dict get $arguments -nand]
+            set order vss
+            if {[dict exists $nand -order]} {
+                set order [dict get $nand -order]
+            }
+            set kind ring
+            set values [list [dict get $arguments -stages] $order]
+            set settings {}
+            foreach {prefix option} {nand -nand inv -inverter} {
+                set sizes [dict get $arguments $option]
+                foreach {parameter name} $layout_names {
+                    lappend settings ${prefix}_$parameter=[dict get $sizes -$name]
+                }
+            }
         }
-        set settings [list name=x$index]
-        foreach {parameter value} [stage_values $procedure $sizes] {
-            lappend settings $parameter=$value
+        matched_pair {
+            set kind matched_pair
+            set pattern abba
+            if {[dict exists $arguments -pattern]} {
+                set pattern [dict get $arguments -pattern]
+            }
+            set values [list [dict get $arguments -device] [dict get $arguments -units] $pattern]
+            set settings [list w=[dict get $arguments -w] l=[dict get $arguments -l]]
         }
-        lappend instances [list apuring/$symbol.sym $settings $nets $pins]
-        set previous $output
+        mirror {
+            set kind mirror
+            set values [list [dict get $arguments -device] [dict get $arguments -ratio] \
+                [dict get $arguments -units]]
+            set settings [list w=[dict get $arguments -w] l=[dict get $arguments -l]]
+        }
+        moscap_array {
+            set kind moscap_array
+            set values [list [dict get $arguments -rows] [dict get $arguments -columns]]
+            set settings [list w=[dict get $arguments -w] l=[dict get $arguments -l]]
+        }
     }
-    return $instances
+    set twin_arguments [twin::arguments $kind $values]
+    set pins [twin::pins $kind]
+    set nets [lmap pin $pins {lindex $pin 0}]
+    return [list [twin::reference $kind $twin_arguments] [concat name=x1 $settings] $nets $pins]
 }
 
 # The kit's transistor with its body on the ring's net
@@ -256,101 +277,24 @@ proc guarded_instances {arguments} {
     return [list [list sky130_fd_pr/$model.sym $settings $nets $pins]]
 }
 
-# One kit transistor a finger of a pair or mirror, in drawing order, the
-# dummies with drain, gate and source on the source net
-proc row_instances {procedure arguments} {
-    global kit_symbols
-    set device [dict get $arguments -device]
-    set pins [symbol_pins [file join $kit_symbols $device.sym]]
-    if {$procedure eq "matched_pair"} {
-        set pattern abba
-        if {[dict exists $arguments -pattern]} {
-            set pattern [dict get $arguments -pattern]
-        }
-        set owners [apuring::pair_units wrappers.tcl $pattern [dict get $arguments -units]]
-        set terminals {A {DA GA} B {DB GB} dummy {S S}}
-    } else {
-        set owners [apuring::mirror_units wrappers.tcl [dict get $arguments -ratio] \
-            [dict get $arguments -units]]
-        set terminals {I {IN IN} O {OUT IN} dummy {S S}}
-    }
-
-    set fingers [list dummy]
-    foreach owner $owners {
-        lappend fingers $owner $owner
-    }
-    lappend fingers dummy
-    set instances {}
-    set index 0
-    foreach finger $fingers {
-        lassign [dict get $terminals $finger] drain gate
-        set nets {}
-        foreach pin $pins {
-            lappend nets [dict get [list D $drain G $gate S S B B] [lindex $pin 0]]
-        }
-        set settings [list name=M[incr index] W=[dict get $arguments -w] \
-            L=[dict get $arguments -l] nf=1 mult=1 model=$device spiceprefix=X]
-        lappend instances [list sky130_fd_pr/$device.sym $settings $nets $pins]
-    }
-    return $instances
-}
-
-# Every gate of the array as its own kit nfet, gate on TOP and the rest
-# on BOT, so that no instance carries a multiplier
-proc moscap_instances {arguments} {
-    global kit_symbols
-    set model nfet_01v8
-    set pins [symbol_pins [file join $kit_symbols $model.sym]]
-    set nets {}
-    foreach pin $pins {
-        lappend nets [expr {[lindex $pin 0] eq "G" ? "TOP" : "BOT"}]
-    }
-    set count [expr {[dict get $arguments -rows] * [dict get $arguments -columns]}]
-    set instances {}
-    for {set index 1} {$index <= $count} {incr index} {
-        set settings [list name=M$index W=[dict get $arguments -w] L=[dict get $arguments -l] \
-            nf=1 mult=1 model=$model spiceprefix=X]
-        lappend instances [list sky130_fd_pr/$model.sym $settings $nets $pins]
-    }
-    return $instances
-}
-
 foreach {cell procedure arguments} $apuring_instances {
     switch -- $procedure {
-        ring {
-            set ports {START Y VREG VSS}
-            set directions {in out inout inout}
-            write_netlist_schematic [file join $here $cell.sch] \
-                [ring_instances $arguments] $ports $directions
-        }
-        matched_pair - mirror {
-            if {$procedure eq "matched_pair"} {
-                set ports {DA DB GA GB S B}
-                set directions {inout inout in in inout inout}
-            } else {
-                set ports {IN OUT S B}
-                set directions {inout inout inout inout}
+        ring - matched_pair - mirror - moscap_array - isolated_ring {
+            set instance [twin_instance $procedure $arguments]
+            set pins [lindex $instance 3]
+            set ports [lmap pin $pins {lindex $pin 0}]
+            set directions [lmap pin $pins {lindex $pin 1}]
+            if {$procedure eq "isolated_ring"} {
+                lappend ports SUB
+                lappend directions inout
             }
-            write_netlist_schematic [file join $here $cell.sch] \
-                [row_instances $procedure $arguments] $ports $directions
-        }
-        isolated_ring {
-            set ports {START Y VREG VSS SUB}
-            set directions {in out inout inout inout}
-            write_netlist_schematic [file join $here $cell.sch] \
-                [ring_instances $arguments] $ports $directions
+            write_netlist_schematic [file join $here $cell.sch] [list $instance] $ports $directions
         }
         guarded_mos {
             set ports [list D G S [dict get $arguments -port]]
             set directions {inout in inout inout}
             write_netlist_schematic [file join $here $cell.sch] \
                 [guarded_instances $arguments] $ports $directions
-        }
-        moscap_array {
-            set ports {TOP BOT}
-            set directions {inout inout}
-            write_netlist_schematic [file join $here $cell.sch] \
-                [moscap_instances $arguments] $ports $directions
         }
         default {
             set symbol [stage_symbol $procedure $arguments]
