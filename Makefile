@@ -41,7 +41,7 @@ include xschem/netlist.mk
 # Sizing, outside CI
 # ---------------------------------------------------------------------------
 
-# Rewrites sizing/sizes.tcl and xschem/sense_osc/ring.sch, both committed
+# Rewrites sizing/sizes.tcl, which is committed
 size:
 	@$(call timed,size,$(TCLSH) sizing/size.tcl)
 

@@ -15,7 +15,7 @@ namespace eval sizing::idle {
 
     # Idle loads by variant: schematic and the node whose .ic starts it
     variable loads {
-        replica {cell idle_load start x1.n2}
+        replica {cell idle_load start x1.x1.n2}
         sink    {cell idle_sink start {}}
     }
 

@@ -300,7 +300,6 @@ set sizes [dict create \
 set sizes [dict merge $sizes $reference [dict get $regulator sizes] [committed_sizes idle_*]]
 set root [file dirname $here]
 sizing::write_sizes [file join $here sizes.tcl] $sizes
-exec tclsh [file join $root xschem sense_osc ring.tcl]
 netlist_block $root
 
 # ---------------------------------------------------------------------------
@@ -372,6 +371,6 @@ say "\nworst [format %.3f $worst] uA, at most [dict get $targets block_ua] uA wi
 
 sizing::write_sizes [file join $here sizes.tcl] $sizes
 
-say "Wrote sizing/sizes.tcl and xschem/sense_osc/ring.sch in [expr {[clock seconds] - $started}] s\n"
+say "Wrote sizing/sizes.tcl in [expr {[clock seconds] - $started}] s\n"
 set banner "# [string repeat = 75]\n# report.txt  Choice and tables of make size (generated)\n# [string repeat = 75]\n\n"
 sizing::write_text [file join $here report.txt] $banner$report

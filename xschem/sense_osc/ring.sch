@@ -1,42 +1,24 @@
 v {xschem version=3.4.7 file_version=1.2
 * ===========================================================================
-* ring.sch  Sensing oscillator ring (generated)
+* ring.sch  Sensing oscillator ring
 * ===========================================================================
-* Written by xschem/sense_osc/ring.tcl for 5 stages; rerun it after
-* make size rather than edit.
 }
 G {}
 K {}
 V {}
 S {}
 E {}
+T {The stage count, NAND order and sizes come from sizing/sizes.tcl.} -200 -120 0 0 0.2 0.2 {}
 C {ipin.sym} -200 0 0 0 {name=p1 lab=START}
 C {opin.sym} -200 40 0 0 {name=p2 lab=Y}
 C {iopin.sym} -200 80 0 0 {name=p3 lab=VREG}
 C {iopin.sym} -200 120 0 0 {name=p4 lab=VSS}
-C {apuring/nand_stage_y.sym} 0 0 0 0 {name=x1 wn=tcleval($sizes(ring_nand_wn)) wp=tcleval($sizes(ring_nand_wp)) lnfet=tcleval($sizes(ring_length)) lpfet=tcleval($sizes(ring_length))}
-C {lab_pin.sym} -60 -20 0 0 {name=l1 lab=Y}
-C {lab_pin.sym} -60 20 0 0 {name=l2 lab=START}
-C {lab_pin.sym} 60 0 0 1 {name=l3 lab=n1}
-C {lab_pin.sym} 0 -40 0 1 {name=l4 lab=VREG}
-C {lab_pin.sym} 0 40 0 1 {name=l5 lab=VSS}
-C {apuring/inv_stage.sym} 200 0 0 0 {name=x2 wn=tcleval($sizes(ring_wn)) wp=tcleval($sizes(ring_wp)) lnfet=tcleval($sizes(ring_length)) lpfet=tcleval($sizes(ring_length))}
-C {lab_pin.sym} 140 0 0 0 {name=l6 lab=n1}
-C {lab_pin.sym} 260 0 0 1 {name=l7 lab=n2}
-C {lab_pin.sym} 200 -40 0 1 {name=l8 lab=VREG}
-C {lab_pin.sym} 200 40 0 1 {name=l9 lab=VSS}
-C {apuring/inv_stage.sym} 400 0 0 0 {name=x3 wn=tcleval($sizes(ring_wn)) wp=tcleval($sizes(ring_wp)) lnfet=tcleval($sizes(ring_length)) lpfet=tcleval($sizes(ring_length))}
-C {lab_pin.sym} 340 0 0 0 {name=l10 lab=n2}
-C {lab_pin.sym} 460 0 0 1 {name=l11 lab=n3}
-C {lab_pin.sym} 400 -40 0 1 {name=l12 lab=VREG}
-C {lab_pin.sym} 400 40 0 1 {name=l13 lab=VSS}
-C {apuring/inv_stage.sym} 600 0 0 0 {name=x4 wn=tcleval($sizes(ring_wn)) wp=tcleval($sizes(ring_wp)) lnfet=tcleval($sizes(ring_length)) lpfet=tcleval($sizes(ring_length))}
-C {lab_pin.sym} 540 0 0 0 {name=l14 lab=n3}
-C {lab_pin.sym} 660 0 0 1 {name=l15 lab=n4}
-C {lab_pin.sym} 600 -40 0 1 {name=l16 lab=VREG}
-C {lab_pin.sym} 600 40 0 1 {name=l17 lab=VSS}
-C {apuring/inv_stage.sym} 800 0 0 0 {name=x5 wn=tcleval($sizes(ring_wn)) wp=tcleval($sizes(ring_wp)) lnfet=tcleval($sizes(ring_length)) lpfet=tcleval($sizes(ring_length))}
-C {lab_pin.sym} 740 0 0 0 {name=l18 lab=n4}
-C {lab_pin.sym} 860 0 0 1 {name=l19 lab=Y}
-C {lab_pin.sym} 800 -40 0 1 {name=l20 lab=VREG}
-C {lab_pin.sym} 800 40 0 1 {name=l21 lab=VSS}
+C {tcleval(apuring/ring.tcl($sizes(ring_stages),$sizes(ring_nand_order)))} 100 0 0 0 {name=x1
+nand_wn=tcleval($sizes(ring_nand_wn)) nand_wp=tcleval($sizes(ring_nand_wp))
+nand_lnfet=tcleval($sizes(ring_length)) nand_lpfet=tcleval($sizes(ring_length))
+inv_wn=tcleval($sizes(ring_wn)) inv_wp=tcleval($sizes(ring_wp))
+inv_lnfet=tcleval($sizes(ring_length)) inv_lpfet=tcleval($sizes(ring_length))}
+C {lab_pin.sym} 20 0 0 0 {name=l1 lab=START}
+C {lab_pin.sym} 180 0 0 1 {name=l2 lab=Y}
+C {lab_pin.sym} 180 20 0 1 {name=l3 lab=VREG}
+C {lab_pin.sym} 180 40 0 1 {name=l4 lab=VSS}
