@@ -33,6 +33,6 @@ build/benches/%.spice: benches/%.sch $(wildcard xschem/signoff/*.sym) xschem/xsc
 
 # Parts of the sensing oscillator, sized by sizing/sizes.tcl, as
 # subcircuits for simulation with their drain areas
-build/xschem/sense_osc/%.spice: xschem/sense_osc/%.sch xschem/sense_osc/%.sym sizing/sizes.tcl $(CELL_VIEWS) $(wildcard xschem/sense_osc/*.sym)
+build/xschem/sense_osc/%.spice: xschem/sense_osc/%.sch xschem/sense_osc/%.sym sizing/sizes.tcl $(CELL_VIEWS) $(wildcard xschem/sense_osc/*.sym xschem/sense_osc/*.sch)
 	@mkdir -p $(@D)
 	@$(XSCHEM_PART) -o $(@D) -N $*.spice $< || { rm -f $@; false; }
