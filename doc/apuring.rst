@@ -5,7 +5,7 @@ apuring primitive datasheet
 1 Description
 =============
 
-apuring draws SKY130 (sky130A) layout cells from Tcl procedures in Magic. Each procedure draws one cell into the current edit cell, takes its sizes as options, and checks every option before it paints anything, so a bad call stops with a Tcl error and leaves the cell empty. Coordinates are in microns on the 5 nm grid, and every port is labelled on metal in the cell's top level, on metal1 but for the ring's Y, the straps of the pair and the mirror, and the capacitor array's TOP, which are on metal2. The stages, the tap ring and the deep n-well ring have an xschem schematic and symbol of the same name in xschem/apuring. The schematics of a ring, a pair and a mirror depend on their stage or unit counts, so each is typed out for its sign-off cell by xschem/signoff/wrappers.tcl, with one kit transistor a finger, and mos is drawn as the kit's own transistor symbol.
+apuring draws SKY130 (sky130A) layout cells from Tcl procedures in Magic. Each procedure draws one cell into the current edit cell, takes its sizes as options, and checks every option before it paints anything, so a bad call stops with a Tcl error and leaves the cell empty. Coordinates are in microns on the 5 nm grid, and every port is labelled on metal in the cell's top level, on metal1 but for the ring's Y, the straps of the pair and the mirror, and the capacitor array's TOP, which are on metal2. Every procedure has an xschem twin in xschem/apuring that netlists to the circuit the procedure draws. The stages, the tap ring and the deep n-well ring are a schematic and symbol of the same name. The matched pair, the mirror, the MOS capacitor array and the ring change their device or stage count with their options, so their twins are xschem generators (section 9). mos is drawn as the kit's own transistor symbol.
 
 The library is loaded in Magic with ``package require apuring`` once lib/ is on auto_path.
 
@@ -226,7 +226,7 @@ The gate run bounds the poly strip's own time constant. At 48.2 Ω per square, a
 5.4 Sign-off instance
 ---------------------
 
-The sign-off instance is moscap_array_4x4_n6x2p5, four rows of four gates of W 6 um and L 2.5 um, with a nominal of 1997.96 fF. Its unit lies inside one nfet_01v8 bin (W 5 to 7 um, L 2 to 4 um), which tests/args.test checks for every array instance. Its schematic in xschem/signoff is typed out by wrappers.tcl as 16 separate nfet_01v8 instances of the kit, G on TOP and D, S and B on BOT.
+The sign-off instance is moscap_array_4x4_n6x2p5, four rows of four gates of W 6 um and L 2.5 um, with a nominal of 1997.96 fF. Its unit lies inside one nfet_01v8 bin (W 5 to 7 um, L 2 to 4 um), which tests/args.test checks for every array instance. Its schematic in xschem/signoff places the array twin moscap_array.tcl(4,4), which netlists as 16 separate nfet_01v8 instances of the kit, G on TOP and D, S and B on BOT.
 
 The capacitor bench (benches/moscap.sch) biases TOP at 1.15 V with BOT at ground and takes the capacitance from the admittance at 1 MHz (.ac). The post script benches/moscap.tcl finds the array that the deck places, takes its options from layout/instances.tcl, computes the nominal with ``apuring::moscap_nominal``, and prints moscap_value, the error against it. A second copy of the array in the same deck is charged by a 1 V/us ramp through 1.15 V, and C = I/(dV/dt) over the middle 10 mV must agree with the .ac figure within 2 %, or the post script fails the run.
 
@@ -493,3 +493,36 @@ moscap_nominal_pitch  the array's nominal taken over the column     spec row mos
 nand_y_input_open     the metal1 strap that carries A to the right  lvs of the A-next-to-Y NAND stage: port
                       gate in the A-next-to-Y order left out        A lacks both gates
 ====================  ============================================  ==========================================
+
+9 Schematic twins
+=================
+
+9.1 Generators
+--------------
+
+The twins of the matched pair, the mirror, the MOS capacitor array and the ring are Tcl scripts that xschem runs as symbol and schematic generators. A twin is placed like any symbol, under a name that carries its count arguments, such as ``apuring/matched_pair.tcl(nfet_01v8,2,abba)``. xschem runs the script with those arguments for the symbol, and the symbol's schematic attribute names the same script with a last argument ``schematic`` for the schematic. The subcircuit is named after the symbol, here matched_pair_tcl_nfet_01v8_2_abba. Widths and lengths are ordinary instance parameters, passed down as subcircuit parameters, so one subcircuit serves every size of the same count.
+
+The arguments must be whole numbers or names, because xschem cuts a symbol name at its last dot. A symbol name may be computed with tcleval, as in xschem/sense_osc/ring.sch, which takes the ring's stage count and NAND order from sizing/sizes.tcl. The scripts share xschem/apuring/twin.tcl, which loads the library and checks the arguments with the procedures' own checks, so a twin takes exactly the counts that its procedure draws. A bad argument ends the script with a message and no output, and xschem then finds no symbol. The twins and their parameters are listed in this table.
+
+============  ==========================  ==============================================  ===================
+Twin          Arguments                   Parameters (default)                            Pins
+============  ==========================  ==============================================  ===================
+matched_pair  device, units, pattern      w (2), l (1)                                    DA DB GA GB S B
+mirror        device, ratio, units        w (2), l (2)                                    IN OUT S B
+moscap_array  rows, columns               w (6), l (2.5)                                  TOP BOT
+ring          stages, order (vss or y)    nand_wn, nand_wp, nand_lnfet, nand_lpfet        START Y VREG VSS
+                                          (0.84, 0.84, 1.8, 1.8), inv_wn, inv_wp,
+                                          inv_lnfet, inv_lpfet (0.42, 1.0, 1.8, 1.8)
+============  ==========================  ==============================================  ===================
+
+9.2 Circuits
+------------
+
+A pair or mirror twin holds one kit transistor a finger, in the drawing order of the row, with a dummy finger at each end whose drain, gate and source are on S. A unit is two fingers about its own drain, so the pair has 4·units + 2 transistors and the mirror 2·units·(1 + ratio) + 2. The mirror's input fingers have their drain on IN, which is also every gate. The capacitor array holds rows·columns nfet_01v8 gates with their gate on TOP and drain, source and body on BOT. The ring places the nand_stage or nand_stage_y twin and stages - 1 inverter twins, Y on A, with the last Y back on the NAND's A.
+
+Each finger carries the diffusion that the row gives it. A drain or source column is 0.28 um long between gates and is shared by the two fingers beside it, so each side of a finger has an area of 0.14·w um2 and a perimeter of w + 0.28 um. The capacitor array's diffusion is on BOT on both sides and carries no area. The LVS netlist leaves these areas out, as the kit's symbols do.
+
+9.3 Check against the layout's circuit
+--------------------------------------
+
+The wrappers in xschem/signoff place one twin or stage for each sign-off instance, typed out by wrappers.tcl from layout/instances.tcl. tests/twins.test flattens each wrapper's netlist from make netlists and compares it with the circuit that the procedure draws, one kit transistor a finger or gate, built in the test from the instance's options and the library's unit orders. The comparison in tests/netlist.tcl tells inner nets apart by the devices around them and lets drain and source swap, as LVS does. It was also run once against the netlists of the wrappers that the twins replaced (the typed-out transistor lists of the previous revision), and every one of the 31 instances gave the same circuit. ``signoff run signoff/apuring.toml --only lvs`` on the twin wrappers passed on all 31 instances.

@@ -21,7 +21,7 @@ The build uses the tools below. All but GNU Make, Tcl and patch come with the ma
 
 `make` draws every layout, netlists every schematic and runs the sign-off. `make check` is what CI runs: the build, the tcltest suites, every `signoff run`, and then the list of open items in signoff/pending. Each stage prints its time. `make clean` removes build/.
 
-Three more targets run outside CI. `make size` runs the sizing scripts in sizing/, which choose the sensing oscillator's ring, its rail slope, the reference and the regulator's OTA tail from ngspice runs, and print the regulator's headroom, PSRR floor, line, loop, start-up, current and area tables (one folder a run under build/sizing, one thread a run, up to four at a time, or SIZING_JOBS). It prints the choice and its tables, keeps them in sizing/report.txt, and rewrites sizing/sizes.tcl, which the schematics in xschem/sense_osc read, and the ring schematic typed out from the stage count. A run that fails or prints no value stops it with an error. `make wrappers` types out the schematic wrappers of the sign-off instances in xschem/signoff from layout/instances.tcl, after a change to that list (a test fails while the committed wrappers differ). `make review` runs the decks of the design review in benches/review, each in its own folder under build/review.
+Three more targets run outside CI. `make size` runs the sizing scripts in sizing/, which choose the sensing oscillator's ring, its rail slope, the reference and the regulator's OTA tail from ngspice runs, and print the regulator's headroom, PSRR floor, line, loop, start-up, current and area tables (one folder a run under build/sizing, one thread a run, up to four at a time, or SIZING_JOBS). It prints the choice and its tables, keeps them in sizing/report.txt, and rewrites sizing/sizes.tcl, which the schematics in xschem/sense_osc read. A run that fails or prints no value stops it with an error. `make wrappers` types out the schematic wrappers of the sign-off instances in xschem/signoff from layout/instances.tcl, each placing the instance's twin, after a change to that list (a test fails while the committed wrappers differ). `make review` runs the decks of the design review in benches/review, each in its own folder under build/review.
 
 In Magic, the library is loaded with
 
@@ -49,7 +49,7 @@ The procedures and their sign-off figures are described in doc/apuring.rst, the 
 | lib/apuring | the Tcl package, one procedure a file |
 | layout | the list of sign-off instances, the script that draws them, and the fixtures that put a transistor inside a tap ring and a ring row inside its deep n-well tub |
 | sizing | the sizing scripts, the sizes they chose and their report |
-| xschem | schematics and symbols, with the project's xschemrc; xschem/sense_osc holds the sensing oscillator's parts |
+| xschem | schematics and symbols, with the project's xschemrc; xschem/apuring also holds the generators of the pair, mirror, capacitor array and ring twins, and xschem/sense_osc the sensing oscillator's parts |
 | benches | testbench schematics and their post scripts |
 | signoff | configurations, locked limits and the pending list |
 | tests | tcltest suites, cases/, fixtures/ and faults/ |
