@@ -19,21 +19,6 @@ proc read_text {path} {
     return $text
 }
 
-# Pins of a symbol in netlist order, as {name direction x y}
-proc symbol_pins {path} {
-    set text [read_text $path]
-    set pins {}
-    foreach {-> x1 y1 x2 y2 name direction} [regexp -all -inline -line \
-            {^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\w+) dir=(\w+)} $text] {
-        lappend pins [list $name $direction \
-            [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
-    }
-    if {$pins eq {}} {
-        error "wrappers.tcl: no pins in $path"
-    }
-    return $pins
-}
-
 # Parameter names of a symbol's template, less the instance name
 proc symbol_parameters {path} {
     set text [read_text $path]
@@ -266,7 +251,7 @@ proc guarded_instances {arguments} {
     global kit_symbols
     set type [dict get $arguments -type]
     set model ${type}fet_01v8_lvt
-    set pins [symbol_pins [file join $kit_symbols $model.sym]]
+    set pins [twin::symbol_pins [file join $kit_symbols $model.sym]]
     set nets {}
     foreach pin $pins {
         set pin_name [lindex $pin 0]
@@ -298,7 +283,7 @@ foreach {cell procedure arguments} $apuring_instances {
         }
         default {
             set symbol [stage_symbol $procedure $arguments]
-            set pins [symbol_pins [file join $root xschem apuring $symbol.sym]]
+            set pins [twin::symbol_pins [file join $root xschem apuring $symbol.sym]]
             set ports {}
             set directions {}
             foreach pin $pins {
