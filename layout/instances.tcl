@@ -77,3 +77,28 @@ lappend apuring_instances \
 # L 2 to 4 um
 lappend apuring_instances \
     moscap_array_4x4_n6x2p5  moscap_array  {-rows 4 -columns 4 -w 6 -l 2.5}
+
+# Lengths at which centred gate contacts would leave NPC gaps of 0.265 um,
+# too wide to merge and narrower than the kit's 0.27 um, each with a
+# length of 0.36 um beside it
+set npc_nand     {-wn 0.42 -wp 0.42 -ln 0.15 -lp 0.355}
+set npc_inverter {-wn 0.42 -wp 0.42 -ln 0.15 -lp 0.355}
+set wide_nand     {-wn 0.42 -wp 0.42 -ln 0.15 -lp 0.36}
+set wide_inverter {-wn 0.42 -wp 0.42 -ln 0.15 -lp 0.36}
+lappend apuring_instances \
+    nand_stage_n0p42x0p15_p0p42x0p355   nand_stage $npc_nand \
+    nand_stage_n0p42x0p15_p0p42x0p36    nand_stage $wide_nand \
+    nand_stage_n0p42x0p355_p0p42x0p35_y nand_stage {-wn 0.42 -wp 0.42 -ln 0.355 -lp 0.35 -order y} \
+    nand_stage_n0p42x0p36_p0p42x0p35_y  nand_stage {-wn 0.42 -wp 0.42 -ln 0.36 -lp 0.35 -order y} \
+    ring_k3_nand_stage_n0p42x0p15_p0p42x0p355_inv_stage_n0p42x0p15_p0p42x0p355 \
+        ring [list -stages 3 -nand $npc_nand -inverter $npc_inverter] \
+    ring_k3_nand_stage_n0p42x0p15_p0p42x0p36_inv_stage_n0p42x0p15_p0p42x0p36 \
+        ring [list -stages 3 -nand $wide_nand -inverter $wide_inverter] \
+    matched_pair_nfet_01v8_abab_u1_w1p08_l0p355 matched_pair \
+        {-device nfet_01v8 -w 1.08 -l 0.355 -units 1 -pattern abab} \
+    matched_pair_nfet_01v8_abab_u1_w1p08_l0p36 matched_pair \
+        {-device nfet_01v8 -w 1.08 -l 0.36 -units 1 -pattern abab} \
+    mirror_nfet_01v8_1to1_u2_w1p08_l0p355     mirror {-device nfet_01v8 -w 1.08 -l 0.355 -ratio 1 -units 2} \
+    mirror_nfet_01v8_1to1_u2_w1p08_l0p36      mirror {-device nfet_01v8 -w 1.08 -l 0.36 -ratio 1 -units 2} \
+    mirror_pfet_01v8_lvt_1to1_u2_w1p08_l0p355 mirror {-device pfet_01v8_lvt -w 1.08 -l 0.355 -ratio 1 -units 2} \
+    mirror_pfet_01v8_lvt_1to1_u2_w1p08_l0p36  mirror {-device pfet_01v8_lvt -w 1.08 -l 0.36 -ratio 1 -units 2}

@@ -126,6 +126,22 @@ test nand_start_pad-place "the START pad sits on the right gate, or above the pi
 } -result {1 1 1}
 
 # ---------------------------------------------------------------------------
+# Gate contact NPC
+# ---------------------------------------------------------------------------
+
+# Contacts at pitch L + 0.28 leave an NPC gap of L - 0.09 um
+foreach {length shortfall} {
+    0.35  0.0
+    0.355 0.005
+    0.36  0.0
+    1.8   0.0
+} {
+    test npc_shortfall-$length "contacts at L $length um need $shortfall um more" -body {
+        apuring::npc_shortfall [expr {$length + 0.28}]
+    } -result $shortfall
+}
+
+# ---------------------------------------------------------------------------
 # Tap ring
 # ---------------------------------------------------------------------------
 

@@ -26,6 +26,12 @@ namespace eval apuring {
     variable lmin_n   0.15
     variable lmin_p   0.35
     variable lmax     20.0
+
+    # NPC over a poly contact as Magic writes it: grown 0.1 um each way,
+    # gaps of 0.26 um or less closed, and 0.27 um the kit's spacing
+    variable npc_grow  0.1
+    variable npc_merge 0.26
+    variable npc_space 0.27
 }
 
 # ---------------------------------------------------------------------------
@@ -156,6 +162,21 @@ proc apuring::pin {name layer x1 y1 x2 y2 {use signal} {direction inout}} {
     port class $direction
 }
 
+# How much further apart two 0.17 um poly contacts at the given pitch
+# must sit for their NPC gap to reach the kit's spacing, on the grid.
+# Zero where the gap merges or is already that wide.
+proc apuring::npc_shortfall {pitch} {
+    variable grid
+    variable npc_grow
+    variable npc_merge
+    variable npc_space
+    set gap [expr {$pitch - 0.17 - 2 * $npc_grow}]
+    if {$gap <= $npc_merge + 1e-9 || $gap >= $npc_space - 1e-9} {
+        return 0.0
+    }
+    return [format %.3f [expr {ceil(($npc_space - $gap) / $grid - 1e-6) * $grid}]]
+}
+
 # Stop unless Magic is loaded with an edit cell to draw into
 proc apuring::need_magic {procname} {
     if {[info commands ::box] eq "" || [info commands ::paint] eq ""} {
@@ -235,8 +256,9 @@ proc apuring::stage_rows {nrange prange wn wp ncolumns pcolumns nsource psource}
 # A gate column from x, length wide, with its poly contact on the pin
 # row.  Where ln and lp differ, the shorter gate sits at the column's
 # left or right edge (align), so that the diffusion on that side stays
-# at the contact pitch in both rows.
-proc apuring::stage_gate {x length align wn wp ln lp} {
+# at the contact pitch in both rows.  The contact moves by shift along
+# the pin row, and the poly head grows with it.
+proc apuring::stage_gate {x length align wn wp ln lp {shift 0.0}} {
     variable stage
     set yn0 $stage(yn0)
     set yp0 $stage(yp0)
@@ -251,10 +273,12 @@ proc apuring::stage_gate {x length align wn wp ln lp} {
     }
     rect poly $xn [expr {$yn0 - 0.13}] [expr {$xn + $ln}] $y
     rect poly $xp $y [expr {$xp + $lp}] [expr {$yp0 + $wp + 0.13}]
-    rect poly $x [expr {$y - 0.165}] [expr {$x + max($length, 0.27)}] [expr {$y + 0.165}]
+    rect poly [expr {$x + min($shift, 0.0)}] [expr {$y - 0.165}] \
+        [expr {$x + max($length, 0.27, $shift + 0.27)}] [expr {$y + 0.165}]
     rect nfetlvt $xn $yn0 [expr {$xn + $ln}] [expr {$yn0 + $wn}]
     rect pfetlvt $xp $yp0 [expr {$xp + $lp}] [expr {$yp0 + $wp}]
-    rect pc [expr {$x + 0.05}] [expr {$y - 0.085}] [expr {$x + 0.22}] [expr {$y + 0.085}]
+    rect pc [expr {$x + $shift + 0.05}] [expr {$y - 0.085}] \
+        [expr {$x + $shift + 0.22}] [expr {$y + 0.085}]
 }
 
 # Left edge of the source contact before a gate that ends at x.  Below

@@ -127,6 +127,11 @@ proc apuring::finger_row {device w l owners source drains gates straps diodes} {
     set pitch [expr {$l + 0.28}]
     set head  [expr {max($l, 0.27)}]
 
+    # Where centred gate contacts would leave NPC gaps too wide to merge
+    # and narrower than the kit's spacing, they sit at alternate ends of
+    # their heads, so that the gaps alternate between merged and wide.
+    set alternate [expr {[npc_shortfall $pitch] > 0}]
+
     # column nets, finger owners and the side of each gate contact
     set nets    [list $source $source]
     set fingers [list dummy]
@@ -176,7 +181,11 @@ proc apuring::finger_row {device w l owners source drains gates straps diodes} {
             rect poly $x [expr {$y - 0.165}] [expr {$x + $l}] [expr {$w + 0.13}]
         }
         rect poly $x [expr {$y - 0.165}] [expr {$x + $head}] [expr {$y + 0.165}]
-        set cut [snap [expr {$x + ($head - 0.17) / 2.0}]]
+        if {$alternate} {
+            set cut [snap [expr {$index % 2 ? $x + 0.05 : $x + $head - 0.22}]]
+        } else {
+            set cut [snap [expr {$x + ($head - 0.17) / 2.0}]]
+        }
         rect pc $cut [expr {$y - 0.085}] [expr {$cut + 0.17}] [expr {$y + 0.085}]
         set left  [expr {$x - 0.03}]
         set right_edge [expr {$x + $head + 0.03}]

@@ -19,13 +19,15 @@ proc apuring::nand_stage {args} {
     # and the right gate its left edge, which keeps that node 0.28 um long
     # whatever ln and lp.  The nfet drain stays 0.39 um clear of the right
     # gate for its contact pad, so below ln 0.335 um it grows by the
-    # difference.
+    # difference.  Where the NPC gap of the two gate contacts would be too
+    # wide to merge and narrower than the kit's spacing, the left contact
+    # moves out by the shortfall.
     stage_frame $width
     stage_rows [list [expr {$nsource - 0.06}] [expr {$ndrain + 0.23}]] \
         [list [expr {$psource - 0.06}] [expr {$pright + 0.23}]] $wn $wp \
         [list $nsource $ndrain] [list $psource $middle $pright] \
         [list $nsource] [list $psource $pright]
-    stage_gate $left_gate $length right $wn $wp $ln $lp
+    stage_gate $left_gate $length right $wn $wp $ln $lp [expr {-$contact_shift}]
     stage_gate $right_gate $length left $wn $wp $ln $lp
 
     # output: pfet drain in the middle, nfet drain on the right
@@ -89,9 +91,10 @@ proc apuring::nand_columns {ln lp} {
     set width      [expr {$right + 0.41}]
     set nsource    [source_column [expr {$left_gate + $length}] $ln]
     set psource    [source_column [expr {$left_gate + $length}] $lp]
+    set contact_shift [npc_shortfall [expr {$right_gate - $left_gate}]]
     return [dict create length $length left_gate $left_gate middle $middle \
         right_gate $right_gate ndrain $ndrain pright $pright width $width \
-        nsource $nsource psource $psource]
+        nsource $nsource psource $psource contact_shift $contact_shift]
 }
 
 # START pad on metal1, as {x1 y1 x2 y2} in um.  It sits on the right gate
