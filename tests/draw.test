@@ -187,6 +187,56 @@ test extract-split "an n-tap ring cut twice extracts as two nets" -body {
 } -result 2
 
 # ---------------------------------------------------------------------------
+# Tap ring contact rows
+# ---------------------------------------------------------------------------
+
+# Rows of cuts on a CIF layer that Magic writes for the cell, counted by
+# their centres inside the x and y ranges given in um
+proc cut_rows {name layer x1 x2 y1 y2} {
+    cif write $name
+    set handle [open $name.cif]
+    set text [read $handle]
+    close $handle
+    if {![regexp {DS \d+ (\d+) (\d+);} $text -> numerator denominator]} {
+        error "cut_rows: no cell definition in $name.cif"
+    }
+    set scale [expr {double($numerator) / $denominator / 100.0}]
+    set current ""
+    set rows {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*L (\S+);} $line -> current]} {
+            continue
+        }
+        if {$current ne $layer
+                || ![regexp {^\s*B \d+ \d+ (-?\d+) (-?\d+);} $line -> x y]} {
+            continue
+        }
+        set x [expr {$x * $scale}]
+        set y [expr {$y * $scale}]
+        if {$x > $x1 && $x < $x2 && $y > $y1 && $y < $y2} {
+            lappend rows [format %.3f $y]
+        }
+    }
+    return [llength [lsort -unique $rows]]
+}
+
+# A wide ring carries as many rows of licon and mcon as fit across it,
+# counted on the lower band between the side bands
+foreach {type port width rows} {
+    p VSS  0.41 {1 1}
+    p VSS  1.0  {3 3}
+    n VREG 1.0  {3 3}
+} {
+    test tap_ring-rows-$type-$width "a $width um $type-tap ring has [lindex $rows 0] rows of licon and [lindex $rows 1] of mcon" -body {
+        set name [fresh]
+        set outer [apuring::tap_ring -type $type -box {0 0 20 10} -port $port -width $width]
+        save $name.mag
+        set y1 [lindex $outer 1]
+        list [cut_rows $name CONT 0 20 $y1 0] [cut_rows $name MCON 0 20 $y1 0]
+    } -result $rows
+}
+
+# ---------------------------------------------------------------------------
 # Stage outlines
 # ---------------------------------------------------------------------------
 

@@ -43,12 +43,11 @@ proc apuring::tap_ring {args} {
         ring_rects nwell $x1 $y1 $x2 $y2 0.0 $well
     }
 
-    set side [expr {($width - 0.17) / 2.0}]
     ring_rects $diff $x1 $y1 $x2 $y2 $inset $width
     ring_rects li    $x1 $y1 $x2 $y2 $inset $width
     ring_rects m1    $x1 $y1 $x2 $y2 $inset $width
-    ring_cuts $cut   $x1 $y1 $x2 $y2 $inset $side 0.17 0.12
-    ring_cuts mcon   $x1 $y1 $x2 $y2 $inset $side 0.19 0.06
+    ring_cuts $cut   $x1 $y1 $x2 $y2 $inset $width 0.17 0.12 0.04
+    ring_cuts mcon   $x1 $y1 $x2 $y2 $inset $width 0.19 0.06 0.03
 
     # port on the lower left corner
     set outer [expr {$inset + $width}]
@@ -73,13 +72,18 @@ proc apuring::ring_rects {layer x1 y1 x2 y2 inset width} {
     rect $layer [expr {$x2 + $inset}] [expr {$y1 - $inset}] [expr {$x2 + $a}] [expr {$y2 + $inset}]
 }
 
-# Contact rows 0.17 wide along the band's centre line, side from its
-# edges.  The top and bottom rows end short of the corners where the
-# band is too narrow for the enclosure the cut needs, and the side rows
-# stop short of them by the cut spacing.
-proc apuring::ring_cuts {layer x1 y1 x2 y2 inset side spacing enclosure} {
+# Contact bands centred in the ring, as many rows of 0.17 um cuts across
+# as fit at the given spacing with margin to the band's edges.  The top
+# and bottom bands end short of the corners where the band is too narrow
+# for the enclosure the cut needs, and the side bands stop short of them
+# by the cut spacing.
+proc apuring::ring_cuts {layer x1 y1 x2 y2 inset width spacing enclosure margin} {
+    set pitch [expr {0.17 + $spacing}]
+    set rows [expr {max(1, int(($width - 2 * $margin + $spacing) / $pitch + 1e-9))}]
+    set across [expr {0.17 + ($rows - 1) * $pitch}]
+    set side [expr {($width - $across) / 2.0}]
     set offset [expr {$inset + $side}]
-    set a [expr {$offset + 0.17}]
+    set a [expr {$offset + $across}]
     set end [expr {min(0.0, $side - $enclosure)}]
     rect $layer [expr {$x1 - $a - $end}] [expr {$y1 - $a}] [expr {$x2 + $a + $end}] [expr {$y1 - $offset}]
     rect $layer [expr {$x1 - $a - $end}] [expr {$y2 + $offset}] [expr {$x2 + $a + $end}] [expr {$y2 + $a}]
