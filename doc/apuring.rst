@@ -69,6 +69,8 @@ The y order is the one meant for the sensing oscillator's ring. In the vss order
 
 Both orders use the same gate columns and diffusion, and only the inputs trade gates. The left gate shares its right edge with the node between the nfets and the right gate its left edge, so that node is 0.28 um long and the pfet drain between the gates is one contact column, whatever ln and lp. The nfet drain beyond the right gate keeps 0.39 um of clearance for that gate's contact pad, so below ln 0.335 um it is longer than the contact pitch by the difference. In the y order, A runs on metal1 along the pin row from its pin to the right gate's contact, over START's contact on the left gate, and START's li rises from there to its pad above A's metal1. A, Y, the rails and the width are the same in both orders, so either stage abuts the same inverter stages.
 
+The two gate contacts sit on the pin row, L + 0.28 um apart, where L is the longer of ln and lp. Magic writes the NPC over a poly contact 0.1 um larger each way and closes gaps of 0.26 um or less, so the two contacts leave an NPC gap of L - 0.09 um, and where the NPC does not merge the kit's deck asks for 0.27 um (npc.2). The procedure works out the shortfall from the pitch. Where the gap lies between the two, which on the 5 nm grid happens only at L 0.355 um, the left gate's contact moves outward by the shortfall, 0.005 um, and that gate's poly head grows with it to keep 0.05 um of poly beside the contact. At every other length the contacts stay where they were. In signoff's drc (``signoff run signoff/apuring.toml --only drc,lvs``), nand_stage_n0p42x0p15_p0p42x0p355, nand_stage_n0p42x0p355_p0p42x0p35_y and the three-stage ring with the first of them failed npc.2 between the two gate contacts before the move, and pass with it.
+
 The two orders are different netlists, so the y order has a schematic and symbol of its own, nand_stage_y in xschem/apuring. wrappers.tcl uses it for every sign-off cell drawn with -order y, including the NAND stage of a ring.
 
 2.4 Option limits
@@ -109,6 +111,19 @@ port     a plain net name                   the label
 
 A ring is always drawn around the devices whose body it ties. A p-tap ring makes its port the substrate node, and an n-tap ring joins any n-well drawn up to the box's edge.
 
+The licon and mcon run round the ring as bands centred in it, each with as many rows of 0.17 um cuts across as fit: licon at a pitch of 0.34 um with at least 0.04 um of tap beside the outer rows, and mcon at a pitch of 0.36 um with at least 0.03 um of metal1. Magic fills each band with as many cuts as fit along it. Where the ring is too narrow for the tap's 0.12 um enclosure along a cut (licon.7), the top and bottom bands end short of the corners by the difference, and the side bands stop short of those by the cut spacing. A ring up to 0.58 um wide keeps the single row of each that every ring had before, so the rings of the pairs, the mirrors and the capacitor array are drawn as they were. The rows at the widths of the sign-off instances are given in this table.
+
+=======  ==========  =========
+Width    licon rows  mcon rows
+=======  ==========  =========
+0.25     1           1
+0.41     1           1
+1.0      3           3
+5.0      14          14
+=======  ==========  =========
+
+In signoff's run (``signoff run signoff/apuring.toml --only drc,lvs``), the 1 um n-tap ring of tap_ring_n1_pfet_2x1 holds 150 licon and 144 mcon cuts on its tap in the GDS that signoff wrote for lvs, against 52 and 48 with one row, and passes drc and lvs. In the same run the 5 um taps of dnw_ring_5_ring_k3_nand_stage_n0p84x1p8_p0p84x1p8_inv_stage_n0p42x1p8_p1x1p8 hold 13404 licon cuts against 1002. tests/draw.test counts the rows of cuts that Magic writes across the lower band of a 0.41 um ring, which must hold one row of each, and of 1 um rings of both types, which must hold three.
+
 ``apuring::mos -type n|p -w W -l L`` draws one nfet_01v8_lvt or pfet_01v8_lvt of one finger, with the diffusion's lower left corner at the origin, and returns its bounding box. The drain, gate and source are metal1 ports D, G and S, in that order, and the gate contact sits above the diffusion. A pfet gets its own n-well. The body is left to the caller. W runs from 0.42 to 10 um, and L over the model's range (0.15 or 0.35 to 20 um).
 
 4 Matched pair and mirror
@@ -118,6 +133,8 @@ A ring is always drawn around the devices whose body it ties. A p-tap ring makes
 ---------------
 
 The pair and the mirror are drawn as one row of fingers on a shared diffusion, with gates vertical. A unit is two fingers of width W about its own drain contact column, and units are separated by source columns, so every finger has a source on one side and its drain on the other. A dummy finger of the same length is placed at each end, and its gate and both of its diffusion columns are tied to the source net, so it stays off and LVS drops it as a shorted device. The contact columns carry licon, local interconnect, mcon and a metal1 strip 0.32 um wide. Three metal2 straps cross the row over the diffusion, one for each diffusion net, with one via on every column of that net and 0.02 um of overhang at the row's ends. The straps carry the drain and source ports. Gates are contacted on poly heads 0.235 um off the diffusion and joined by a metal1 bus above or below the row.
+
+Neighbouring gate contacts are L + 0.28 um apart, so the NPC that Magic writes over them, 0.1 um larger than the contact each way with gaps of 0.26 um or less closed, leaves gaps of L - 0.09 um, and the kit asks for 0.27 um between NPC shapes that do not merge (npc.2). Where that gap would lie between 0.26 and 0.27 um, which on the 5 nm grid happens only at L 0.355 um, the contacts sit at alternate ends of their heads, 0.05 um inside the poly, so that the gaps alternate between 0.18 um, which merges, and 0.35 um. At every other length each contact is centred on its head as before. In signoff's drc (``signoff run signoff/apuring.toml --only drc,lvs``), the pair and the two mirrors at L 0.355 um of section 7 failed npc.2 between the first two gate contacts above the row with centred contacts, and pass with the rule.
 
 The row sits inside the tap ring of its body, drawn by tap_ring with 0.4 um of clearance around the row and its gate buses: a p-tap ring for nfets, or an n-tap ring around an n-well filled to the ring for pfets. The ring's port is B, the last port of both cells.
 
@@ -276,7 +293,7 @@ The passive corners leave the array as it is at ss_m40 and ff_125. At 0.95 V, we
 6 Deep n-well ring
 ==================
 
-``apuring::dnw_ring -box {x1 y1 x2 y2} -tub NAME -well NAME ?-width W?`` draws a deep n-well tub around the box and returns its outer box, which is the outer edge of the tub's n-well ring. A p-tap ring ties the isolated p-well and starts on the box edge, as a tap_ring does, so the box is kept clear for the contents. Further out, an n-well ring with an n-tap ring in its middle ties the tub, and the deep n-well lies under the box and both rings. Both tap rings are drawn by tap_ring at the given width (0.41 um unless given). ``apuring::dnw_ring_plan`` checks the same options and returns the ring offsets without drawing, so that a caller can check a tub before it places anything in it. Like the tap ring, the tub has a schematic and symbol of its own name in xschem/apuring, with the ports TUB and WELL and no device.
+``apuring::dnw_ring -box {x1 y1 x2 y2} -tub NAME -well NAME ?-width W?`` draws a deep n-well tub around the box and returns its outer box, which is the outer edge of the tub's n-well ring. A p-tap ring ties the isolated p-well and starts on the box edge, as a tap_ring does, so the box is kept clear for the contents. Further out, an n-well ring with an n-tap ring in its middle ties the tub, and the deep n-well lies under the box and both rings. Both tap rings are drawn by tap_ring at the given width (0.41 um unless given), with its rows of contacts (section 3). ``apuring::dnw_ring_plan`` checks the same options and returns the ring offsets without drawing, so that a caller can check a tub before it places anything in it. Like the tap ring, the tub has a schematic and symbol of its own name in xschem/apuring, with the ports TUB and WELL and no device.
 
 6.1 Drawing
 -----------
@@ -373,7 +390,21 @@ moscap_array_4x4_n6x2p5                                                         
 dnw_ring_0p41_ring_k9_nand_stage_n0p84x1p8_p0p84x1p8_inv_stage_n0p42x1p8_p1x1p8  isolated_ring  k 9 ring row in its tub, taps 0.41        883.7
 dnw_ring_0p25_ring_k3_nand_stage_n0p84x1p8_p0p84x1p8_inv_stage_n0p42x1p8_p1x1p8  isolated_ring  k 3 ring row in its tub, taps 0.25        523.1
 dnw_ring_5_ring_k3_nand_stage_n0p84x1p8_p0p84x1p8_inv_stage_n0p42x1p8_p1x1p8     isolated_ring  k 3 ring row in its tub, taps 5.0         2329.6
+nand_stage_n0p42x0p15_p0p42x0p355                                                nand_stage     lp 0.355, left contact moved out          11.3
+nand_stage_n0p42x0p15_p0p42x0p36                                                 nand_stage     lp 0.36 beside it                         11.4
+nand_stage_n0p42x0p355_p0p42x0p35_y                                              nand_stage     order y, ln 0.355, lp 0.35                11.3
+nand_stage_n0p42x0p36_p0p42x0p35_y                                               nand_stage     order y, ln 0.36, lp 0.35                 11.4
+ring_k3_nand_stage_n0p42x0p15_p0p42x0p355_inv_stage_n0p42x0p15_p0p42x0p355       ring           k 3, stages at lp 0.355                   26.5
+ring_k3_nand_stage_n0p42x0p15_p0p42x0p36_inv_stage_n0p42x0p15_p0p42x0p36         ring           k 3, stages at lp 0.36                    26.6
+matched_pair_nfet_01v8_abab_u1_w1p08_l0p355                                      matched_pair   abab, 1 unit, W 1.08 L 0.355              23.6
+matched_pair_nfet_01v8_abab_u1_w1p08_l0p36                                       matched_pair   abab, 1 unit, W 1.08 L 0.36               23.7
+mirror_nfet_01v8_1to1_u2_w1p08_l0p355                                            mirror         1:1, 2 units, W 1.08 L 0.355              33.5
+mirror_nfet_01v8_1to1_u2_w1p08_l0p36                                             mirror         1:1, 2 units, W 1.08 L 0.36               33.7
+mirror_pfet_01v8_lvt_1to1_u2_w1p08_l0p355                                        mirror         1:1, 2 units, W 1.08 L 0.355              41.5
+mirror_pfet_01v8_lvt_1to1_u2_w1p08_l0p36                                         mirror         1:1, 2 units, W 1.08 L 0.36               41.7
 ===============================================================================  =============  ========================================  ==========
+
+The last twelve cells hold the lengths of the NPC rule of sections 2.3 and 4.1, at L 0.355 um and at 0.36 um beside it, and their areas are those of ``signoff run signoff/apuring.toml --only drc,lvs`` (signoff 1.6c, 2026-12-24) after they were added. No bench uses them.
 
 The cells are judged at the seven corners of the library's limits and at five more that the configuration adds: sf and fs at -40 °C and 125 °C, which move the stage thresholds furthest, and ff at 125 °C with VDD at 1.62 V, which holds START at the lowest supply of the specification.
 
