@@ -14,33 +14,10 @@ C {ipin.sym} -200 80 0 0 {name=p3 lab=GA}
 C {ipin.sym} -200 120 0 0 {name=p4 lab=GB}
 C {iopin.sym} -200 160 0 0 {name=p5 lab=S}
 C {iopin.sym} -200 200 0 0 {name=p6 lab=B}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=1.08 L=0.355 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=S}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=S}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=S}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=B}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M2 W=1.08 L=0.355 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 -30 0 1 {name=l5 lab=DA}
-C {lab_pin.sym} 180 0 0 0 {name=l6 lab=GA}
-C {lab_pin.sym} 220 30 0 1 {name=l7 lab=S}
-C {lab_pin.sym} 220 0 0 1 {name=l8 lab=B}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M3 W=1.08 L=0.355 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 1 {name=l9 lab=DA}
-C {lab_pin.sym} 380 0 0 0 {name=l10 lab=GA}
-C {lab_pin.sym} 420 30 0 1 {name=l11 lab=S}
-C {lab_pin.sym} 420 0 0 1 {name=l12 lab=B}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M4 W=1.08 L=0.355 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 1 {name=l13 lab=DB}
-C {lab_pin.sym} 580 0 0 0 {name=l14 lab=GB}
-C {lab_pin.sym} 620 30 0 1 {name=l15 lab=S}
-C {lab_pin.sym} 620 0 0 1 {name=l16 lab=B}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M5 W=1.08 L=0.355 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 1 {name=l17 lab=DB}
-C {lab_pin.sym} 780 0 0 0 {name=l18 lab=GB}
-C {lab_pin.sym} 820 30 0 1 {name=l19 lab=S}
-C {lab_pin.sym} 820 0 0 1 {name=l20 lab=B}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=M6 W=1.08 L=0.355 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 -30 0 1 {name=l21 lab=S}
-C {lab_pin.sym} 980 0 0 0 {name=l22 lab=S}
-C {lab_pin.sym} 1020 30 0 1 {name=l23 lab=S}
-C {lab_pin.sym} 1020 0 0 1 {name=l24 lab=B}
+C {apuring/matched_pair.tcl(nfet_01v8,1,abab)} 0 0 0 0 {name=x1 w=1.08 l=0.355}
+C {lab_pin.sym} 80 0 0 1 {name=l1 lab=DA}
+C {lab_pin.sym} 80 20 0 1 {name=l2 lab=DB}
+C {lab_pin.sym} -80 0 0 0 {name=l3 lab=GA}
+C {lab_pin.sym} -80 20 0 0 {name=l4 lab=GB}
+C {lab_pin.sym} 80 40 0 1 {name=l5 lab=S}
+C {lab_pin.sym} 80 60 0 1 {name=l6 lab=B}
