@@ -46,6 +46,12 @@ namespace eval sizing::regulator {
     # nfet_01v8 W 6 L 2.5 moscap unit at 1.15 V, and its density per cell
     variable moscap [dict create unit_ff 125.0 density_ff_um2 5.4]
 
+    # Capacitor arrays: sizes key prefix, instance and the net on TOP
+    variable arrays {
+        comp {key regulator_comp instance xcomp top comp}
+        cout {key regulator_cout instance xcout top VREG}
+    }
+
     # Settled VREG must lie this close to VREF, and VREF in the window
     variable tracking_v 0.05
     variable window {0.8 1.5}
@@ -65,6 +71,16 @@ namespace eval sizing::regulator {
         M17 nfet_03v3_nvt   {follower}
         M18 nfet_01v8       {bias sink}
         M19 nfet_01v8       {bias sink cascode}
+    }
+
+    # The input pair and the load are twins, so the tables keep the
+    # labels of the devices they replace and read one finger of each:
+    # label, instance, finger and the finger's drain, gate and source
+    variable fingers {
+        M7  {xpair XM2 {fold VREF tail}}
+        M8  {xpair XM4 {gate VREG tail}}
+        M9  {xload XM2 {fold fold VDD}}
+        M10 {xload XM4 {gate fold VDD}}
     }
 }
 
@@ -112,6 +128,27 @@ proc sizing::regulator::moscap {units} {
     }
     set capacitance [expr {$units * [dict get $moscap unit_ff] / 1000.0}]
     return [list $capacitance [expr {$capacitance * 1000.0 / [dict get $moscap density_ff_um2]}]]
+}
+
+# Units of a capacitor array, its rows times its columns
+proc sizing::regulator::array_units {sizes part} {
+    variable arrays
+    if {![dict exists $arrays $part]} {
+        error "no capacitor array \"$part\""
+    }
+    set key [dict get $arrays $part key]
+    set units 1
+    foreach name {rows columns} {
+        if {![dict exists $sizes ${key}_$name]} {
+            error "no size ${key}_$name"
+        }
+        set value [dict get $sizes ${key}_$name]
+        if {![string is integer -strict $value] || $value <= 0} {
+            error "${key}_$name must be a positive integer, got \"$value\""
+        }
+        set units [expr {$units * $value}]
+    }
+    return $units
 }
 
 # Passes of a figure against a limit: max means at most, min at least
@@ -170,7 +207,6 @@ proc sizing::regulator::check_point {vref vreg what} {
 # Netlists
 # ---------------------------------------------------------------------------
 
-
 # The reference and the regulator netlisted from xschem with the sizes
 proc sizing::regulator::netlists {name sizes} {
     variable folder
@@ -178,17 +214,98 @@ proc sizing::regulator::netlists {name sizes} {
         [sizing::sizes_text regulator $sizes] \
         [list [file join $folder reference.sch] [file join $folder regulator.sch]]]
     check_sizes [dict get $paths regulator] $sizes
+    check_fingers [dict get $paths regulator]
     dict set paths loop [loop_netlist [dict get $paths regulator]]
     return $paths
 }
 
+# Subcircuits of a netlist as a dict of name to ports, defaults and
+# lines, with continuation lines joined and comments left out
+proc sizing::regulator::cells {text} {
+    set cells {}
+    set name ""
+    foreach line [split [string map {"\n+" " "} $text] \n] {
+        set line [string trim $line]
+        if {[regexp -nocase {^\.subckt\s+(\S+)(.*)$} $line -> found rest]} {
+            set name $found
+            set ports {}
+            set defaults {}
+            foreach word [regexp -all -inline {\S+} $rest] {
+                if {[regexp {^([^=]+)=(.*)$} $word -> key value]} {
+                    dict set defaults [string tolower $key] $value
+                } else {
+                    lappend ports $word
+                }
+            }
+            dict set cells $name [dict create ports $ports defaults $defaults lines {}]
+        } elseif {[regexp -nocase {^\.ends} $line]} {
+            set name ""
+        } elseif {$name ne "" && [regexp {^[^*.]} $line]} {
+            set lines [dict get $cells $name lines]
+            lappend lines $line
+            dict set cells $name lines $lines
+        }
+    }
+    return $cells
+}
+
+# Name, nets, model and parameters of an instance line
+proc sizing::regulator::instance {line} {
+    set words [regexp -all -inline {\S+} $line]
+    set first [lsearch -regexp $words =]
+    if {$first < 0} {
+        set first [llength $words]
+    }
+    set parameters {}
+    foreach word [lrange $words $first end] {
+        if {[regexp {^([^=]+)=(.*)$} $word -> key value]} {
+            dict set parameters $key $value
+        }
+    }
+    return [dict create name [lindex $words 0] nets [lrange $words 1 [expr {$first - 2}]] \
+        model [lindex $words [expr {$first - 1}]] parameters $parameters]
+}
+
+# The instance of that name in a subcircuit
+proc sizing::regulator::find_instance {cells cell name} {
+    if {![dict exists $cells $cell]} {
+        error "no subcircuit $cell"
+    }
+    foreach line [dict get $cells $cell lines] {
+        set device [instance $line]
+        if {[string equal -nocase [dict get $device name] $name]} {
+            return $device
+        }
+    }
+    error "no instance $name in subcircuit $cell"
+}
+
+# Nets of a twin's finger seen from the regulator, as {drain gate source}
+proc sizing::regulator::finger_nets {cells name finger} {
+    set twin [find_instance $cells regulator $name]
+    set model [dict get $twin model]
+    set device [find_instance $cells $model $finger]
+    set ports [dict get $cells $model ports]
+    if {[llength $ports] != [llength [dict get $twin nets]]} {
+        error "$name has [llength [dict get $twin nets]] nets for the [llength $ports] ports of $model"
+    }
+    set nets {}
+    foreach net [lrange [dict get $device nets] 0 2] {
+        set index [lsearch -exact $ports $net]
+        if {$index < 0} {
+            error "$finger of $model has $net, which is not a port"
+        }
+        lappend nets [lindex [dict get $twin nets] $index]
+    }
+    return $nets
+}
+
 # The sizes must reach the devices that carry them
 proc sizing::regulator::check_sizes {path sizes} {
+    variable arrays
     set text [sizing::read_text $path]
     set checks [list \
         regulator_tail_fingers {^XM6 .* nf=%s } \
-        regulator_comp_units   {^XM20 .*\n\+.* m=%s$} \
-        regulator_cout_units   {^XM21 .*\n\+.* m=%s$} \
         regulator_shift_length {^XR1 .* L=%s } \
         regulator_zero_length  {^XR2 .* L=%s }]
     foreach {key pattern} $checks {
@@ -200,25 +317,87 @@ proc sizing::regulator::check_sizes {path sizes} {
             error "netlist does not carry $key = [dict get $sizes $key]"
         }
     }
+
+    # Arrays named by their rows and columns, a gate a unit
+    set cells [cells $text]
+    dict for {part array} $arrays {
+        set key [dict get $array key]
+        if {![dict exists $sizes ${key}_rows] && ![dict exists $sizes ${key}_columns]} {
+            continue
+        }
+        set units [array_units $sizes $part]
+        set model moscap_array_tcl_[dict get $sizes ${key}_rows]_[dict get $sizes ${key}_columns]
+        set device [find_instance $cells regulator [dict get $array instance]]
+        if {[dict get $device model] ne $model
+                || [dict get $device nets] ne [list [dict get $array top] VSS]} {
+            error "netlist does not carry ${key}_rows and ${key}_columns as $model\
+                on [dict get $array top] and VSS"
+        }
+        set gates [llength [transistors [dict get $cells $model lines]]]
+        if {$gates != $units} {
+            error "$model has $gates gates, not $units"
+        }
+    }
 }
 
-# The regulator with the feedback input's gate on a port SENSE of its
-# own, where the loop is broken
+# Kit transistors among the lines of a subcircuit
+proc sizing::regulator::transistors {lines} {
+    set devices {}
+    foreach line $lines {
+        set device [instance $line]
+        if {[regexp {^sky130_fd_pr__[np]fet_} [dict get $device model]]} {
+            lappend devices $device
+        }
+    }
+    return $devices
+}
+
+# The fingers that the tables read must be those of the devices whose
+# labels they carry
+proc sizing::regulator::check_fingers {path} {
+    variable fingers
+    set cells [cells [sizing::read_text $path]]
+    dict for {label entry} $fingers {
+        lassign $entry name finger want
+        set nets [finger_nets $cells $name $finger]
+        if {$nets ne $want} {
+            error "$label is $name $finger, whose drain, gate and source are on [join $nets {, }],\
+                not [join $want {, }]"
+        }
+    }
+}
+
+# The regulator with the feedback input's gate, GB of the input pair, on
+# a port SENSE of its own, where the loop is broken
 proc sizing::regulator::loop_netlist {path} {
+    set text [string map {"\n+" " "} [sizing::read_text $path]]
+    set cells [cells $text]
     set lines {}
     set found 0
-    foreach line [split [sizing::read_text $path] \n] {
-        if {[regexp {^\.subckt regulator } $line]} {
-            set line "$line SENSE"
-        }
-        if {[regexp {^XM8 (\S+) VREG (\S+) } $line]} {
-            regsub {^XM8 (\S+) VREG } $line {XM8 \1 SENSE } line
-            incr found
+    set inside ""
+    foreach line [split $text \n] {
+        if {[regexp {^\.subckt (\S+)} $line -> inside]} {
+            if {$inside eq "regulator"} {
+                set line "$line SENSE"
+            }
+        } elseif {[regexp {^\.ends} $line]} {
+            set inside ""
+        } elseif {$inside eq "regulator" && [regexp {^x} $line]} {
+            set device [instance $line]
+            set model [dict get $device model]
+            if {[string match matched_pair_tcl_* $model] && [dict exists $cells $model]} {
+                set index [lsearch -exact [dict get $cells $model ports] GB]
+                if {$index >= 0 && [lindex [dict get $device nets] $index] eq "VREG"} {
+                    regexp "^((?:\\S+\\s+){[expr {$index + 1}]})VREG(\\s.*)\$" $line -> before after
+                    set line "${before}SENSE$after"
+                    incr found
+                }
+            }
         }
         lappend lines $line
     }
     if {$found != 1} {
-        error "no feedback input XM8 on VREG in $path"
+        error "no feedback input, a matched pair's GB on VREG, in $path"
     }
     set loop_path [file join [file dirname $path] regulator_loop.spice]
     sizing::write_text $loop_path [join $lines \n]
@@ -296,8 +475,15 @@ proc sizing::regulator::bench {vdd load {sense {}} {enable {}}} {
     return $text
 }
 
+# ngspice handle of a device of the regulator, or of the twin finger
+# that stands for it
 proc sizing::regulator::handle {device model} {
-    return "@m.x2.x[string tolower $device].msky130_fd_pr__$model"
+    variable fingers
+    set path X$device
+    if {[dict exists $fingers $device]} {
+        set path [join [lrange [dict get $fingers $device] 0 1] .]
+    }
+    return "@m.x2.[string tolower $path].msky130_fd_pr__$model"
 }
 
 # Operating point: rails, headroom, device figures and currents
@@ -369,15 +555,19 @@ proc sizing::regulator::startup_deck {paths process temperature vdd load seed} {
 }
 
 # Follower and cascode alone with both gates held at their operating
-# point, VDD driven at 10 MHz
+# point, VDD driven at 10 MHz. They are taken from the regulator's own
+# subcircuit, because the capacitor arrays have an XM16 and XM17 too.
 proc sizing::regulator::floor_ac_deck {paths process temperature vdd load gate cg} {
+    set cells [cells [sizing::read_text [dict get $paths regulator]]]
     set pair {}
-    foreach line [split [sizing::read_text [dict get $paths regulator]] \n] {
-        if {[regexp {^XM1[67] } $line] || ([regexp {^\+} $line] && [llength $pair] % 2 == 1)} {
-            lappend pair $line
+    if {[dict exists $cells regulator]} {
+        foreach line [dict get $cells regulator lines] {
+            if {[regexp {^XM1[67] } $line]} {
+                lappend pair $line
+            }
         }
     }
-    if {[llength $pair] != 4} {
+    if {[llength $pair] != 2} {
         error "follower and cascode not found in [dict get $paths regulator]"
     }
     set deck "* follower and cascode alone, $process $temperature C\n[sizing::models $process]\n"
@@ -598,7 +788,7 @@ proc sizing::regulator::tables {sizes {highest fs_m40}} {
     set settle [expr {[sizing::reference::settling $times $values $target 0.01 100e-9] * 1e6}]
     set cold [dict get $points ss_m40 $vdd_low]
     set tail_cold [expr {[dict get $cold tail_id] * 1e6}]
-    lassign [moscap [dict get $sizes regulator_comp_units]] comp_pf
+    lassign [moscap [array_units $sizes comp]] comp_pf
     set gate_pf [expr {$comp_pf + $gate_extra_ff / 1000.0}]
     set slew [slew_us $gate_pf [dict get $cold gate_op] $tail_cold]
     set sum [expr {$slew + $reference_settle_us}]
@@ -754,35 +944,79 @@ proc sizing::regulator::size {sizes {highest fs_m40}} {
     return $report
 }
 
-# Gate area of every device and the moscap and resistor areas
+# Gate area of every device and the moscap and resistor areas. A twin's
+# gates are those of all its fingers, dummies included.
 proc sizing::regulator::area {paths sizes} {
+    variable arrays
+    set path [dict get $paths regulator]
+    set cells [cells [sizing::read_text $path]]
+    if {![dict exists $cells regulator]} {
+        error "no regulator subcircuit in $path"
+    }
     set gates {}
-    set text [sizing::read_text [dict get $paths regulator]]
-    set joined [string map {"\n+" ""} $text]
-    foreach line [split $joined \n] {
-        if {[regexp {^X(M\d+) .* L=(\S+) W=(\S+) .* m=(\S+)$} $line -> name length width multiplier]} {
-            dict set gates $name [expr {$length * $width * $multiplier}]
+    foreach line [dict get $cells regulator lines] {
+        set device [instance $line]
+        set name [dict get $device name]
+        set model [dict get $device model]
+        if {[regexp {^sky130_fd_pr__[np]fet_} $model]} {
+            dict set gates [string range $name 1 end] [gate_area $device {}]
+        } elseif {[dict exists $cells $model]} {
+            set parameters {}
+            dict for {key value} [dict get $cells $model defaults] {
+                dict set parameters [string tolower $key] $value
+            }
+            dict for {key value} [dict get $device parameters] {
+                dict set parameters [string tolower $key] $value
+            }
+            set sum 0.0
+            foreach finger [transistors [dict get $cells $model lines]] {
+                set sum [expr {$sum + [gate_area $finger $parameters]}]
+            }
+            if {$sum > 0} {
+                dict set gates $name $sum
+            }
         }
     }
     if {[dict size $gates] == 0} {
-        error "no transistors in [dict get $paths regulator]"
+        error "no transistors in $path"
     }
-    lassign [moscap [dict get $sizes regulator_cout_units]] cout_pf cout_um2
-    lassign [moscap [dict get $sizes regulator_comp_units]] comp_pf comp_um2
+    lassign [moscap [array_units $sizes cout]] cout_pf cout_um2
+    lassign [moscap [array_units $sizes comp]] comp_pf comp_um2
     set resistors {}
     foreach {key name} {regulator_shift_length R1 regulator_zero_length R2} {
         set length [dict get $sizes $key]
         dict set resistors $name [dict create length $length \
             resistance [sizing::reference::resistance $length] area [sizing::reference::area $length]]
     }
+    set capacitors [lmap part [dict keys $arrays] {dict get $arrays $part instance}]
     set devices 0.0
     dict for {name value} $gates {
-        if {$name ni {M20 M21}} {
+        if {$name ni $capacitors} {
             set devices [expr {$devices + $value}]
         }
     }
     return [dict create gates $gates devices_um2 $devices cout_pf $cout_pf cout_um2 $cout_um2 \
         comp_pf $comp_pf comp_um2 $comp_um2 resistors $resistors]
+}
+
+# Gate area in um2 of a kit transistor, its L, W and m numbers or
+# parameters of the subcircuit around it
+proc sizing::regulator::gate_area {device parameters} {
+    set area 1.0
+    foreach key {L W m} {
+        if {![dict exists $device parameters $key]} {
+            error "[dict get $device name] has no $key"
+        }
+        set value [dict get $device parameters $key]
+        if {[dict exists $parameters [string tolower $value]]} {
+            set value [dict get $parameters [string tolower $value]]
+        }
+        if {![string is double -strict $value]} {
+            error "[dict get $device name] has $key=$value, not a number"
+        }
+        set area [expr {$area * $value}]
+    }
+    return $area
 }
 
 # Targets missed, each with its best figure
@@ -821,6 +1055,7 @@ proc sizing::regulator::verdict {flag} {
 
 proc sizing::regulator::format_tables {report} {
     variable sources
+    variable fingers
     set limits [dict get $report limits]
     set loads [dict get $report loads]
     set text ""
@@ -844,6 +1079,11 @@ proc sizing::regulator::format_tables {report} {
     append text [sizing::table "Headroom VDS - VDSAT at VDD 1.62 V, running load\
 [format %.2f [expr {[dict get $loads running] * 1e6}]] uA (V)" \
         [concat device role $names] [concat %s %s [lrepeat [llength $names] %.4f]] $rows]
+    set notes {}
+    dict for {label entry} $fingers {
+        lappend notes "$label [lindex $entry 0] [lindex $entry 1]"
+    }
+    append text "  read on one finger: [join $notes {, }]\n"
     set rows {}
     foreach {label key format} {VREF vref %.4f VREG vreg %.4f "follower gate (OTA output)" gate %.4f
             "OTA output below VDD" gap %.4f "cascode VDS" cascode_vds %.4f "follower VDS" follower_vds %.4f

@@ -11,8 +11,10 @@ set sizes(idle_sink_count)        2
 set sizes(rail_slope_mv_k)        -1.3
 set sizes(reference_r1_length)    2590.5
 set sizes(reference_r2_length)    3134
-set sizes(regulator_comp_units)   12
-set sizes(regulator_cout_units)   120
+set sizes(regulator_comp_columns) 4
+set sizes(regulator_comp_rows)    3
+set sizes(regulator_cout_columns) 15
+set sizes(regulator_cout_rows)    8
 set sizes(regulator_shift_length) 70
 set sizes(regulator_tail_fingers) 24
 set sizes(regulator_zero_length)  55

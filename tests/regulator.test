@@ -58,6 +58,27 @@ test moscap-garbled "a unit count that is not an integer fails" -body {
     sizing::regulator::moscap 12.5
 } -returnCodes error -match glob -result "*positive integer*"
 
+test array-units "COUT of 8 rows by 15 columns is 120 units, 15 pF" -body {
+    set units [sizing::regulator::array_units {regulator_cout_rows 8 regulator_cout_columns 15} cout]
+    list $units [near [lindex [sizing::regulator::moscap $units] 0] 15.0]
+} -result {120 1}
+
+test array-least "one row of one column is one unit" -body {
+    sizing::regulator::array_units {regulator_comp_rows 1 regulator_comp_columns 1} comp
+} -result 1
+
+test array-zero "an array of no rows fails" -body {
+    sizing::regulator::array_units {regulator_comp_rows 0 regulator_comp_columns 4} comp
+} -returnCodes error -match glob -result "*regulator_comp_rows must be a positive integer*"
+
+test array-garbled "columns that are not a whole number fail" -body {
+    sizing::regulator::array_units {regulator_comp_rows 3 regulator_comp_columns 4.5} comp
+} -returnCodes error -match glob -result "*regulator_comp_columns must be a positive integer*"
+
+test array-missing "an array without its columns fails" -body {
+    sizing::regulator::array_units {regulator_cout_rows 8 regulator_cout_units 120} cout
+} -returnCodes error -match glob -result "*no size regulator_cout_columns*"
+
 test corner-split "corner names both ways" -body {
     list [sizing::regulator::split_corner ss_m40] [sizing::regulator::split_corner ff_125] \
         [sizing::regulator::corner fs -40]
@@ -240,19 +261,146 @@ test nodesets-empty "an empty seed log fails" -body {
     sizing::regulator::nodesets ""
 } -returnCodes error -match glob -result "*no voltage of vref*"
 
-test loop-netlist "the feedback input moves to SENSE" -body {
-    set path [file join $root build tests regulator made_up.spice]
-    sizing::write_text $path ".subckt regulator VDD VSS EN VREF NBIAS NCASC VREG\nXM8 gate VREG tail VSS sky130_fd_pr__nfet_01v8 L=1 W=4\nXM17 mid gate VREG VSS sky130_fd_pr__nfet_03v3_nvt L=0.5 W=4\n.ends\n"
-    set text [sizing::read_text [sizing::regulator::loop_netlist $path]]
-    list [regexp {NCASC VREG SENSE\n} $text] [regexp {\nXM8 gate SENSE tail } $text] \
-         [regexp {\nXM17 mid gate VREG } $text]
-} -result {1 1 1}
+# ---------------------------------------------------------------------------
+# Twins in the netlist
+# ---------------------------------------------------------------------------
+
+# A twin's subcircuit as xschem types it out: dummy, fingers, dummy
+proc twin_cell {name ports model fingers} {
+    set lines [list ".subckt $name $ports  w=2 l=1"]
+    set all [concat [list {S S S B}] $fingers [list {S S S B}]]
+    set index 0
+    foreach nets $all {
+        lappend lines "XM[incr index] $nets sky130_fd_pr__$model L=l W=w nf=1 ad='0.14 * w' as='0.14 * w'\
+pd='w + 0.28'\n+ ps='w + 0.28' sa=0 sb=0 sd=0 mult=1 m=1"
+    }
+    lappend lines .ends
+    return [join $lines \n]
+}
+
+proc moscap_cell {rows columns} {
+    set lines [list ".subckt moscap_array_tcl_${rows}_$columns TOP BOT  w=6 l=2.5"]
+    for {set index 1} {$index <= $rows * $columns} {incr index} {
+        lappend lines "XM$index BOT TOP BOT BOT sky130_fd_pr__nfet_01v8 L=l W=w nf=1 ad=0 as=0 mult=1 m=1"
+    }
+    lappend lines .ends
+    return [join $lines \n]
+}
+
+# A made-up regulator with the twins of the sizing's netlist: pair and
+# load of one unit each, arrays of one row unless asked
+proc twin_netlist {args} {
+    set options [dict merge {pair {{DA GA S B} {DA GA S B} {DB GB S B} {DB GB S B}}
+        load {{IN IN S B} {IN IN S B} {OUT IN S B} {OUT IN S B}} comp {1 2} cout {1 3}} $args]
+    dict with options {}
+    set comp_cell moscap_array_tcl_[join $comp _]
+    set cout_cell moscap_array_tcl_[join $cout _]
+    set lines [list ".subckt regulator VDD VSS EN VREF NBIAS NCASC VREG" \
+        "xload fold gate VDD VDD mirror_tcl_pfet_01v8_lvt_1_1 w=2 l=4" \
+        "xpair fold gate VREF VREG tail VSS matched_pair_tcl_nfet_01v8_1_abab w=2 l=1" \
+        "xcomp comp VSS $comp_cell w=6 l=2.5" "xcout VREG VSS $cout_cell w=6 l=2.5" \
+        "XM6 tail_mid NBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=12 nf=24 ad='0.29'\n+ mult=1 m=1" \
+        "XM16 VDD cg mid VSS sky130_fd_pr__nfet_03v3_nvt L=0.5 W=10 nf=1 ad='0.29'\n+ mult=1 m=1" \
+        "XM17 mid gate VREG VSS sky130_fd_pr__nfet_03v3_nvt L=0.5 W=4 nf=1 ad='0.29'\n+ mult=1 m=1" \
+        "XR1 dtop cg VSS sky130_fd_pr__res_xhigh_po_0p35 L=70 mult=1 m=1" \
+        "XR2 comp gate VSS sky130_fd_pr__res_xhigh_po_0p35 L=55 mult=1 m=1" .ends ""]
+    lappend lines [twin_cell mirror_tcl_pfet_01v8_lvt_1_1 "IN OUT S B" pfet_01v8_lvt $load] \
+        [twin_cell matched_pair_tcl_nfet_01v8_1_abab "DA DB GA GB S B" nfet_01v8 $pair] \
+        [moscap_cell {*}$comp] [moscap_cell {*}$cout]
+    return "[join $lines \n]\n"
+}
+
+proc write_netlist {name text} {
+    global root
+    set path [file join $root build tests regulator $name.spice]
+    sizing::write_text $path $text
+    return $path
+}
+
+set twin_sizes {regulator_comp_rows 1 regulator_comp_columns 2 regulator_cout_rows 1
+    regulator_cout_columns 3 regulator_tail_fingers 24 regulator_shift_length 70 regulator_zero_length 55}
+
+test handle-finger "M7 to M10 are read on a finger of the pair or the load" -body {
+    list [sizing::regulator::handle M7 nfet_01v8] [sizing::regulator::handle M8 nfet_01v8] \
+        [sizing::regulator::handle M9 pfet_01v8_lvt] [sizing::regulator::handle M10 pfet_01v8_lvt]
+} -result {@m.x2.xpair.xm2.msky130_fd_pr__nfet_01v8 @m.x2.xpair.xm4.msky130_fd_pr__nfet_01v8\
+@m.x2.xload.xm2.msky130_fd_pr__pfet_01v8_lvt @m.x2.xload.xm4.msky130_fd_pr__pfet_01v8_lvt}
+
+test handle-device "a device outside the twins keeps its own handle" -body {
+    sizing::regulator::handle M17 nfet_03v3_nvt
+} -result {@m.x2.xm17.msky130_fd_pr__nfet_03v3_nvt}
+
+test fingers-good "each label's finger sits on the nets of its device" -body {
+    sizing::regulator::check_fingers [write_netlist fingers [twin_netlist]]
+} -result {}
+
+test fingers-swapped "a load whose XM4 is an input finger fails" -body {
+    sizing::regulator::check_fingers [write_netlist swapped [twin_netlist \
+        load {{IN IN S B} {OUT IN S B} {IN IN S B} {OUT IN S B}}]]
+} -returnCodes error -match glob -result "M10 is xload XM4, whose drain, gate and source are on fold, fold, VDD*"
+
+test fingers-missing "a netlist without the pair fails" -body {
+    sizing::regulator::check_fingers [write_netlist no_pair [string map \
+        {"xpair " "* xpair "} [twin_netlist]]]
+} -returnCodes error -match glob -result "no instance xpair in subcircuit regulator"
+
+test sizes-arrays "rows and columns reach both arrays" -body {
+    sizing::regulator::check_sizes [write_netlist sizes [twin_netlist]] $twin_sizes
+} -result {}
+
+test sizes-array-name "an array netlisted with one column too few fails" -body {
+    sizing::regulator::check_sizes [write_netlist short [twin_netlist cout {1 2}]] $twin_sizes
+} -returnCodes error -match glob -result "*does not carry regulator_cout_rows and regulator_cout_columns*"
+
+test sizes-array-gates "an array whose subcircuit lacks a gate fails" -body {
+    set text [twin_netlist]
+    regsub {\nXM3 BOT TOP [^\n]*} $text {} text
+    sizing::regulator::check_sizes [write_netlist gates $text] $twin_sizes
+} -returnCodes error -match glob -result "moscap_array_tcl_1_3 has 2 gates, not 3"
+
+# Pair 6 fingers of 2 by 1, load 6 of 2 by 4, M6 12 by 1, M16 10 by
+# 0.5 and M17 4 by 0.5
+test area-twins "gate area counts every finger, dummies too, and no array" -body {
+    set area [sizing::regulator::area [dict create regulator [write_netlist area [twin_netlist]]] $twin_sizes]
+    list [dict get $area gates xpair] [dict get $area gates xload] [dict get $area gates xcout] \
+        [near [dict get $area devices_um2] [expr {12.0 + 48.0 + 12.0 + 5.0 + 2.0}]] \
+        [near [dict get $area cout_pf] 0.375] [near [dict get $area comp_um2] [expr {250.0 / 5.4}] 1e-9]
+} -result {12.0 48.0 45.0 1 1 1}
+
+test area-none "a netlist without a regulator fails" -body {
+    sizing::regulator::area [dict create regulator [write_netlist empty ".subckt other A B\n.ends\n"]] \
+        $twin_sizes
+} -returnCodes error -match glob -result "no regulator subcircuit in *"
+
+test loop-netlist "the pair's GB moves from VREG to SENSE, nothing else" -body {
+    set text [sizing::read_text [sizing::regulator::loop_netlist [write_netlist made_up [twin_netlist]]]]
+    list [regexp {NCASC VREG SENSE\n} $text] \
+         [regexp {\nxpair fold gate VREF SENSE tail VSS matched_pair_tcl_nfet_01v8_1_abab } $text] \
+         [regexp {\nXM17 mid gate VREG } $text] [regexp {\nxcout VREG VSS } $text] \
+         [regexp {\nXM4 DB GB S B } $text] [regexp -all {SENSE} $text]
+} -result {1 1 1 1 1 2}
+
+test loop-netlist-ga "a pair with VREG on GA, not GB, fails" -body {
+    set text [string map {"xpair fold gate VREF VREG" "xpair fold gate VREG VREF"} [twin_netlist]]
+    sizing::regulator::loop_netlist [write_netlist swapped_inputs $text]
+} -returnCodes error -match glob -result "*no feedback input*"
+
+test loop-netlist-typed "a typed-out XM8 on VREG is not the feedback input" -body {
+    sizing::regulator::loop_netlist [write_netlist typed ".subckt regulator VDD VSS EN VREF NBIAS NCASC\
+VREG\nXM8 gate VREG tail VSS sky130_fd_pr__nfet_01v8 L=1 W=4\n.ends\n"]
+} -returnCodes error -match glob -result "*no feedback input*"
 
 test loop-netlist-none "a netlist without the feedback input fails" -body {
-    set path [file join $root build tests regulator none.spice]
-    sizing::write_text $path ".subckt regulator VDD VSS EN VREF NBIAS NCASC VREG\n.ends\n"
-    sizing::regulator::loop_netlist $path
+    sizing::regulator::loop_netlist [write_netlist none \
+        ".subckt regulator VDD VSS EN VREF NBIAS NCASC VREG\n.ends\n"]
 } -returnCodes error -match glob -result "*no feedback input*"
+
+test floor-ac-arrays "the follower and cascode come from the regulator, not from an array" -body {
+    set path [write_netlist floor [twin_netlist cout {2 9}]]
+    set deck [sizing::regulator::floor_ac_deck [dict create regulator $path] tt 27 1.8 3e-6 1.1 1.15]
+    list [regexp -all -line {^XM1[67] } $deck] [regexp -line {^XM16 VDD cg mid VSS .* m=1$} $deck] \
+        [regexp -line {^XM17 mid gate VREG VSS .* m=1$} $deck]
+} -result {2 1 1}
 
 # ---------------------------------------------------------------------------
 # Floor against a second simulation

@@ -20,7 +20,9 @@ so that the OTA does not carry it as an offset.
 R1 adds a PTAT step to the nvt diode, which is near zero volts at
 ff, 125 C, to keep the follower out of triode.
 The tail is kept small: a tail of 2 uA or more mirrored from NBIAS
-stalls the reference's start-up at ss, -40 C.} -740 520 0 0 0.2 0.2 {}
+stalls the reference's start-up at ss, -40 C.
+The pair, the load and both capacitor arrays are twins of the layout
+procedures; the arrays' rows and columns come from sizing/sizes.tcl.} -740 520 0 0 0.2 0.2 {}
 C {iopin.sym} -880 -420 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -880 -390 0 1 {name=p2 lab=VSS}
 C {ipin.sym} -880 -360 0 0 {name=p3 lab=EN}
@@ -55,42 +57,18 @@ C {lab_pin.sym} -680 70 0 1 {name=l9 lab=gate}
 C {lab_pin.sym} -720 100 0 0 {name=l10 lab=en_b}
 C {lab_pin.sym} -680 130 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} -680 100 0 1 {name=l12 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 -200 0 0 {name=M9 W=8 L=4 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -380 -230 0 1 {name=l13 lab=VDD}
-C {lab_pin.sym} -420 -200 0 0 {name=l14 lab=fold}
-C {lab_pin.sym} -380 -170 0 1 {name=l15 lab=fold}
-C {lab_pin.sym} -380 -200 0 1 {name=l16 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -200 0 0 {name=M10 W=8 L=4 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -180 -230 0 1 {name=l17 lab=VDD}
-C {lab_pin.sym} -220 -200 0 0 {name=l18 lab=fold}
-C {lab_pin.sym} -180 -170 0 1 {name=l19 lab=gate}
-C {lab_pin.sym} -180 -200 0 1 {name=l20 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} -400 -60 0 0 {name=M7 W=4 L=1 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -380 -90 0 1 {name=l21 lab=fold}
-C {lab_pin.sym} -420 -60 0 0 {name=l22 lab=VREF}
-C {lab_pin.sym} -380 -30 0 1 {name=l23 lab=tail}
-C {lab_pin.sym} -380 -60 0 1 {name=l24 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -200 -60 0 0 {name=M8 W=4 L=1 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -180 -90 0 1 {name=l25 lab=gate}
-C {lab_pin.sym} -220 -60 0 0 {name=l26 lab=VREG}
-C {lab_pin.sym} -180 -30 0 1 {name=l27 lab=tail}
-C {lab_pin.sym} -180 -60 0 1 {name=l28 lab=VSS}
+C {apuring/mirror.tcl(pfet_01v8_lvt,1,2)} -300 -240 0 0 {name=xload w=2 l=4}
+C {lab_pin.sym} -220 -240 0 1 {name=l13 lab=fold}
+C {lab_pin.sym} -220 -220 0 1 {name=l14 lab=gate}
+C {lab_pin.sym} -220 -200 0 1 {name=l15 lab=VDD}
+C {lab_pin.sym} -220 -180 0 1 {name=l16 lab=VDD}
+C {apuring/matched_pair.tcl(nfet_01v8,1,abab)} -300 -60 0 0 {name=xpair w=2 l=1}
+C {lab_pin.sym} -380 -60 0 0 {name=l21 lab=VREF}
+C {lab_pin.sym} -380 -40 0 0 {name=l22 lab=VREG}
+C {lab_pin.sym} -220 -60 0 1 {name=l23 lab=fold}
+C {lab_pin.sym} -220 -40 0 1 {name=l24 lab=gate}
+C {lab_pin.sym} -220 -20 0 1 {name=l25 lab=tail}
+C {lab_pin.sym} -220 0 0 1 {name=l26 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -300 100 0 0 {name=M4 W=2 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -199,24 +177,12 @@ C {lab_pin.sym} 620 -90 0 1 {name=l73 lab=mid}
 C {lab_pin.sym} 580 -60 0 0 {name=l74 lab=gate}
 C {lab_pin.sym} 620 -30 0 1 {name=l75 lab=VREG}
 C {lab_pin.sym} 620 -60 0 1 {name=l76 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 800 240 0 0 {name=M20 W=6 L=2.5 nf=1 mult="tcleval($sizes(regulator_comp_units))"
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 210 0 1 {name=l77 lab=VSS}
-C {lab_pin.sym} 780 240 0 0 {name=l78 lab=comp}
-C {lab_pin.sym} 820 270 0 1 {name=l79 lab=VSS}
-C {lab_pin.sym} 820 240 0 1 {name=l80 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 240 0 0 {name=M21 W=6 L=2.5 nf=1 mult="tcleval($sizes(regulator_cout_units))"
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 210 0 1 {name=l81 lab=VSS}
-C {lab_pin.sym} 980 240 0 0 {name=l82 lab=VREG}
-C {lab_pin.sym} 1020 270 0 1 {name=l83 lab=VSS}
-C {lab_pin.sym} 1020 240 0 1 {name=l84 lab=VSS}
+C {tcleval(apuring/moscap_array.tcl($sizes(regulator_comp_rows),$sizes(regulator_comp_columns)))} 800 260 0 0 {name=xcomp w=6 l=2.5}
+C {lab_pin.sym} 880 260 0 1 {name=l77 lab=comp}
+C {lab_pin.sym} 880 280 0 1 {name=l78 lab=VSS}
+C {tcleval(apuring/moscap_array.tcl($sizes(regulator_cout_rows),$sizes(regulator_cout_columns)))} 1000 260 0 0 {name=xcout w=6 l=2.5}
+C {lab_pin.sym} 1080 260 0 1 {name=l81 lab=VREG}
+C {lab_pin.sym} 1080 280 0 1 {name=l82 lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 -60 0 0 {name=R1 L="tcleval($sizes(regulator_shift_length))" model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 300 -90 0 1 {name=l85 lab=cg}
 C {lab_pin.sym} 300 -30 0 1 {name=l86 lab=dtop}
