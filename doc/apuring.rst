@@ -557,3 +557,8 @@ Each finger carries the diffusion that the row gives it. A drain or source colum
 --------------------------------------
 
 The wrappers in xschem/signoff place one twin or stage for each sign-off instance, typed out by wrappers.tcl from layout/instances.tcl. tests/twins.test flattens each wrapper's netlist from make netlists and compares it with the circuit that the procedure draws, one kit transistor a finger or gate, built in the test from the instance's options and the library's unit orders. The comparison in tests/netlist.tcl tells inner nets apart by the devices around them and lets drain and source swap, as LVS does. It was also run once against the netlists of the wrappers that the twins replaced (the typed-out transistor lists of the previous revision), and every one of the 31 instances gave the same circuit. With the twin wrappers, ``signoff run signoff/apuring.toml`` (signoff 1.6c, 2026-12-24) ended in SIGNOFF PASS, with lvs passing on all 43 instances, the 12 instances of section 7 at gate lengths of 0.355 and 0.36 um included.
+
+9.4 Twins in the sensing oscillator
+-----------------------------------
+
+The sensing oscillator's schematics place the twins where the layout will draw the library's cells. xschem/sense_osc/ring.sch places the ring twin at the stage count and NAND order of sizing/sizes.tcl. xschem/sense_osc/regulator.sch places the OTA's input pair as ``matched_pair.tcl(nfet_01v8,1,abab)`` with w 2 and l 1 (two fingers a side, interdigitated), its load as ``mirror.tcl(pfet_01v8_lvt,1,2)`` with w 2 and l 4 (four fingers a side), the compensation capacitor as ``moscap_array.tcl(3,4)`` and COUT as ``moscap_array.tcl(8,15)``, the arrays at w 6 and l 2.5; the row and column counts come from sizing/sizes.tcl. The regulator's sizing reads the pair and load devices on one finger each and counts every finger and gate, dummies included, in the area. Section 4 of the sensing oscillator sizing datasheet gives the figures of the make size run with the twins placed and how they moved. The reference schematic keeps bare kit transistors where its mirrors differ from what apuring::mirror draws (a degenerated output, cascoded inputs, fingers under 1.08 um); that stands open as plan:sense_osc:reference_twins.

@@ -32,7 +32,7 @@ The table lists each finding with its severity (breaks: a binding row or CI fail
      - With START low the follower has no load, its phase margin drops to 14 to 19 degrees, and after START the first 64 periods are 6.5 to 10.6 % long.
      - breaks tD
      - An idle load on VREG while START is low and a standing bleed. Timed benches start from the idle operating point. Own rows retrigger (0.1 %) and phase_margin (45 degrees).
-     - The sizing report, table "Loop broken at the OTA's VREG input": the least phase margin is 58.5 degrees (ff_125, 0.3 uA load) over tt, ss and ff at -40 and 125 °C, with the bleed alone and with twice the ring's current. The idle load is a DC sink with a standing bleed (table "Idle load against the running ring", 0.255 to 0.398 uA of bleed), chosen because it meets the retrigger target (T4). Open: plan:sense_osc:spec:retrigger, plan:sense_osc:spec:phase_margin.
+     - The sizing report, table "Loop broken at the OTA's VREG input": the least phase margin is 59.0 degrees (ff_125, 0.3 uA load) over tt, ss and ff at -40 and 125 °C, with the bleed alone and with twice the ring's current. The idle load is a DC sink with a standing bleed (table "Idle load against the running ring", 0.255 to 0.398 uA of bleed), chosen because it meets the retrigger target (T4). Open: plan:sense_osc:spec:retrigger, plan:sense_osc:spec:phase_margin.
    * - R3
      - The native follower conducts 0.14 to 0.48 mA with gate and source at VSS, so pulling VREG low in power-down shorts the supply.
      - breaks disabled mode
@@ -57,7 +57,7 @@ The table lists each finding with its severity (breaks: a binding row or CI fail
      - At ss_m40 a 0.66 uA tail slews a 2 pF gate by 1.5 V in 4.5 us, leaving 0.7 us of the 5 us for bias and reference.
      - risks settle
      - A tail of at least 2 uA at -40 °C, or a start-up switch that precharges the gate, with start-up measured from EN.
-     - The sizing report, table "OTA tail at -40 C": the tail is 0.870 uA at ss_m40 and VDD 1.62 V, under the 2 uA of the fix, and no switch precharges the gate. A transient of reference and regulator from EN at ss_m40, VDD 1.62 V, START low and a 0.3 uA load reaches 1 % of VREG at 3.649 us. A larger tail mirrored from NBIAS stopped the reference from starting (plan:sizing:nbias_load). Open: plan:sizing:tail_r7, plan:sense_osc:spec:settle.
+     - The sizing report, table "OTA tail at -40 C": the tail is 0.870 uA at ss_m40 and VDD 1.62 V, under the 2 uA of the fix, and no switch precharges the gate. A transient of reference and regulator from EN at ss_m40, VDD 1.62 V, START low and a 0.3 uA load reaches 1 % of VREG at 3.663 us. A larger tail mirrored from NBIAS stopped the reference from starting (plan:sizing:nbias_load). Open: plan:sizing:tail_r7, plan:sense_osc:spec:settle.
    * - R8
      - pfet_01v8_lvt has no model below L 0.35 um, so the L 0.15 um fault stops ngspice and cannot fail the residual row.
      - breaks CI as planned
@@ -132,7 +132,7 @@ In the third review the changed architecture ("apuring architecture") and the re
      - The uncascoded bias current moves 0.329 to 0.351 uA over VDD 1.62 to 1.98 V, and VREF with it by 21.5 mV (period +3.40 % and -2.94 %).
      - breaks period_vdd
      - Cascoded bias and reference sources; VREF's own change over 1.62 to 1.98 V at most 3 mV at every corner, the regulator taking the rest of the budget.
-     - The sizing report, tables "VREF change over VDD 1.62 to 1.98 V" and "Targets": at most 0.367 mV (sf_m40) over tt, ss, ff, sf and fs at -40 and 125 °C. The ring's sensitivity at tt is -1.80 /V, so the 1 % row allows 5.5 mV of rail in all, not the plan's 6.4 mV. The sizing report, table "DC line": the loop and VREF together move VREG by at most 4.423 mV (ss_m40), -0.796 % of period, against 6.4 mV. Open for the block: plan:sense_osc:spec:period_vdd.
+     - The sizing report, tables "VREF change over VDD 1.62 to 1.98 V" and "Targets": at most 0.367 mV (sf_m40) over tt, ss, ff, sf and fs at -40 and 125 °C. The ring's sensitivity at tt is -1.80 /V, so the 1 % row allows 5.5 mV of rail in all, not the plan's 6.4 mV. The sizing report, table "DC line": the loop and VREF together move VREG by at most 4.752 mV (ss_m40), -0.855 % of period, against 6.4 mV. Open for the block: plan:sense_osc:spec:period_vdd.
    * - T3
      - The reference's output resistance of about 1.72 MΩ with 1 pF on VREF reaches 1 % at 9.5 us at ss_m40.
      - risks settle

@@ -70,7 +70,7 @@ The sizing's target is 0.75 °C, half the specification's 1.5 °C, and it is met
 4 Regulator
 ===========
 
-An nfet_01v8 pair (W 4 um, L 1 um) with a pfet_01v8_lvt mirror load (W 8 um, L 4 um) drives the gate of an nfet_03v3_nvt follower (W 4 um, L 0.5 um) under an nvt cascode (W 10 um, L 0.5 um). The cascode gate sits on an nvt diode and a 516 kOhm res_xhigh_po shift above the follower gate, so that it tracks the nvt VGS. The tail copies 24 fingers of the reference core's unit device with a cascode on NCASC. The follower gate carries 1.5 pF of MOS capacitors with a 405 kOhm zero, and VREG carries 15 pF (120 units of nfet_01v8 W 6 um, L 2.5 um). EN low opens the tail and pulls the follower gate to VSS. make size chooses the tail among 16, 24, 32 and 40 fingers as the one that settles first within the OTA's 3 uA budget. The other sizes are fixed.
+An nfet_01v8 pair (W 4 um, L 1 um a side, placed as the matched pair twin in two interdigitated fingers of 2 um a side with a dummy at each end) with a pfet_01v8_lvt mirror load (W 8 um, L 4 um a side, placed as the mirror twin in four fingers of 2 um a side with end dummies) drives the gate of an nfet_03v3_nvt follower (W 4 um, L 0.5 um) under an nvt cascode (W 10 um, L 0.5 um). The cascode gate sits on an nvt diode and a 516 kOhm res_xhigh_po shift above the follower gate, so that it tracks the nvt VGS. The tail copies 24 fingers of the reference core's unit device with a cascode on NCASC. The follower gate carries 1.5 pF of MOS capacitors (the MOS capacitor array twin, 3 rows by 4 gates) with a 405 kOhm zero, and VREG carries 15 pF (the array twin, 8 rows by 15 gates of nfet_01v8 W 6 um, L 2.5 um). EN low opens the tail and pulls the follower gate to VSS. make size chooses the tail among 16, 24, 32 and 40 fingers as the one that settles first within the OTA's 3 uA budget. The other sizes are fixed.
 
 The regulator's figures are given in the table below, from the same make size run.
 
@@ -80,12 +80,14 @@ Figure                                             Value            Target      
 least VDS margin at VDD 1.62 V (M11, fs_m40)       0.0543 V         above 0 V             met
 cascode plus follower VDS at VDD 1.62 V (fs_m40)   0.338 V          at least 0.3 V        met
 OTA output below VDD at VDD 1.62 V (fs_m40)        0.236 V          at least 0.15 V       met
-PSRR floor with cascode (ff_125, VDD 1.62 V)       33.70 dB         at least 26 dB        met
-VREG change over VDD 1.62 to 1.98 V (ss_m40)       4.423 mV         at most 6.4 mV        met
-phase margin (ff_125, 0.3 uA load)                 58.5 degrees     at least 45 degrees   met
-VREG 1 % time from EN (ss_m40, VDD 1.62 V)         3.649 us         at most 5 us          met
+PSRR floor with cascode (ff_125, VDD 1.62 V)       33.69 dB         at least 26 dB        met
+VREG change over VDD 1.62 to 1.98 V (ss_m40)       4.752 mV         at most 6.4 mV        met
+phase margin (ff_125, 0.3 uA load)                 59.0 degrees     at least 45 degrees   met
+VREG 1 % time from EN (ss_m40, VDD 1.62 V)         3.663 us         at most 5 us          met
 OTA tail current (ff_125)                          1.049 uA         at most 3 uA          met
 =================================================  ===============  ====================  =======
+
+The pair and the load keep their total widths and lengths as twins, but each finger is 2 um wide where the bare devices were one finger of 4 um (pair) and 8 um (load), the fingers carry the twins' drain areas, and each side has end dummies whose gate, drain and source are on the common source. Against the make size run just before the twins were placed, the DC line's worst (ss_m40) went from 4.423 to 4.752 mV, the VREF input device's drain at fs_m40 and VDD 1.62 V from 1.105 to 1.130 V, the least phase margin from 58.5 to 59.0 degrees, the low-frequency loop gain down by up to 1.0 dB (ff_125, bleed only) and the 1 % time from EN from 3.649 to 3.663 us; the PSRR floor moved by 0.01 dB. The DC line's move of 7 % is more than numerical noise. It was not isolated by a separate run; the dummies carry no current, so the narrower fingers, which the model evaluates at a different width, are the likely cause. Every target is still met.
 
 5 Idle load
 ===========
@@ -97,10 +99,10 @@ The retrigger error is given in the table below, the first 32 periods after STAR
 =======  ===========  ==========
 Corner   Replica %    DC sink %
 =======  ===========  ==========
-ff_m40   -0.0311      -0.0522
-tt       -0.0049      -0.0022
-ss_125   -0.0142      +0.0281
-ff_125   -0.0058      +0.0520
+ff_m40   -0.0314      -0.0542
+tt       -0.0059      -0.0022
+ss_125   -0.0135      +0.0280
+ff_125   -0.0044      +0.0518
 =======  ===========  ==========
 
 The target is 0.1 %. The DC sink's idle current differs from the running ring's by +16.12 % at ff_m40 and -18.54 % at ff_125, but VREG's mean over the first 32 periods stays within 0.33 mV of its steady mean (shift column of the retrigger table in the sizing report).
