@@ -556,7 +556,7 @@ Each finger carries the diffusion that the row gives it. A drain or source colum
 9.3 Check against the layout's circuit
 --------------------------------------
 
-The wrappers in xschem/signoff place one twin or stage for each sign-off instance, typed out by wrappers.tcl from layout/instances.tcl. tests/twins.test flattens each wrapper's netlist from make netlists and compares it with the circuit that the procedure draws, one kit transistor a finger or gate, built in the test from the instance's options and the library's unit orders. The comparison in tests/netlist.tcl tells inner nets apart by the devices around them and lets drain and source swap, as LVS does. It was also run once against the netlists of the wrappers that the twins replaced (the typed-out transistor lists of the previous revision), and every one of the 31 instances gave the same circuit. With the twin wrappers, ``signoff run signoff/apuring.toml`` (signoff 1.6c, 2026-12-24) ended in SIGNOFF PASS, with lvs passing on all 43 instances, the 12 instances of section 7 at gate lengths of 0.355 and 0.36 um included.
+The wrappers in xschem/signoff place one twin or stage for each sign-off instance, typed out by wrappers.tcl from layout/instances.tcl. tests/twins.test flattens each wrapper's netlist from make netlists and compares it with the circuit that the procedure draws, one kit transistor a finger or gate, built in the test from the instance's options and the library's unit orders. The comparison in sizing/netlist.tcl tells inner nets apart by the devices around them and lets drain and source swap, as LVS does. It was also run once against the netlists of the wrappers that the twins replaced (the typed-out transistor lists of the previous revision), and every one of the 31 instances gave the same circuit. With the twin wrappers, ``signoff run signoff/apuring.toml`` (signoff 1.6c, 2026-12-24) ended in SIGNOFF PASS, with lvs passing on all 43 instances, the 12 instances of section 7 at gate lengths of 0.355 and 0.36 um included.
 
 9.4 Twins in the sensing oscillator
 -----------------------------------

@@ -4,6 +4,7 @@
 
 source [file join [file dirname [file normalize [info script]]] spice.tcl]
 source [file join [file dirname [file normalize [info script]]] reference.tcl]
+source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 
 namespace eval sizing::regulator {
     variable folder [file join $sizing::root xschem sense_osc]
@@ -220,50 +221,22 @@ proc sizing::regulator::netlists {name sizes} {
 }
 
 # Subcircuits of a netlist as a dict of name to ports, defaults and
-# lines, with continuation lines joined and comments left out
+# lines, each line a list of words, from the parser of netlist.tcl
 proc sizing::regulator::cells {text} {
     set cells {}
-    set name ""
-    foreach line [split [string map {"\n+" " "} $text] \n] {
-        set line [string trim $line]
-        if {[regexp -nocase {^\.subckt\s+(\S+)(.*)$} $line -> found rest]} {
-            set name $found
-            set ports {}
-            set defaults {}
-            foreach word [regexp -all -inline {\S+} $rest] {
-                if {[regexp {^([^=]+)=(.*)$} $word -> key value]} {
-                    dict set defaults [string tolower $key] $value
-                } else {
-                    lappend ports $word
-                }
-            }
-            dict set cells $name [dict create ports $ports defaults $defaults lines {}]
-        } elseif {[regexp -nocase {^\.ends} $line]} {
-            set name ""
-        } elseif {$name ne "" && [regexp {^[^*.]} $line]} {
-            set lines [dict get $cells $name lines]
-            lappend lines $line
-            dict set cells $name lines $lines
-        }
+    dict for {name entry} [netlist::parse $text] {
+        lassign $entry ports defaults lines
+        dict set cells $name [dict create ports $ports defaults $defaults lines $lines]
     }
     return $cells
 }
 
-# Name, nets, model and parameters of an instance line
-proc sizing::regulator::instance {line} {
-    set words [regexp -all -inline {\S+} $line]
-    set first [lsearch -regexp $words =]
-    if {$first < 0} {
-        set first [llength $words]
-    }
-    set parameters {}
-    foreach word [lrange $words $first end] {
-        if {[regexp {^([^=]+)=(.*)$} $word -> key value]} {
-            dict set parameters $key $value
-        }
-    }
-    return [dict create name [lindex $words 0] nets [lrange $words 1 [expr {$first - 2}]] \
-        model [lindex $words [expr {$first - 1}]] parameters $parameters]
+# Name, nets, model and parameters (names in lower case) of an
+# instance's words
+proc sizing::regulator::instance {words} {
+    lassign [netlist::split_parameters [lrange $words 1 end]] plain parameters
+    return [dict create name [lindex $words 0] nets [lrange $plain 0 end-1] \
+        model [lindex $plain end] parameters $parameters]
 }
 
 # The instance of that name in a subcircuit
@@ -271,8 +244,8 @@ proc sizing::regulator::find_instance {cells cell name} {
     if {![dict exists $cells $cell]} {
         error "no subcircuit $cell"
     }
-    foreach line [dict get $cells $cell lines] {
-        set device [instance $line]
+    foreach words [dict get $cells $cell lines] {
+        set device [instance $words]
         if {[string equal -nocase [dict get $device name] $name]} {
             return $device
         }
@@ -343,8 +316,8 @@ proc sizing::regulator::check_sizes {path sizes} {
 # Kit transistors among the lines of a subcircuit
 proc sizing::regulator::transistors {lines} {
     set devices {}
-    foreach line $lines {
-        set device [instance $line]
+    foreach words $lines {
+        set device [instance $words]
         if {[regexp {^sky130_fd_pr__[np]fet_} [dict get $device model]]} {
             lappend devices $device
         }
@@ -383,7 +356,7 @@ proc sizing::regulator::loop_netlist {path} {
         } elseif {[regexp {^\.ends} $line]} {
             set inside ""
         } elseif {$inside eq "regulator" && [regexp {^x} $line]} {
-            set device [instance $line]
+            set device [instance [netlist::words $line]]
             set model [dict get $device model]
             if {[string match matched_pair_tcl_* $model] && [dict exists $cells $model]} {
                 set index [lsearch -exact [dict get $cells $model ports] GB]
@@ -561,9 +534,9 @@ proc sizing::regulator::floor_ac_deck {paths process temperature vdd load gate c
     set cells [cells [sizing::read_text [dict get $paths regulator]]]
     set pair {}
     if {[dict exists $cells regulator]} {
-        foreach line [dict get $cells regulator lines] {
-            if {[regexp {^XM1[67] } $line]} {
-                lappend pair $line
+        foreach words [dict get $cells regulator lines] {
+            if {[lindex $words 0] in {XM16 XM17}} {
+                lappend pair [join $words]
             }
         }
     }
@@ -954,20 +927,14 @@ proc sizing::regulator::area {paths sizes} {
         error "no regulator subcircuit in $path"
     }
     set gates {}
-    foreach line [dict get $cells regulator lines] {
-        set device [instance $line]
+    foreach words [dict get $cells regulator lines] {
+        set device [instance $words]
         set name [dict get $device name]
         set model [dict get $device model]
         if {[regexp {^sky130_fd_pr__[np]fet_} $model]} {
             dict set gates [string range $name 1 end] [gate_area $device {}]
         } elseif {[dict exists $cells $model]} {
-            set parameters {}
-            dict for {key value} [dict get $cells $model defaults] {
-                dict set parameters [string tolower $key] $value
-            }
-            dict for {key value} [dict get $device parameters] {
-                dict set parameters [string tolower $key] $value
-            }
+            set parameters [dict merge [dict get $cells $model defaults] [dict get $device parameters]]
             set sum 0.0
             foreach finger [transistors [dict get $cells $model lines]] {
                 set sum [expr {$sum + [gate_area $finger $parameters]}]
@@ -1003,7 +970,7 @@ proc sizing::regulator::area {paths sizes} {
 # parameters of the subcircuit around it
 proc sizing::regulator::gate_area {device parameters} {
     set area 1.0
-    foreach key {L W m} {
+    foreach key {l w m} {
         if {![dict exists $device parameters $key]} {
             error "[dict get $device name] has no $key"
         }

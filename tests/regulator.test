@@ -344,6 +344,11 @@ test fingers-missing "a netlist without the pair fails" -body {
         {"xpair " "* xpair "} [twin_netlist]]]
 } -returnCodes error -match glob -result "no instance xpair in subcircuit regulator"
 
+test fingers-garbled "a statement the parser does not expect fails" -body {
+    sizing::regulator::check_fingers [write_netlist garbled [string map \
+        {"xpair " "R9 fold tail 1k\nxpair "} [twin_netlist]]]
+} -returnCodes error -match glob -result {netlist: unexpected line "R9 fold tail 1k"}
+
 test sizes-arrays "rows and columns reach both arrays" -body {
     sizing::regulator::check_sizes [write_netlist sizes [twin_netlist]] $twin_sizes
 } -result {}

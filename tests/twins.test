@@ -8,7 +8,8 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require apuring
-source [file join $root tests netlist.tcl]
+source [file join $root sizing spice.tcl]
+source [file join $root sizing netlist.tcl]
 source [file join $root layout instances.tcl]
 
 set generators [file join $root xschem apuring]
@@ -156,12 +157,22 @@ foreach order {first second} {
 }
 
 test compare-missing "a missing netlist fails" -body {
-    netlist::read_file [file join [temporaryDirectory] none.spice]
-} -returnCodes error -match glob -result "netlist: cannot read *"
+    sizing::read_text [file join [temporaryDirectory] none.spice]
+} -returnCodes error -match glob -result "cannot read *"
 
 test compare-garbled "a statement that is not expected fails" -body {
     netlist::parse ".subckt top A\nR1 A 0 1k\n.ends"
 } -returnCodes error -result {netlist: unexpected line "R1 A 0 1k"}
+
+test parse-quoted "a quoted expression stays one parameter" -body {
+    set cells [netlist::parse ".subckt top A\nXM1 A A A A sky130_fd_pr__nfet_01v8 L=1 W=2 ad='0.14 * W' m=1\n.ends"]
+    lassign [netlist::split_parameters [lrange [lindex [dict get $cells top] 2 0] 1 end]] plain parameters
+    list $plain [dict get $parameters ad] [dict get $parameters m]
+} -result {{A A A A sky130_fd_pr__nfet_01v8} {'0.14 * W'} 1}
+
+test parse-unbalanced "an unbalanced quote fails" -body {
+    netlist::parse ".subckt top A\nXM1 A A A A sky130_fd_pr__nfet_01v8 L=1 W=2 ad='0.14 * W m=1\n.ends"
+} -returnCodes error -match glob -result {netlist: unbalanced quote in *}
 
 test compare-unterminated "a subcircuit with no .ends fails" -body {
     netlist::parse ".subckt top A\nXM1 A A A A sky130_fd_pr__nfet_01v8 L=1 W=1"
@@ -276,7 +287,7 @@ proc expected {procedure arguments} {
 foreach {cell procedure arguments} $apuring_instances {
     test signoff-netlist-$cell "the sign-off netlist of $cell is the circuit drawn" -body {
         lassign [expected $procedure $arguments] ports devices
-        set text [netlist::read_file [file join $root build xschem $cell.spice]]
+        set text [sizing::read_text [file join $root build xschem $cell.spice]]
         set flat [netlist::flatten [netlist::parse $text] $cell]
         set pins [lindex [dict get [netlist::parse $text] $cell] 0]
         if {$pins ne $ports} {

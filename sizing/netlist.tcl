@@ -2,18 +2,13 @@
 # netlist.tcl  Flat device lists of SPICE netlists, compared
 # ===========================================================================
 
+# Read by the regulator's sizing, which finds the twins' fingers and
+# gates in the regulator's netlist, and by tests/twins.test, which
+# compares each sign-off wrapper's netlist with the drawn circuit.
+# Netlists are read with sizing::read_text.
+
 namespace eval netlist {
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-}
-
-proc netlist::read_file {path} {
-    if {![file readable $path]} {
-        error "netlist: cannot read $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
 }
 
 # ---------------------------------------------------------------------------
@@ -32,7 +27,7 @@ proc netlist::parse {text} {
         if {$line eq "" || [string index $line 0] eq "*"} {
             continue
         }
-        set words [regexp -all -inline {\S+} $line]
+        set words [words $line]
         set keyword [string tolower [lindex $words 0]]
         if {$keyword eq ".subckt"} {
             if {$current ne ""} {
@@ -60,6 +55,14 @@ proc netlist::parse {text} {
         error "netlist: subcircuit $current has no .ends"
     }
     return $subcircuits
+}
+
+# Words of a line, a quoted expression such as ad='0.14 * w' kept whole
+proc netlist::words {line} {
+    if {[regexp -all {'} $line] % 2} {
+        error "netlist: unbalanced quote in \"$line\""
+    }
+    return [regexp -all -inline {(?:'[^']*'|[^\s'])+} $line]
 }
 
 # Words before the first name=value, then the name=value pairs as a dict
