@@ -5,7 +5,7 @@ apuring design review results
 1 Review
 ========
 
-Before design work, concrete failing cases were worked through the sensing oscillator's architecture ("apuring architecture", sections 2 to 4), starting from the requirements and the architecture alone: headroom, range, stability and start-up at the worst corner, with real loads and parasitics. Ten findings (R1 to R10) remained after merging, and the architecture was then changed without easing any limit. A second round raised four more cases (S1 to S4), each checked here by the shortest simulation that would show it. A third round, on the plan changed after the second, raised five findings (T1 to T5), entered in section 4.
+Before design work, concrete failing cases were worked through the sensing oscillator's architecture ("apuring architecture", sections 2 to 4), starting from the requirements and the architecture alone: headroom, range, stability and start-up at the worst corner, with real loads and parasitics. Ten findings (R1 to R10) remained after merging, and the architecture was then changed without easing any limit. A second round raised four more cases (S1 to S4), each checked here by the shortest simulation that would show it. A third round, on the plan changed after the second, raised five findings (T1 to T5), entered in section 4. A fourth round assembled the sized parts and raised seven (U1 to U7), entered in section 5.
 
 The figures quoted for R1 to R10 come from the short ngspice runs of that first round, which are not part of the project and were not repeated here. Each finding below names the test or run that covers it. The sizing report is the output of ``make size``; the figures quoted from it here come from its run of 2026-12-24, and a rerun prints the same tables. Where that test does not exist yet, the row of signoff/pending that stands for it is named instead, and the finding stays open until the test lands.
 
@@ -32,7 +32,7 @@ The table lists each finding with its severity (breaks: a binding row or CI fail
      - With START low the follower has no load, its phase margin drops to 14 to 19 degrees, and after START the first 64 periods are 6.5 to 10.6 % long.
      - breaks tD
      - An idle load on VREG while START is low and a standing bleed. Timed benches start from the idle operating point. Own rows retrigger (0.1 %) and phase_margin (45 degrees).
-     - The sizing report, table "Loop broken at the OTA's VREG input": the least phase margin is 59.0 degrees (ff_125, 0.3 uA load) over tt, ss and ff at -40 and 125 °C, with the bleed alone and with twice the ring's current. The idle load is a DC sink with a standing bleed (table "Idle load against the running ring", 0.255 to 0.398 uA of bleed), chosen because it meets the retrigger target (T4). Open: plan:sense_osc:spec:retrigger, plan:sense_osc:spec:phase_margin.
+     - The sizing report, table "Loop broken at the OTA's VREG input": the least phase margin is 58.4 degrees (ff_125, 0.3 uA load) over tt, ss and ff at -40 and 125 °C, with the bleed alone and with twice the ring's current. The idle load is a DC sink with a standing bleed (table "Idle load against the running ring", 0.255 to 0.398 uA of bleed), chosen because it meets the retrigger target (T4). Open: plan:sense_osc:spec:retrigger, plan:sense_osc:spec:phase_margin.
    * - R3
      - The native follower conducts 0.14 to 0.48 mA with gate and source at VSS, so pulling VREG low in power-down shorts the supply.
      - breaks disabled mode
@@ -42,12 +42,12 @@ The table lists each finding with its severity (breaks: a binding row or CI fail
      - The follower's own rejection, 20.6 to 25 dB, sets the PSRR above the loop bandwidth, and a quarter COUT changes the minimum by less than 0.1 dB.
      - risks psrr, breaks the COUT fault
      - An nvt cascode (or a dominant pole at VREG) to reach 26 dB at every corner on the schematic. The fault stays as an entry and is listed as a miss if it does not fail.
-     - The sizing report, table "PSRR floor": (gm + gmb + gds)/gds is 14.34 to 16.10 dB for the follower alone and at least 33.70 dB with the nvt cascode (ff_125, VDD 1.62 V), against 26 dB. tests/regulator.test compares the floor from the operating point with an .ac of the follower and cascode at 10 MHz (37.72 dB both, tt). COUT is 120 MOS-capacitor units (15 pF), a fixed value (plan:sizing:regulator_fixed). Open: plan:sense_osc:spec:psrr, plan:fault:cout_quarter.
+     - The sizing report, table "PSRR floor": (gm + gmb + gds)/gds is 14.34 to 16.10 dB for the follower alone and at least 33.70 dB with the nvt cascode (ff_125, VDD 1.62 V), against 26 dB. tests/regulator.test compares the floor from the operating point with an .ac of the follower and cascode at 10 MHz (37.73 dB both, tt, in the run of tests/regulator.test with the committed sizes). COUT is 105 MOS-capacitor units (7 rows of 15, 13.12 pF), the fewest rows that keep the assembled PSRR targets (section 5, U1). Open: plan:sense_osc:spec:psrr, plan:fault:cout_quarter.
    * - R5
      - The stack divided to 1.2 V at tt gives 1.417 V at ss_m40, which leaves the OTA pair 0.08 V and moves the period +1.3 % at VDD 1.62 V.
      - breaks period_vdd
      - VREG about 1.15 V at tt and at most 1.30 V at ss_m40, with the headroom table held by the sizing script at ss_m40 and 1.62 V.
-     - The stage bench fixes the rail at 1.15 V (signoff/apuring.toml). The sizing report, table "Targets": VREF is 1.150 V at tt, 27 °C, and 1.2858 V at its highest corner, fs_m40 (not ss_m40, see T1). The sizing report, table "Headroom" at VDD 1.62 V at fs_m40 (VREF's highest corner) and ff_125: the least margin is 0.0543 V (M11, fs_m40), the cascode and follower share 0.338 V, and the OTA output stays 0.236 V below VDD. Open: plan:sense_osc:spec:period_vdd.
+     - The stage bench fixes the rail at 1.15 V (signoff/apuring.toml). The sizing report, table "Targets": VREF is 1.150 V at tt, 27 °C, and 1.2858 V at its highest corner, fs_m40 (not ss_m40, see T1). The sizing report, table "Headroom" at VDD 1.62 V at fs_m40 (VREF's highest corner) and ff_125: the least margin is 0.0543 V (M11, fs_m40), the cascode and follower share 0.337 V, and the OTA output stays 0.235 V below VDD. Open: plan:sense_osc:spec:period_vdd.
    * - R6
      - A ring on a fixed 1.2 V rail misses the residual row (+1.8 °C at 45 °C), while on the falling stack it gives -0.6 °C.
      - risks residual
@@ -57,7 +57,7 @@ The table lists each finding with its severity (breaks: a binding row or CI fail
      - At ss_m40 a 0.66 uA tail slews a 2 pF gate by 1.5 V in 4.5 us, leaving 0.7 us of the 5 us for bias and reference.
      - risks settle
      - A tail of at least 2 uA at -40 °C, or a start-up switch that precharges the gate, with start-up measured from EN.
-     - The sizing report, table "OTA tail at -40 C": the tail is 0.870 uA at ss_m40 and VDD 1.62 V, under the 2 uA of the fix, and no switch precharges the gate. A transient of reference and regulator from EN at ss_m40, VDD 1.62 V, START low and a 0.3 uA load reaches 1 % of VREG at 3.663 us. A larger tail mirrored from NBIAS stopped the reference from starting (plan:sizing:nbias_load). Open: plan:sizing:tail_r7, plan:sense_osc:spec:settle.
+     - The sizing report, table "OTA tail at -40 C": the tail is 0.870 uA at ss_m40 and VDD 1.62 V, under the 2 uA of the fix, and no switch precharges the gate. A transient of reference and regulator from EN at ss_m40, VDD 1.62 V, START low and a 0.3 uA load, with the OTA on VREF directly as the start-up mode's first phase will have it, reaches 1 % of VREG at 3.733 us; with the VREF filter in the path the assembled rail takes 8.115 us (U3). A larger tail mirrored from NBIAS stopped the reference from starting (plan:sizing:nbias_load). Open: plan:sizing:tail_r7, plan:sense_osc:spec:settle.
    * - R8
      - pfet_01v8_lvt has no model below L 0.35 um, so the L 0.15 um fault stops ngspice and cannot fail the residual row.
      - breaks CI as planned
@@ -132,7 +132,7 @@ In the third review the changed architecture ("apuring architecture") and the re
      - The uncascoded bias current moves 0.329 to 0.351 uA over VDD 1.62 to 1.98 V, and VREF with it by 21.5 mV (period +3.40 % and -2.94 %).
      - breaks period_vdd
      - Cascoded bias and reference sources; VREF's own change over 1.62 to 1.98 V at most 3 mV at every corner, the regulator taking the rest of the budget.
-     - The sizing report, tables "VREF change over VDD 1.62 to 1.98 V" and "Targets": at most 0.367 mV (sf_m40) over tt, ss, ff, sf and fs at -40 and 125 °C. The ring's sensitivity at tt is -1.80 /V, so the 1 % row allows 5.5 mV of rail in all, not the plan's 6.4 mV. The sizing report, table "DC line": the loop and VREF together move VREG by at most 4.752 mV (ss_m40), -0.855 % of period, against 6.4 mV. Open for the block: plan:sense_osc:spec:period_vdd.
+     - The sizing report, tables "VREF change over VDD 1.62 to 1.98 V" and "Targets": at most 0.367 mV (sf_m40) over tt, ss, ff, sf and fs at -40 and 125 °C. The ring's sensitivity at tt is -1.80 /V, so the 1 % row allows 5.5 mV of rail in all, not the plan's 6.4 mV. The sizing report, table "DC line": the loop and VREF together move VREG by at most 3.645 mV (fs_m40) against 6.4 mV; table "Line", which times the ring on the assembled rail, gives at most -0.813 % of period (sf_m40), where the ring's sensitivity is about -2.40 /V. Open for the block: plan:sense_osc:spec:period_vdd.
    * - T3
      - The reference's output resistance of about 1.72 MΩ with 1 pF on VREF reaches 1 % at 9.5 us at ss_m40.
      - risks settle
@@ -142,14 +142,64 @@ In the third review the changed architecture ("apuring architecture") and the re
      - An idle sink scaled by the PTAT bias gives 4.36 uA at ff_m40 where the ring draws 6.66 uA; the first 32 periods are off by +0.76 % at ff_m40 and -0.49 % at ss_125.
      - breaks retrigger
      - The idle load is a replica ring with a replica of the divider's load, running on VREG while START is low.
-     - The sizing report, table "Retrigger": with the regulator, reference and ring from EN, 6 us of idle settling and START rising, the first 32 periods against periods 200 to 231 are off by at most -0.0311 % with the replica ring and -0.0522 % with the DC sink, at ff_m40, tt, ss_125 and ff_125. The DC sink meets the target at ff_m40, tt and ss_125, so it is the idle load, although its idle current differs from the running ring's by +16.12 % to -18.54 % (plan:sizing:sink_tracking). Open: plan:sense_osc:spec:retrigger.
+     - The sizing report, table "Retrigger": with the regulator, reference and ring from EN, 6 us of idle settling and START rising, the first 32 periods against periods 200 to 231 are off by at most -0.0343 % with the replica ring and -0.0667 % with the DC sink, at ff_m40, tt, ss_125 and ff_125. The DC sink meets the target at ff_m40, tt and ss_125, so it is the idle load, although its idle current differs from the running ring's by +17.24 % to -16.58 % (plan:sizing:sink_tracking). Open: plan:sense_osc:spec:retrigger.
    * - T5
      - With a replica ring, START 1 ns after the operating point gave -6.3 % at ff_m40 and -4.9 % at tt; after 6 us of idle settling, -0.003 %, +0.018 % and -0.001 %.
      - breaks every timed bench as planned
      - Every timed bench starts from the settled idle state, with the replica's start not resting on numerical noise; the regulator sizing compares a DC drive-replica sink.
      - The DC sink keeps a true DC idle state. The retrigger runs of the sizing report settle for 6 us with an .ic on the replica and refuse a rail that moves more than 1 mV in the last microsecond before START. Open: plan:sense_osc:spec:retrigger.
 
-5 Choices the sizing made
+5 Findings of the fourth review
+===============================
+
+In the fourth review the sized rail (the make size run before the VREF filter was added) was assembled from its part schematics outside the project, with kit devices, as the block will wire it: the reference, the regulator, the idle sink and the ring, EN high and START low. Its decks are not part of the project and were not repeated here, and the figures in the second column are that review's. The sizing report named in the last column is the make size run of 2026-12-24 that chose the input pair's length, COUT and the VREF filter (1983 s); a rerun prints the same tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The reference, regulator and idle sink, .ac from VDD to VREG: the least PSRR from DC to 10 MHz is 1.4 to 8.5 dB near 2.2 to 2.5 MHz at every corner, against 20 dB. VREF itself rejects VDD by only 11 to 13 dB at 1 MHz, and the loop copies it onto VREG up to its crossover. The sizing's floor table held the follower and cascode gates at their operating point and left VREF out.
+     - breaks psrr
+     - A low-pass filter between VREF and the OTA: R3 in res_xhigh_po and a MOS-capacitor array twin to VSS, inside the regulator schematic. make size chooses COUT as the fewest rows of 15 that keep 26 dB and 30 dB at 1 kHz, and then the filter's corner as the highest that keeps them, each with the least area for its corner; the PSRR figure is the assembled .ac's least from 1 Hz to 10 MHz.
+     - The sizing report, tables "COUT candidates" and "VREF filter candidates": 7 rows (13.12 pF) and a 160 kHz corner (R3 135 um, 0.996 MOhm, and 2 by 4 units, 1.00 pF). Table "PSRR, .ac from VDD to VREG" (runs rail/psrr), tt at 27 °C and every process at -40 and 125 °C, VDD 1.62, 1.8 and 1.98 V, EN tied and quiet: least 26.05 dB (fs_m40, VDD 1.62 V, EN tied, 0.89 MHz), least at 1 kHz 34.26 dB. Table "PSRR cross-check" (run rail/ripple): a 10 mV ripple at 1 MHz on VDD gives 28.88 dB at tt against 28.88 dB from the .ac. tests/rail.test, psrr-transient, repeats that comparison on the committed sizes in CI. Open for the block: plan:sense_osc:spec:psrr.
+   * - U2
+     - The sized ring on a fixed rail with START at 1.62 and 1.98 V against 1.80 V: +0.205 % and -0.138 % of period at ss_m40, with the sign of the VREG term.
+     - degrades period_vdd
+     - START passes two inverters on VREG (inv_stage twins, W 0.42 and 0.84 um, L 1 um) in the ring schematic, so the NAND's START input swings between VSS and VREG. At L 0.35 um the buffer leaked 0.56 uA at ff, 125 °C with START low (an operating point on a 1.0 V rail), and 0.02 uA at L 1 um.
+     - The sizing report, table "Line" (runs rail/running_*): the assembled rail, EN tied to VDD and START rising to VDD's level from the idle state, mean period after 4 us at VDD 1.62, 1.8 and 1.98 V. With the input pair at L 1 um the worst change was -1.099 % (sf_m40), beyond the specification's 1 %, because the OTA's offset follows VDD through the drains of the VREF input device and the load's output device; make size now chooses the pair's length (table "OTA input pair length candidates"), 3 um, and the worst change is -0.813 % (sf_m40) against the sizing's 0.9 %. Open for the block: plan:sense_osc:spec:period_vdd.
+   * - U3
+     - Reference, regulator, idle sink and ring from EN at ss_m40 and VDD 1.62 V, START low: VREG last leaves its 1 % band at 4.47 us, half a microsecond from the limit.
+     - degrades settle
+     - A start-up mode that precharges the follower gate at EN; the sizing holds the assembled start-up to 4 us.
+     - Not built. The sizing report, table "Start-up, every part connected, filter in place, no start-up mode": 8.115 us at ss_m40 and 6.696 us at fs_m40 with VDD 1.62 V, against 5 us. Open: plan:sizing:startup_mode.
+   * - U4
+     - Precharging the filter from VREG hands the OTA's offset (3 sigma 14.7 mV at ff_125, VDD 1.62 V) to the rail, decaying with the filter's time constant.
+     - breaks settle
+     - Two phases of a start-up timer: C_f precharged from VREG while the OTA reads VREF, then joined to VREF through a switch across R_f while the OTA reads the filter node.
+     - Not built. Open: plan:sizing:startup_mode.
+   * - U5
+     - The first conversion 5 us after EN runs on the handover's tail: about 0.6 % of period with the systematic offset at ff_125.
+     - breaks retrigger
+     - The two phases of U4, and VREG's error at 5 us held to 0.556 mV.
+     - Not built. Open: plan:sizing:startup_mode.
+   * - U6
+     - ngspice gives a res_xhigh_po strip the same value at -40, 27 and 125 °C, while the card's coefficients give 1.178 and 0.784 times; the filter's corner is 1.28 times higher at 125 °C.
+     - degrades psrr and settle
+     - The filter's figures are also run with every res_xhigh_po an ideal resistor carrying the card's coefficients.
+     - The sizing report, tables "COUT candidates" and "VREF filter candidates", which choose on the kit's and the card's runs together, and table "PSRR with every res_xhigh_po an ideal resistor carrying the card's coefficients" (runs rail/card): least 26.96 dB (ff_m40, VDD 1.62 V, EN tied, 7.9 MHz), 34.25 dB at 1 kHz. The timer's resistor does not exist yet: plan:sizing:startup_mode.
+   * - U7
+     - A 20 kHz corner with 2.4 MOhm needs 3.33 pF (617 um2), which left nothing of the capacitor line of the area table for the compensation capacitor.
+     - degrades area
+     - The filter's resistor and capacitor are sized lines of their own, with the corner chosen as the highest that keeps the PSRR target.
+     - The sizing report, table "Area": the compensation and filter capacitors take 463.0 um2 against the plan's 700 um2, and R1 to R3 take 293.6 um2 against 500 um2. Open for the block: plan:sense_osc:spec:area.
+
+6 Choices the sizing made
 =========================
 
 The NAND stage was compared with input A next to VSS (as first drawn) and next to Y. At tt on 1.15 V the five-stage ring at the chosen sizes runs 117.25 ns with A next to VSS and 104.71 ns with A next to Y (sizing report, table "NAND input order"), so the ring schematic uses the A-next-to-Y stage; the sign-off rows nand_threshold_y, ring_period_y and ring_current_y judge that stage.

@@ -230,8 +230,10 @@ proc sizing::reference::netlist {name sizes} {
 }
 
 # The same netlist with every res_xhigh_po replaced by an ideal resistor
-# that carries the card's temperature coefficients
-proc sizing::reference::card_netlist {path} {
+# that carries the card's temperature coefficients, written beside it as
+# reference_card.spice or to the path given. A netlist included beside
+# another card netlist leaves the model out, so that it is defined once.
+proc sizing::reference::card_netlist {path {card_path ""} {with_model 1}} {
     variable card
     set lines {}
     foreach line [split [sizing::read_text $path] \n] {
@@ -244,8 +246,13 @@ proc sizing::reference::card_netlist {path} {
     }
     set model [format ".model xhigh_card r tc1=%g tc2=%g tnom=%g" \
         [dict get $card tc1] [dict get $card tc2] [dict get $card tnom]]
-    set text "$model\n[join $lines \n]"
-    set card_path [file join [file dirname $path] reference_card.spice]
+    set text [join $lines \n]
+    if {$with_model} {
+        set text "$model\n$text"
+    }
+    if {$card_path eq ""} {
+        set card_path [file join [file dirname $path] reference_card.spice]
+    }
     sizing::write_text $card_path $text
     return $card_path
 }

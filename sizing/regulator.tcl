@@ -47,15 +47,25 @@ namespace eval sizing::regulator {
     # nfet_01v8 W 6 L 2.5 moscap unit at 1.15 V, and its density per cell
     variable moscap [dict create unit_ff 125.0 density_ff_um2 5.4]
 
+    # The plan's area lines (section 2.5) for the compensation and filter
+    # capacitors, and for R1, R2 and the filter's R3, in um2
+    variable area_budgets [dict create capacitors 700.0 resistors 500.0]
+
     # Capacitor arrays: sizes key prefix, instance and the net on TOP
     variable arrays {
-        comp {key regulator_comp instance xcomp top comp}
-        cout {key regulator_cout instance xcout top VREG}
+        comp   {key regulator_comp instance xcomp top comp}
+        cout   {key regulator_cout instance xcout top VREG}
+        filter {key regulator_filter instance xfilt top vfilt}
     }
 
     # Settled VREG must lie this close to VREF, and VREF in the window
     variable tracking_v 0.05
     variable window {0.8 1.5}
+
+    # An operating point whose reference core, OTA tail or follower
+    # carries less than this (A) is a wrong state: the self-biased core
+    # has a zero-current state, and the tail and follower must conduct
+    variable least_currents [dict create core_id 0.05e-6 tail_id 0.1e-6 follower_id 0.1e-6]
 
     # Devices whose VDS - VDSAT is checked, with their roles
     variable sources {
@@ -78,7 +88,7 @@ namespace eval sizing::regulator {
     # labels of the devices they replace and read one finger of each:
     # label, instance, finger and the finger's drain, gate and source
     variable fingers {
-        M7  {xpair XM2 {fold VREF tail}}
+        M7  {xpair XM2 {fold vfilt tail}}
         M8  {xpair XM4 {gate VREG tail}}
         M9  {xload XM2 {fold fold VDD}}
         M10 {xload XM4 {gate fold VDD}}
@@ -204,6 +214,23 @@ proc sizing::regulator::check_point {vref vreg what} {
     }
 }
 
+# The core, tail and follower currents of an operating point must be
+# those of the enabled state, not of the zero-current one; scale takes
+# figures in other units (1e6 for uA)
+proc sizing::regulator::check_currents {figures what {scale 1.0}} {
+    variable least_currents
+    dict for {name least} $least_currents {
+        if {![dict exists $figures $name]} {
+            error "$what: no $name"
+        }
+        set value [expr {[dict get $figures $name] / $scale}]
+        if {$value < $least} {
+            error "$what: $name is [format %.4g $value] A, under [format %.4g $least] A:\
+                a zero-current state, not the intended one"
+        }
+    }
+}
+
 # ---------------------------------------------------------------------------
 # Netlists
 # ---------------------------------------------------------------------------
@@ -217,6 +244,7 @@ proc sizing::regulator::netlists {name sizes} {
     check_sizes [dict get $paths regulator] $sizes
     check_fingers [dict get $paths regulator]
     dict set paths loop [loop_netlist [dict get $paths regulator]]
+    dict set paths direct [direct_netlist [dict get $paths regulator]]
     return $paths
 }
 
@@ -280,7 +308,9 @@ proc sizing::regulator::check_sizes {path sizes} {
     set checks [list \
         regulator_tail_fingers {^XM6 .* nf=%s } \
         regulator_shift_length {^XR1 .* L=%s } \
-        regulator_zero_length  {^XR2 .* L=%s }]
+        regulator_zero_length  {^XR2 .* L=%s } \
+        regulator_filter_length {^XR3 .* L=%s } \
+        regulator_pair_length  {^xpair .* l=%s$}]
     foreach {key pattern} $checks {
         if {![dict exists $sizes $key]} {
             continue
@@ -375,6 +405,55 @@ proc sizing::regulator::loop_netlist {path} {
     set loop_path [file join [file dirname $path] regulator_loop.spice]
     sizing::write_text $loop_path [join $lines \n]
     return $loop_path
+}
+
+# The regulator with the OTA's VREF input, GA of the input pair, on VREF
+# itself instead of the filter node, and the filter resistor R3's VREF
+# end on VREG, so that the filter array charges from VREG and does not
+# load VREF: the first phase of the start-up mode, with ideal wiring in
+# place of its switches
+proc sizing::regulator::direct_netlist {path} {
+    set text [string map {"\n+" " "} [sizing::read_text $path]]
+    set cells [cells $text]
+    set lines {}
+    set found 0
+    set moved 0
+    set inside ""
+    foreach line [split $text \n] {
+        if {[regexp {^\.subckt (\S+)} $line -> inside]} {
+        } elseif {[regexp {^\.ends} $line]} {
+            set inside ""
+        } elseif {$inside eq "regulator" && [regexp {^XR3\s} $line]} {
+            set device [instance [netlist::words $line]]
+            set index [lsearch -exact [lrange [dict get $device nets] 0 1] VREF]
+            if {$index >= 0} {
+                regexp "^((?:\\S+\\s+){[expr {$index + 1}]})VREF(\\s.*)\$" $line -> before after
+                set line "${before}VREG$after"
+                incr moved
+            }
+        } elseif {$inside eq "regulator" && [regexp {^x} $line]} {
+            set device [instance [netlist::words $line]]
+            set model [dict get $device model]
+            if {[string match matched_pair_tcl_* $model] && [dict exists $cells $model]} {
+                set index [lsearch -exact [dict get $cells $model ports] GA]
+                if {$index >= 0 && [lindex [dict get $device nets] $index] eq "vfilt"} {
+                    regexp "^((?:\\S+\\s+){[expr {$index + 1}]})vfilt(\\s.*)\$" $line -> before after
+                    set line "${before}VREF$after"
+                    incr found
+                }
+            }
+        }
+        lappend lines $line
+    }
+    if {$found != 1} {
+        error "no VREF input, a matched pair's GA on vfilt, in $path"
+    }
+    if {$moved != 1} {
+        error "no filter resistor XR3 on VREF in $path"
+    }
+    set direct_path [file join [file dirname $path] regulator_direct.spice]
+    sizing::write_text $direct_path [join $lines \n]
+    return $direct_path
 }
 
 # ---------------------------------------------------------------------------
@@ -483,12 +562,23 @@ proc sizing::regulator::op_deck {paths process temperature vdd load seed} {
             append deck "let ${prefix}_$figure = $device_handle\[$figure\]\nprint ${prefix}_$figure\n"
         }
     }
+    append deck "let core_id = abs(@m.x1.xm10.msky130_fd_pr__nfet_01v8\[id\])\nprint core_id\n"
     foreach {name device model} {tail_id M6 nfet_01v8 bias_id M11 nfet_01v8 source_id M14 pfet_01v8
             sink_id M18 nfet_01v8} {
         append deck "let $name = abs([handle $device $model]\[id\])\nprint $name\n"
     }
     append deck "let supply_ua = -i(vdd) * 1e6\nprint supply_ua\n.endc\n.end\n"
     return $deck
+}
+
+# The core, tail and follower currents of an operating point, printed
+proc sizing::regulator::current_lines {} {
+    set text ""
+    foreach {name handle} [list core_id @m.x1.xm10.msky130_fd_pr__nfet_01v8 \
+            tail_id [handle M6 nfet_01v8] follower_id [handle M17 nfet_03v3_nvt]] {
+        append text "let $name = abs($handle\[id\])\nprint $name\n"
+    }
+    return $text
 }
 
 # Loop gain broken at the OTA's feedback input, where a gate of a few
@@ -502,6 +592,7 @@ proc sizing::regulator::loop_deck {paths process temperature load seed} {
     append deck "vinject sense vreg dc 0 ac 1\n"
     append deck [prologue]
     append deck "op\nlet vref_op = v(vref)\nlet vreg_op = v(vreg)\nprint vref_op vreg_op\n"
+    append deck [current_lines]
     append deck "ac dec 40 10 1e9\n"
     append deck "let loop = -v(vreg) / v(sense)\n"
     append deck "let loop_db = db(loop)\nlet loop_deg = 180 / pi * cph(loop)\n"
@@ -516,8 +607,8 @@ proc sizing::regulator::loop_deck {paths process temperature load seed} {
 # operating point. The settled rail comes from an operating point with
 # EN high in a deck of its own.
 proc sizing::regulator::startup_deck {paths process temperature vdd load seed} {
-    set deck [header "regulator start-up, $process $temperature C, VDD $vdd V" \
-        $paths $process $temperature]
+    set deck [header "regulator start-up, OTA on VREF directly, $process $temperature C, VDD $vdd V" \
+        $paths $process $temperature direct]
     append deck "vdd vdd 0 $vdd\nven en 0 pulse(0 $vdd 100n 1n 1n 1 2)\n"
     append deck "x1 vdd 0 en vref nbias ncasc reference\n"
     append deck "x2 vdd 0 en vref nbias ncasc vreg regulator\n"
@@ -570,7 +661,7 @@ proc sizing::regulator::op_figures {log temperature what} {
     set names {vref_op vreg_op gate_op cg_op mid_op tail_op fold_op
         follower_gm follower_gmbs follower_gds follower_id
         cascode_gm cascode_gmbs cascode_gds cascode_id
-        tail_id bias_id source_id sink_id supply_ua}
+        tail_id bias_id source_id sink_id core_id supply_ua}
     foreach {device model role} $sources {
         lappend names margin_[string tolower $device]
     }
@@ -579,6 +670,7 @@ proc sizing::regulator::op_figures {log temperature what} {
         dict set figures $name [sizing::value $log $name]
     }
     check_point [dict get $figures vref_op] [dict get $figures vreg_op] $what
+    check_currents $figures $what
     if {[dict get $figures supply_ua] < [dict get $figures follower_id] * 1e6} {
         error "$what: supply current [format %.3f [dict get $figures supply_ua]] uA is below the\
             follower's, not a DC solution"
@@ -594,6 +686,11 @@ proc sizing::regulator::op_figures {log temperature what} {
 proc sizing::regulator::loop_figures {log temperature what} {
     sizing::check_temperatures $log [list $temperature $temperature]
     check_point [sizing::value $log vref_op] [sizing::value $log vreg_op] $what
+    set currents {}
+    foreach name {core_id tail_id follower_id} {
+        dict set currents $name [sizing::value $log $name]
+    }
+    check_currents $currents $what
     return [dict create margin_deg [sizing::value $log margin_deg] \
         crossover_hz [sizing::value $log crossover] gain_db [sizing::value $log gain_db]]
 }
@@ -792,6 +889,7 @@ proc sizing::regulator::tables {sizes {highest fs_m40}} {
         pass [pass [dict get $currents $worst ota] [dict get $limits ota_ua] max]]
 
     dict set report area [area $paths $sizes]
+    dict set report area_lines [area_lines [dict get $report area]]
     dict set report misses [misses $report]
     dict set report figures [dict create \
         headroom_least_v [tcl::mathfunc::min {*}[dict values [dict map {key entry} $headroom {dict get $entry value}]]] \
@@ -901,19 +999,33 @@ proc sizing::regulator::format_choice {rows chosen} {
             [expr {$settle eq "" ? "no start" : [format %.3f $settle]}]]
     }
     set text [sizing::table "OTA tail candidates: tail at ss_m40 (VDD 1.62 V) and ff_125 (VDD 1.8 V),\
-VREG 1 % time from EN at ss_m40, VDD 1.62 V, bleed load" \
+VREG 1 % time from EN at ss_m40, VDD 1.62 V, bleed load, OTA on VREF directly (no filter)" \
         {fingers "ss_m40 uA" "ff_125 uA" "1 % us"} {%s %.3f %.3f %s} $lines]
     append text "  chosen: $chosen fingers\n\n"
     return $text
 }
 
-# The tail choice, then every table at the chosen sizes
-proc sizing::regulator::size {sizes {highest fs_m40}} {
+# The tail choice, then every table at the chosen sizes. A command given
+# as between runs on the sizes after the tail choice and returns a dict
+# of sizes and text, so that choices which need the tail (COUT and the
+# filter, from the assembled rail) come before the tables.
+proc sizing::regulator::size {sizes {highest fs_m40} {between {}}} {
     set choice [choose_tail $sizes]
-    set report [tables [dict get $choice sizes] $highest]
+    set chosen [dict get $choice sizes]
+    set middle ""
+    if {[llength $between] > 0} {
+        set step [{*}$between $chosen]
+        set chosen [dict get $step sizes]
+        set middle [dict get $step text]
+        dict set choice between $step
+    }
+    set report [tables $chosen $highest]
     dict set report choice [dict get $choice rows]
-    dict set report sizes [dict filter [dict get $choice sizes] key regulator_*]
-    dict set report text "[dict get $choice text][dict get $report text]"
+    if {[dict exists $choice between]} {
+        dict set report between [dict get $choice between]
+    }
+    dict set report sizes [dict filter $chosen key regulator_*]
+    dict set report text "[dict get $choice text]$middle[dict get $report text]"
     return $report
 }
 
@@ -949,8 +1061,9 @@ proc sizing::regulator::area {paths sizes} {
     }
     lassign [moscap [array_units $sizes cout]] cout_pf cout_um2
     lassign [moscap [array_units $sizes comp]] comp_pf comp_um2
+    lassign [moscap [array_units $sizes filter]] filter_pf filter_um2
     set resistors {}
-    foreach {key name} {regulator_shift_length R1 regulator_zero_length R2} {
+    foreach {key name} {regulator_shift_length R1 regulator_zero_length R2 regulator_filter_length R3} {
         set length [dict get $sizes $key]
         dict set resistors $name [dict create length $length \
             resistance [sizing::reference::resistance $length] area [sizing::reference::area $length]]
@@ -963,7 +1076,8 @@ proc sizing::regulator::area {paths sizes} {
         }
     }
     return [dict create gates $gates devices_um2 $devices cout_pf $cout_pf cout_um2 $cout_um2 \
-        comp_pf $comp_pf comp_um2 $comp_um2 resistors $resistors]
+        comp_pf $comp_pf comp_um2 $comp_um2 filter_pf $filter_pf filter_um2 $filter_um2 \
+        resistors $resistors]
 }
 
 # Gate area in um2 of a kit transistor, its L, W and m numbers or
@@ -1009,7 +1123,34 @@ proc sizing::regulator::misses {report} {
         lappend misses "OTA current [format %.3f [dict get $report current value]] uA at\
             [dict get $report current corner]"
     }
+    dict for {line entry} [dict get $report area_lines] {
+        if {![dict get $entry pass]} {
+            lappend misses [format "area of the %s: %.1f um2 against the plan's %.0f um2" $line \
+                [dict get $entry value] [dict get $entry budget]]
+        }
+    }
     return $misses
+}
+
+# The compensation and filter capacitors, and R1 to R3, against the
+# plan's area lines
+proc sizing::regulator::area_lines {area} {
+    variable area_budgets
+    set capacitors [expr {[dict get $area comp_um2] + [dict get $area filter_um2]}]
+    set resistors 0.0
+    foreach name {R1 R2 R3} {
+        if {![dict exists $area resistors $name]} {
+            error "no resistor $name in the area"
+        }
+        set resistors [expr {$resistors + [dict get $area resistors $name area]}]
+    }
+    set result {}
+    foreach {line key value} [list "compensation and filter capacitors" capacitors $capacitors \
+            "resistors R1 to R3" resistors $resistors] {
+        set budget [dict get $area_budgets $key]
+        dict set result $line [dict create value $value budget $budget pass [pass $value $budget max]]
+    }
+    return $result
 }
 
 # ---------------------------------------------------------------------------
@@ -1029,6 +1170,12 @@ proc sizing::regulator::format_tables {report} {
 
     set rows {}
     dict for {key value} [dict get $report sizes] {
+        if {![string match regulator_* $key] && ![string match reference_* $key]} {
+            continue
+        }
+        if {[string is double -strict $value] && ![string is integer -strict $value]} {
+            set value [format %.6g $value]
+        }
         lappend rows [list $key $value]
     }
     append text [sizing::table "Regulator sizes" {key value} {%s %s} $rows] \n
@@ -1115,7 +1262,8 @@ running load (dB)" {corner "VDD V" follower "with cascode"} {%s %s %.2f %.2f} $r
 %.3f us, plus VREF's %.3f us is %.3f us: %s\n" [dict get $startup gate_pf] [dict get $startup tail_ua] \
         [dict get $startup slew_us] $sizing::regulator::reference_settle_us [dict get $startup sum_us] \
         [verdict [dict get $startup sum_pass]]]
-    append text [format "  transient ss_m40, VDD 1.62 V, %.2f uA load, START low (no ring): VREG within\
+    append text [format "  transient ss_m40, VDD 1.62 V, %.2f uA load, START low (no ring), OTA on VREF\
+directly as in the start-up mode's first phase (no filter): VREG within\
 1 %% of %.4f V at %.3f us from EN, at most %.1f us: %s\n\n" [expr {[dict get $loads bleed] * 1e6}] \
         [dict get $startup target] [dict get $startup settle_us] [dict get $limits settle_us] \
         [verdict [dict get $startup pass]]]
@@ -1134,6 +1282,7 @@ running load (dB)" {corner "VDD V" follower "with cascode"} {%s %s %.2f %.2f} $r
     set rows [list \
         [list COUT [format "%.2f pF" [dict get $area cout_pf]] [dict get $area cout_um2]] \
         [list compensation [format "%.2f pF" [dict get $area comp_pf]] [dict get $area comp_um2]] \
+        [list "VREF filter C" [format "%.2f pF" [dict get $area filter_pf]] [dict get $area filter_um2]] \
         [list "transistor gates" "" [dict get $area devices_um2]]]
     dict for {name entry} [dict get $area resistors] {
         lappend rows [list $name [format "%.0f kOhm" [expr {[dict get $entry resistance] / 1e3}]] \
@@ -1143,6 +1292,10 @@ running load (dB)" {corner "VDD V" follower "with cascode"} {%s %s %.2f %.2f} $r
     set density [dict get $sizing::regulator::moscap density_ff_um2]
     append text [sizing::table "Area (moscap unit $unit fF, $density fF/um2 of cell)" {part value "um2"} \
         {%s %s %.1f} $rows]
+    dict for {line entry} [dict get $report area_lines] {
+        append text [format "  %s %.1f um2, at most the plan's %.0f um2: %s\n" $line \
+            [dict get $entry value] [dict get $entry budget] [verdict [dict get $entry pass]]]
+    }
 
     set misses [dict get $report misses]
     append text "\nTargets missed: [expr {[llength $misses] == 0 ? "none" : ""}]\n"

@@ -8,6 +8,7 @@ source [file join $here ring.tcl]
 source [file join $here reference.tcl]
 source [file join $here regulator.tcl]
 source [file join $here idle.tcl]
+source [file join $here rail.tcl]
 
 if {[info exists env(SIZING_JOBS)]} {
     set sizing::jobs $env(SIZING_JOBS)
@@ -278,15 +279,7 @@ if {$reference_settle eq ""} {
 set sizing::regulator::reference_settle_us $reference_settle
 dict set sizing::regulator::loads ring [expr {$cold_current * 1e-6}]
 
-set regulator [sizing::regulator::size \
-    [dict merge [sizing::regulator::committed_sizes] $reference] $highest]
-say "[dict get $regulator text]\n\n"
-
-# ---------------------------------------------------------------------------
-# Sizes so far, and the block's netlists at them
-# ---------------------------------------------------------------------------
-
-set sizes [dict create \
+set ring_sizes [dict create \
     ring_stages           $stages \
     ring_length           [dict get $candidate length] \
     ring_wn               [dict get $candidate wn] \
@@ -297,10 +290,29 @@ set sizes [dict create \
     ring_period_tt_ns     [dict get $choice confirm_tt predicted] \
     ring_rail_tt          [dict get $targets level] \
     rail_slope_mv_k       $slope]
-set sizes [dict merge $sizes $reference [dict get $regulator sizes] [committed_sizes idle_*]]
+
+# The tail first, then COUT and the VREF filter from the assembled rail,
+# which needs the tail, then the regulator's tables at all three
+set regulator [sizing::regulator::size \
+    [dict merge [sizing::regulator::committed_sizes] $ring_sizes $reference] $highest \
+    sizing::rail::choose]
+say "[dict get $regulator text]\n\n"
+
+# ---------------------------------------------------------------------------
+# Sizes so far, and the block's netlists at them
+# ---------------------------------------------------------------------------
+
+set sizes [dict merge $ring_sizes $reference [dict get $regulator sizes] [committed_sizes idle_*]]
 set root [file dirname $here]
 sizing::write_sizes [file join $here sizes.tcl] $sizes
 netlist_block $root
+
+# ---------------------------------------------------------------------------
+# The assembled rail
+# ---------------------------------------------------------------------------
+
+set rail [sizing::rail::tables $sizes]
+say "[dict get $rail text]\n"
 
 # ---------------------------------------------------------------------------
 # Idle load

@@ -198,7 +198,7 @@ proc op_log {args} {
     set names {vref_op 1.15 vreg_op 1.152 gate_op 1.11 cg_op 1.16 mid_op 1.29 tail_op 0.5
         fold_op 1.27 follower_gm 6e-5 follower_gmbs 1.2e-5 follower_gds 1.2e-5 follower_id 3.32e-6
         cascode_gm 1.1e-4 cascode_gmbs 2e-5 cascode_gds 2e-6 cascode_id 3.32e-6
-        tail_id 9e-7 bias_id 5e-8 source_id 5e-8 sink_id 5e-8 supply_ua 5.0}
+        tail_id 9e-7 bias_id 5e-8 source_id 5e-8 sink_id 5e-8 core_id 1.5e-7 supply_ua 5.0}
     foreach {device model role} $sizing::regulator::sources {
         lappend names margin_[string tolower $device] 0.1
     }
@@ -236,6 +236,26 @@ test op-temperature "a log run at 27 C where 125 C was asked fails" -body {
     sizing::regulator::op_figures [op_log] 125 "made up"
 } -returnCodes error -match glob -result "*where 125 C was asked*"
 
+test op-core-zero "a core current just under 0.05 uA is the zero-current state" -body {
+    sizing::regulator::op_figures [op_log core_id 4.9e-8] 27 "made up"
+} -returnCodes error -match glob -result "*core_id is 4.9e-08 A, under 5e-08 A*"
+
+test op-core-least "a core current just over 0.05 uA passes" -body {
+    dict get [sizing::regulator::op_figures [op_log core_id 5.1e-8] 27 "made up"] core_id
+} -result 5.1e-8
+
+test op-tail-zero "a tail just under 0.1 uA fails" -body {
+    sizing::regulator::op_figures [op_log tail_id 9.9e-8] 27 "made up"
+} -returnCodes error -match glob -result "*tail_id is 9.9e-08 A*"
+
+test op-follower-zero "a follower just under 0.1 uA fails" -body {
+    sizing::regulator::op_figures [op_log follower_id 9.9e-8 supply_ua 5.0] 27 "made up"
+} -returnCodes error -match glob -result "*follower_id is 9.9e-08 A*"
+
+test op-core-missing "a log without the core current fails" -body {
+    sizing::regulator::op_figures [string map {core_id other} [op_log]] 27 "made up"
+} -returnCodes error -match glob -result "*no value of core_id*"
+
 test op-not-dc "a supply current below the follower's is not a DC solution" -body {
     sizing::regulator::op_figures [op_log supply_ua 3.31] 27 "made up"
 } -returnCodes error -match glob -result "*not a DC solution*"
@@ -243,13 +263,21 @@ test op-not-dc "a supply current below the follower's is not a DC solution" -bod
 test loop-log "phase margin, crossover and gain from a made-up log" -body {
     set log "Doing analysis at TEMP = 125.000000\nDoing analysis at TEMP = 125.000000\n"
     append log "vref_op = 0.9933\nvreg_op = 0.999\ncrossover = 3.5e5\ngain_db = 33.7\nmargin_deg = 59.4\n"
+    append log "core_id = 1.8e-7\ntail_id = 1.05e-6\nfollower_id = 3.3e-6\n"
     sizing::regulator::loop_figures $log 125 "made up"
 } -result {margin_deg 59.4 crossover_hz 350000.0 gain_db 33.7}
+
+test loop-zero-current "a loop run whose core is in its zero-current state is refused" -body {
+    set log "Doing analysis at TEMP = 125.000000\nDoing analysis at TEMP = 125.000000\n"
+    append log "vref_op = 0.9933\nvreg_op = 0.999\ncrossover = 3.5e5\ngain_db = 33.7\nmargin_deg = 59.4\n"
+    append log "core_id = 1e-12\ntail_id = 1.05e-6\nfollower_id = 3.3e-6\n"
+    sizing::regulator::loop_figures $log 125 "made up"
+} -returnCodes error -match glob -result {made up: core_id is 1e-12 A*}
 
 test loop-failed "a loop log whose crossover measure failed is refused" -body {
     set log "Doing analysis at TEMP = 27.000000\nDoing analysis at TEMP = 27.000000\n"
     append log "vref_op = 1.15\nvreg_op = 1.15\nError: measure  crossover  when(WHEN) : out of interval\n"
-    append log "gain_db = 33.7\nmargin_deg = 59.4\n"
+    append log "gain_db = 33.7\nmargin_deg = 59.4\ncore_id = 1.8e-7\ntail_id = 1.05e-6\nfollower_id = 3.3e-6\n"
     sizing::regulator::loop_figures $log 27 "made up"
 } -returnCodes error -match glob -result "*ngspice failed*"
 
@@ -288,17 +316,22 @@ proc moscap_cell {rows columns} {
 }
 
 # A made-up regulator with the twins of the sizing's netlist: pair and
-# load of one unit each, arrays of one row unless asked
+# load of one unit each, arrays of one row unless asked, and the VREF
+# filter of R3 and an array of two rows by two
 proc twin_netlist {args} {
     set options [dict merge {pair {{DA GA S B} {DA GA S B} {DB GB S B} {DB GB S B}}
-        load {{IN IN S B} {IN IN S B} {OUT IN S B} {OUT IN S B}} comp {1 2} cout {1 3}} $args]
+        load {{IN IN S B} {IN IN S B} {OUT IN S B} {OUT IN S B}} comp {1 2} cout {1 3}
+        filter {2 2}} $args]
     dict with options {}
     set comp_cell moscap_array_tcl_[join $comp _]
     set cout_cell moscap_array_tcl_[join $cout _]
+    set filter_cell moscap_array_tcl_[join $filter _]
     set lines [list ".subckt regulator VDD VSS EN VREF NBIAS NCASC VREG" \
         "xload fold gate VDD VDD mirror_tcl_pfet_01v8_lvt_1_1 w=2 l=4" \
-        "xpair fold gate VREF VREG tail VSS matched_pair_tcl_nfet_01v8_1_abab w=2 l=1" \
+        "xpair fold gate vfilt VREG tail VSS matched_pair_tcl_nfet_01v8_1_abab w=2 l=1" \
         "xcomp comp VSS $comp_cell w=6 l=2.5" "xcout VREG VSS $cout_cell w=6 l=2.5" \
+        "XR3 vfilt VREF VSS sky130_fd_pr__res_xhigh_po_0p35 L=135 mult=1 m=1" \
+        "xfilt vfilt VSS $filter_cell w=6 l=2.5" \
         "XM6 tail_mid NBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=12 nf=24 ad='0.29'\n+ mult=1 m=1" \
         "XM16 VDD cg mid VSS sky130_fd_pr__nfet_03v3_nvt L=0.5 W=10 nf=1 ad='0.29'\n+ mult=1 m=1" \
         "XM17 mid gate VREG VSS sky130_fd_pr__nfet_03v3_nvt L=0.5 W=4 nf=1 ad='0.29'\n+ mult=1 m=1" \
@@ -307,6 +340,9 @@ proc twin_netlist {args} {
     lappend lines [twin_cell mirror_tcl_pfet_01v8_lvt_1_1 "IN OUT S B" pfet_01v8_lvt $load] \
         [twin_cell matched_pair_tcl_nfet_01v8_1_abab "DA DB GA GB S B" nfet_01v8 $pair] \
         [moscap_cell {*}$comp] [moscap_cell {*}$cout]
+    if {$filter ne $comp && $filter ne $cout} {
+        lappend lines [moscap_cell {*}$filter]
+    }
     return "[join $lines \n]\n"
 }
 
@@ -318,7 +354,9 @@ proc write_netlist {name text} {
 }
 
 set twin_sizes {regulator_comp_rows 1 regulator_comp_columns 2 regulator_cout_rows 1
-    regulator_cout_columns 3 regulator_tail_fingers 24 regulator_shift_length 70 regulator_zero_length 55}
+    regulator_cout_columns 3 regulator_tail_fingers 24 regulator_shift_length 70 regulator_zero_length 55
+    regulator_filter_length 135 regulator_filter_rows 2 regulator_filter_columns 2
+    regulator_pair_length 1}
 
 test handle-finger "M7 to M10 are read on a finger of the pair or the load" -body {
     list [sizing::regulator::handle M7 nfet_01v8] [sizing::regulator::handle M8 nfet_01v8] \
@@ -349,6 +387,45 @@ test fingers-garbled "a statement the parser does not expect fails" -body {
         {"xpair " "R9 fold tail 1k\nxpair "} [twin_netlist]]]
 } -returnCodes error -match glob -result {netlist: unexpected line "R9 fold tail 1k"}
 
+test sizes-filter-length "a netlist whose R3 is not the filter length fails" -body {
+    sizing::regulator::check_sizes [write_netlist filter_length [twin_netlist]] \
+        [dict replace $twin_sizes regulator_filter_length 135.5]
+} -returnCodes error -match glob -result "netlist does not carry regulator_filter_length = 135.5"
+
+test sizes-pair-length "a netlist whose pair is not at the pair length fails" -body {
+    sizing::regulator::check_sizes [write_netlist pair_length [twin_netlist]] \
+        [dict replace $twin_sizes regulator_pair_length 4]
+} -returnCodes error -match glob -result "netlist does not carry regulator_pair_length = 4"
+
+test sizes-filter-array "a filter array of one column too few fails" -body {
+    sizing::regulator::check_sizes [write_netlist filter_short [twin_netlist filter {2 1}]] $twin_sizes
+} -returnCodes error -match glob -result "*does not carry regulator_filter_rows and regulator_filter_columns*"
+
+test direct-netlist "the pair's GA moves to VREF and R3's VREF end to VREG, nothing else" -body {
+    set path [write_netlist direct_in [twin_netlist]]
+    set text [sizing::read_text [sizing::regulator::direct_netlist $path]]
+    set before [split [string map {"\n+" " "} [sizing::read_text $path]] \n]
+    set after [split $text \n]
+    set changed {}
+    foreach a $before b $after {
+        if {$a ne $b} {
+            lappend changed $b
+        }
+    }
+    set changed
+} -result {{xpair fold gate VREF VREG tail VSS matched_pair_tcl_nfet_01v8_1_abab w=2 l=1}\
+{XR3 vfilt VREG VSS sky130_fd_pr__res_xhigh_po_0p35 L=135 mult=1 m=1}}
+
+test direct-netlist-resistor "a filter whose R3 is not on VREF fails" -body {
+    sizing::regulator::direct_netlist [write_netlist direct_r3 [string map \
+        {"XR3 vfilt VREF VSS" "XR3 vfilt vref2 VSS"} [twin_netlist]]]
+} -returnCodes error -match glob -result "no filter resistor XR3 on VREF in *"
+
+test direct-netlist-none "a pair whose GA is not on the filter node fails" -body {
+    sizing::regulator::direct_netlist [write_netlist direct_none [string map \
+        {"xpair fold gate vfilt" "xpair fold gate VREF"} [twin_netlist]]]
+} -returnCodes error -match glob -result "no VREF input, a matched pair's GA on vfilt, in *"
+
 test sizes-arrays "rows and columns reach both arrays" -body {
     sizing::regulator::check_sizes [write_netlist sizes [twin_netlist]] $twin_sizes
 } -result {}
@@ -372,6 +449,34 @@ test area-twins "gate area counts every finger, dummies too, and no array" -body
         [near [dict get $area cout_pf] 0.375] [near [dict get $area comp_um2] [expr {250.0 / 5.4}] 1e-9]
 } -result {12.0 48.0 45.0 1 1 1}
 
+test area-filter "the filter's array and R3 have lines of their own" -body {
+    set area [sizing::regulator::area [dict create regulator [write_netlist area [twin_netlist]]] $twin_sizes]
+    list [near [dict get $area filter_pf] 0.5] [near [dict get $area filter_um2] [expr {500.0 / 5.4}] 1e-9] \
+        [dict get $area resistors R3 length] \
+        [near [dict get $area resistors R3 area] [sizing::reference::area 135] 1e-9]
+} -result {1 1 135 1}
+
+proc area_of {comp filter r1 r2 r3} {
+    return [dict create comp_um2 $comp filter_um2 $filter resistors [dict create \
+        R1 [dict create area $r1] R2 [dict create area $r2] R3 [dict create area $r3]]]
+}
+
+test area-lines-past "capacitors just past 700 um2 and resistors just past 500 um2 miss" -body {
+    set lines [sizing::regulator::area_lines [area_of 300.0 400.1 100.0 100.0 300.1]]
+    list [dict get $lines "compensation and filter capacitors" pass] [dict get $lines "resistors R1 to R3" pass]
+} -result {0 0}
+
+test area-lines-on "both lines on their budgets pass" -body {
+    set lines [sizing::regulator::area_lines [area_of 300.0 400.0 100.0 100.0 300.0]]
+    list [dict get $lines "compensation and filter capacitors" pass] [dict get $lines "resistors R1 to R3" pass] \
+        [dict get $lines "resistors R1 to R3" value]
+} -result {1 1 500.0}
+
+test area-lines-missing "an area without R3 fails" -body {
+    sizing::regulator::area_lines [dict create comp_um2 1 filter_um2 1 resistors [dict create \
+        R1 [dict create area 1] R2 [dict create area 1]]]
+} -returnCodes error -result {no resistor R3 in the area}
+
 test area-none "a netlist without a regulator fails" -body {
     sizing::regulator::area [dict create regulator [write_netlist empty ".subckt other A B\n.ends\n"]] \
         $twin_sizes
@@ -380,13 +485,13 @@ test area-none "a netlist without a regulator fails" -body {
 test loop-netlist "the pair's GB moves from VREG to SENSE, nothing else" -body {
     set text [sizing::read_text [sizing::regulator::loop_netlist [write_netlist made_up [twin_netlist]]]]
     list [regexp {NCASC VREG SENSE\n} $text] \
-         [regexp {\nxpair fold gate VREF SENSE tail VSS matched_pair_tcl_nfet_01v8_1_abab } $text] \
+         [regexp {\nxpair fold gate vfilt SENSE tail VSS matched_pair_tcl_nfet_01v8_1_abab } $text] \
          [regexp {\nXM17 mid gate VREG } $text] [regexp {\nxcout VREG VSS } $text] \
          [regexp {\nXM4 DB GB S B } $text] [regexp -all {SENSE} $text]
 } -result {1 1 1 1 1 2}
 
 test loop-netlist-ga "a pair with VREG on GA, not GB, fails" -body {
-    set text [string map {"xpair fold gate VREF VREG" "xpair fold gate VREG VREF"} [twin_netlist]]
+    set text [string map {"xpair fold gate vfilt VREG" "xpair fold gate VREG vfilt"} [twin_netlist]]
     sizing::regulator::loop_netlist [write_netlist swapped_inputs $text]
 } -returnCodes error -match glob -result "*no feedback input*"
 

@@ -9,6 +9,7 @@ V {}
 S {}
 E {}
 T {enable} -740 -290 0 0 0.3 0.3 {}
+T {VREF filter} -740 170 0 0 0.3 0.3 {}
 T {OTA} -420 -290 0 0 0.3 0.3 {}
 T {cascode gate bias} 80 -290 0 0 0.3 0.3 {}
 T {follower and cascode} 580 -290 0 0 0.3 0.3 {}
@@ -21,8 +22,12 @@ R1 adds a PTAT step to the nvt diode, which is near zero volts at
 ff, 125 C, to keep the follower out of triode.
 The tail is kept small: a tail of 2 uA or more mirrored from NBIAS
 stalls the reference's start-up at ss, -40 C.
-The pair, the load and both capacitor arrays are twins of the layout
-procedures; the arrays' rows and columns come from sizing/sizes.tcl.} -740 520 0 0 0.2 0.2 {}
+The pair, the load and the capacitor arrays are twins of the layout
+procedures; the arrays' rows and columns come from sizing/sizes.tcl.
+R3 and the filter array low-pass VREF into the OTA, so that VREF's
+own supply ripple does not reach VREG below the loop's crossover.
+The pair's length comes from sizing/sizes.tcl: a longer pair lowers
+the OTA offset's change with VDD, which sets the rail's DC line.} -740 520 0 0 0.2 0.2 {}
 C {iopin.sym} -880 -420 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -880 -390 0 1 {name=p2 lab=VSS}
 C {ipin.sym} -880 -360 0 0 {name=p3 lab=EN}
@@ -62,8 +67,8 @@ C {lab_pin.sym} -220 -240 0 1 {name=l13 lab=fold}
 C {lab_pin.sym} -220 -220 0 1 {name=l14 lab=gate}
 C {lab_pin.sym} -220 -200 0 1 {name=l15 lab=VDD}
 C {lab_pin.sym} -220 -180 0 1 {name=l16 lab=VDD}
-C {apuring/matched_pair.tcl(nfet_01v8,1,abab)} -300 -60 0 0 {name=xpair w=2 l=1}
-C {lab_pin.sym} -380 -60 0 0 {name=l21 lab=VREF}
+C {apuring/matched_pair.tcl(nfet_01v8,1,abab)} -300 -60 0 0 {name=xpair w=2 l=tcleval($sizes(regulator_pair_length))}
+C {lab_pin.sym} -380 -60 0 0 {name=l21 lab=vfilt}
 C {lab_pin.sym} -380 -40 0 0 {name=l22 lab=VREG}
 C {lab_pin.sym} -220 -60 0 1 {name=l23 lab=fold}
 C {lab_pin.sym} -220 -40 0 1 {name=l24 lab=gate}
@@ -191,3 +196,10 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} 800 100 0 0 {name=R2 L="tcleval($sizes(re
 C {lab_pin.sym} 800 70 0 1 {name=l88 lab=gate}
 C {lab_pin.sym} 800 130 0 1 {name=l89 lab=comp}
 C {lab_pin.sym} 780 100 0 0 {name=l90 lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -560 240 0 0 {name=R3 L="tcleval($sizes(regulator_filter_length))" model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -560 210 0 1 {name=l91 lab=VREF}
+C {lab_pin.sym} -560 270 0 1 {name=l92 lab=vfilt}
+C {lab_pin.sym} -580 240 0 0 {name=l93 lab=VSS}
+C {tcleval(apuring/moscap_array.tcl($sizes(regulator_filter_rows),$sizes(regulator_filter_columns)))} -620 400 0 0 {name=xfilt w=6 l=2.5}
+C {lab_pin.sym} -540 400 0 1 {name=l94 lab=vfilt}
+C {lab_pin.sym} -540 420 0 1 {name=l95 lab=VSS}
