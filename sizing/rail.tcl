@@ -626,6 +626,24 @@ proc sizing::rail::candidate_points {} {
     return [concat $points [psrr_points card $corners {1.62 1.98} tied]]
 }
 
+# The first candidate, in the order given, whose entry passes, as
+# {candidate 1}; when none passes, the last, which is the one the order
+# puts nearest the targets, as {candidate 0}
+proc sizing::rail::first_passing {candidates entries} {
+    if {[llength $candidates] == 0} {
+        error "no candidates"
+    }
+    foreach candidate $candidates {
+        if {![dict exists $entries $candidate pass]} {
+            error "candidate $candidate has no verdict"
+        }
+        if {[dict get $entries $candidate pass]} {
+            return [list $candidate 1]
+        }
+    }
+    return [list [lindex $candidates end] 0]
+}
+
 # COUT first, as the fewest rows that keep the targets with the filter
 # at its lowest candidate corner, where VREF's ripple is least; then the
 # highest filter corner that keeps them with that COUT. The DC state
@@ -660,17 +678,7 @@ proc sizing::rail::choose {sizes} {
         set rows [line_rows pair_$length $pair_corners $logs]
         dict set pairs $length [dict merge [line_summary $rows] [dict create rows $rows]]
     }
-    set chosen_length ""
-    foreach length $pair_lengths {
-        if {[dict get $pairs $length pass]} {
-            set chosen_length $length
-            break
-        }
-    }
-    set pair_met [expr {$chosen_length ne ""}]
-    if {!$pair_met} {
-        set chosen_length [lindex $pair_lengths end]
-    }
+    lassign [first_passing $pair_lengths $pairs] chosen_length pair_met
     set sizes [dict replace $sizes regulator_pair_length $chosen_length]
 
     set points [candidate_points]
@@ -685,17 +693,7 @@ proc sizing::rail::choose {sizes} {
         set figures [psrr_runs cout_$rows [netlists cout_$rows $candidate] $points $seeds]
         dict set cout $rows [psrr_summary $figures]
     }
-    set chosen_rows ""
-    foreach rows $cout_rows {
-        if {[dict get $cout $rows pass]} {
-            set chosen_rows $rows
-            break
-        }
-    }
-    set cout_met [expr {$chosen_rows ne ""}]
-    if {!$cout_met} {
-        set chosen_rows [lindex $cout_rows end]
-    }
+    lassign [first_passing $cout_rows $cout] chosen_rows cout_met
     set sizes [dict merge $sizes [dict create regulator_cout_rows $chosen_rows \
         regulator_cout_columns $cout_columns]]
 
@@ -707,17 +705,7 @@ proc sizing::rail::choose {sizes} {
         set figures [psrr_runs $label [netlists $label $candidate] $points $seeds]
         dict set filters $corner [dict merge $filter [psrr_summary $figures]]
     }
-    set chosen ""
-    foreach corner $filter_corners {
-        if {[dict get $filters $corner pass]} {
-            set chosen $corner
-            break
-        }
-    }
-    set filter_met [expr {$chosen ne ""}]
-    if {!$filter_met} {
-        set chosen [lindex $filter_corners end]
-    }
+    lassign [first_passing $filter_corners $filters] chosen filter_met
     set sizes [dict merge $sizes [filter_sizes [dict get $filters $chosen]]]
     return [dict create sizes $sizes pairs $pairs pair_length $chosen_length pair_met $pair_met \
         cout $cout cout_rows $chosen_rows cout_met $cout_met \

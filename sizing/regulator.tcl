@@ -370,41 +370,89 @@ proc sizing::regulator::check_fingers {path} {
     }
 }
 
-# The regulator with the feedback input's gate, GB of the input pair, on
-# a port SENSE of its own, where the loop is broken
-proc sizing::regulator::loop_netlist {path} {
+# The regulator subcircuit rewritten line by line: a command gets each
+# instance line (kind instance) and the .subckt line (kind header) with
+# the netlist's cells, and returns the line and a label of what it
+# changed, or an empty label. Returns the text and a dict of how many
+# lines each label changed.
+proc sizing::regulator::rewrite {path command} {
     set text [string map {"\n+" " "} [sizing::read_text $path]]
     set cells [cells $text]
     set lines {}
-    set found 0
+    set counts {}
     set inside ""
     foreach line [split $text \n] {
+        set kind ""
         if {[regexp {^\.subckt (\S+)} $line -> inside]} {
-            if {$inside eq "regulator"} {
-                set line "$line SENSE"
-            }
+            set kind [expr {$inside eq "regulator" ? "header" : ""}]
         } elseif {[regexp {^\.ends} $line]} {
             set inside ""
-        } elseif {$inside eq "regulator" && [regexp {^x} $line]} {
-            set device [instance [netlist::words $line]]
-            set model [dict get $device model]
-            if {[string match matched_pair_tcl_* $model] && [dict exists $cells $model]} {
-                set index [lsearch -exact [dict get $cells $model ports] GB]
-                if {$index >= 0 && [lindex [dict get $device nets] $index] eq "VREG"} {
-                    regexp "^((?:\\S+\\s+){[expr {$index + 1}]})VREG(\\s.*)\$" $line -> before after
-                    set line "${before}SENSE$after"
-                    incr found
-                }
+        } elseif {$inside eq "regulator" && [regexp {^[xX]} $line]} {
+            set kind instance
+        }
+        if {$kind ne ""} {
+            lassign [{*}$command $kind $cells $line] line label
+            if {$label ne ""} {
+                dict incr counts $label
             }
         }
         lappend lines $line
     }
-    if {$found != 1} {
-        error "no feedback input, a matched pair's GB on VREG, in $path"
+    return [list [join $lines \n] $counts]
+}
+
+# A line with its net at a position (0 the first net), which is old,
+# replaced by new
+proc sizing::regulator::replace_net {line index old new} {
+    if {![regexp "^((?:\\S+\\s+){[expr {$index + 1}]})${old}(\\s.*)\$" $line -> before after]} {
+        error "net $index of \"$line\" is not $old"
     }
-    set loop_path [file join [file dirname $path] regulator_loop.spice]
-    sizing::write_text $loop_path [join $lines \n]
-    return $loop_path
+    return "$before$new$after"
+}
+
+# Net position of a matched pair's port when that port is on a net, or -1
+proc sizing::regulator::pair_port {cells device port net} {
+    set model [dict get $device model]
+    if {![string match matched_pair_tcl_* $model] || ![dict exists $cells $model]} {
+        return -1
+    }
+    set index [lsearch -exact [dict get $cells $model ports] $port]
+    if {$index >= 0 && [lindex [dict get $device nets] $index] eq $net} {
+        return $index
+    }
+    return -1
+}
+
+# The rewritten text written beside the netlist, when each label
+# changed exactly one line
+proc sizing::regulator::write_rewritten {path name result wanted} {
+    lassign $result text counts
+    dict for {label message} $wanted {
+        if {![dict exists $counts $label] || [dict get $counts $label] != 1} {
+            error "$message in $path"
+        }
+    }
+    set out [file join [file dirname $path] $name]
+    sizing::write_text $out $text
+    return $out
+}
+
+# The regulator with the feedback input's gate, GB of the input pair, on
+# a port SENSE of its own, where the loop is broken
+proc sizing::regulator::loop_netlist {path} {
+    return [write_rewritten $path regulator_loop.spice [rewrite $path sizing::regulator::to_sense] \
+        {sense "no feedback input, a matched pair's GB on VREG,"}]
+}
+
+proc sizing::regulator::to_sense {kind cells line} {
+    if {$kind eq "header"} {
+        return [list "$line SENSE" ""]
+    }
+    set index [pair_port $cells [instance [netlist::words $line]] GB VREG]
+    if {$index < 0} {
+        return [list $line ""]
+    }
+    return [list [replace_net $line $index VREG SENSE] sense]
 }
 
 # The regulator with the OTA's VREF input, GA of the input pair, on VREF
@@ -413,47 +461,27 @@ proc sizing::regulator::loop_netlist {path} {
 # load VREF: the first phase of the start-up mode, with ideal wiring in
 # place of its switches
 proc sizing::regulator::direct_netlist {path} {
-    set text [string map {"\n+" " "} [sizing::read_text $path]]
-    set cells [cells $text]
-    set lines {}
-    set found 0
-    set moved 0
-    set inside ""
-    foreach line [split $text \n] {
-        if {[regexp {^\.subckt (\S+)} $line -> inside]} {
-        } elseif {[regexp {^\.ends} $line]} {
-            set inside ""
-        } elseif {$inside eq "regulator" && [regexp {^XR3\s} $line]} {
-            set device [instance [netlist::words $line]]
-            set index [lsearch -exact [lrange [dict get $device nets] 0 1] VREF]
-            if {$index >= 0} {
-                regexp "^((?:\\S+\\s+){[expr {$index + 1}]})VREF(\\s.*)\$" $line -> before after
-                set line "${before}VREG$after"
-                incr moved
-            }
-        } elseif {$inside eq "regulator" && [regexp {^x} $line]} {
-            set device [instance [netlist::words $line]]
-            set model [dict get $device model]
-            if {[string match matched_pair_tcl_* $model] && [dict exists $cells $model]} {
-                set index [lsearch -exact [dict get $cells $model ports] GA]
-                if {$index >= 0 && [lindex [dict get $device nets] $index] eq "vfilt"} {
-                    regexp "^((?:\\S+\\s+){[expr {$index + 1}]})vfilt(\\s.*)\$" $line -> before after
-                    set line "${before}VREF$after"
-                    incr found
-                }
-            }
+    return [write_rewritten $path regulator_direct.spice [rewrite $path sizing::regulator::to_vref] \
+        {input "no VREF input, a matched pair's GA on vfilt," filter "no filter resistor XR3 on VREF"}]
+}
+
+proc sizing::regulator::to_vref {kind cells line} {
+    if {$kind eq "header"} {
+        return [list $line ""]
+    }
+    set device [instance [netlist::words $line]]
+    if {[dict get $device name] eq "XR3"} {
+        set index [lsearch -exact [lrange [dict get $device nets] 0 1] VREF]
+        if {$index >= 0} {
+            return [list [replace_net $line $index VREF VREG] filter]
         }
-        lappend lines $line
+        return [list $line ""]
     }
-    if {$found != 1} {
-        error "no VREF input, a matched pair's GA on vfilt, in $path"
+    set index [pair_port $cells $device GA vfilt]
+    if {$index < 0} {
+        return [list $line ""]
     }
-    if {$moved != 1} {
-        error "no filter resistor XR3 on VREF in $path"
-    }
-    set direct_path [file join [file dirname $path] regulator_direct.spice]
-    sizing::write_text $direct_path [join $lines \n]
-    return $direct_path
+    return [list [replace_net $line $index vfilt VREF] input]
 }
 
 # ---------------------------------------------------------------------------

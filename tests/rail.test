@@ -346,6 +346,19 @@ test filter-sizes "the sizes keys of a filter" -body {
     sizing::rail::filter_sizes [dict create length 135.0 rows 2 columns 4]
 } -result {regulator_filter_length 135.0 regulator_filter_rows 2 regulator_filter_columns 4}
 
+test first-passing-orders "the first candidate that passes, in the order given" -body {
+    set entries {1 {pass 0} 2 {pass 1} 3 {pass 1}}
+    list [sizing::rail::first_passing {1 2 3} $entries] [sizing::rail::first_passing {3 2 1} $entries]
+} -result {{2 1} {3 1}}
+
+test first-passing-none "none passing gives the last, marked unmet" -body {
+    sizing::rail::first_passing {400e3 160e3 40e3} {400e3 {pass 0} 160e3 {pass 0} 40e3 {pass 0}}
+} -result {40e3 0}
+
+test first-passing-missing "a candidate without a verdict fails" -body {
+    sizing::rail::first_passing {1 2} {1 {pass 0}}
+} -returnCodes error -result {candidate 2 has no verdict}
+
 # ---------------------------------------------------------------------------
 # Points, seeds and decks
 # ---------------------------------------------------------------------------
