@@ -5,7 +5,7 @@ apuring design review results
 1 Review
 ========
 
-Before design work, concrete failing cases were worked through the sensing oscillator's architecture ("apuring architecture", sections 2 to 4), starting from the requirements and the architecture alone: headroom, range, stability and start-up at the worst corner, with real loads and parasitics. Ten findings (R1 to R10) remained after merging, and the architecture was then changed without easing any limit. A second round raised four more cases (S1 to S4), each checked here by the shortest simulation that would show it. A third round, on the plan changed after the second, raised five findings (T1 to T5), entered in section 4. A fourth round assembled the sized parts and raised seven (U1 to U7), entered in section 5.
+Before design work, concrete failing cases were worked through the sensing oscillator's architecture ("apuring architecture", sections 2 to 4), starting from the requirements and the architecture alone: headroom, range, stability and start-up at the worst corner, with real loads and parasitics. Ten findings (R1 to R10) remained after merging, and the architecture was then changed without easing any limit. A second round raised four more cases (S1 to S4), each checked here by the shortest simulation that would show it. A third round, on the architecture changed after the second, raised five findings (T1 to T5), entered in section 4. A fourth round assembled the sized parts and raised seven (U1 to U7), entered in section 5.
 
 The figures quoted for R1 to R10 come from the short ngspice runs of that first round, which are not part of the project and were not repeated here. Each finding below names the test or run that covers it. The sizing report is the output of ``make size``; the figures quoted from it here come from its run of 2026-12-24, and a rerun prints the same tables. Where that test does not exist yet, the row of signoff/pending that stands for it is named instead, and the finding stays open until the test lands.
 
@@ -27,7 +27,7 @@ The table lists each finding with its severity (breaks: a binding row or CI fail
      - A minimum cross-coupled shifter with buffer draws 7 to 8 uA at ff_m40 and 278 MHz, and a ring of about 5 ns draws 8 to 14 uA, so the block totals 16.8 to 20.4 uA against 15 uA.
      - breaks iq
      - A slow ring of about 20 ns at tt from few stages with long channels, an optional divide-by-two before the shifter, and every part budgeted as C·VDD·f from a simulated cell at ff_m40 and ff_125.
-     - The sizing report, tables "Ring candidates", "Chosen ring" and "Targets": five stages at L 4.0 um, 104.7 ns at tt on 1.15 V, draw 3.08 uA at ff_m40 on the reference's 1.215 V against the ring's 4 uA share, and the bias and reference draw 0.759 and 1.081 uA at ff_m40 and ff_125 against 1.7 uA. Table "Current at VDD 1.8 V, running" adds the OTA tail, the cascode-gate bias and the bleed: 7.452 uA at ff_m40 and 6.735 uA at ff_125, counting the plan's 2.5 uA for the divider, shifter and buffer. Open: plan:sizing:budget, plan:sense_osc:spec:iq.
+     - The sizing report, tables "Ring candidates", "Chosen ring" and "Targets": five stages at L 4.0 um, 104.7 ns at tt on 1.15 V, draw 3.08 uA at ff_m40 on the reference's 1.215 V against the ring's 4 uA share, and the bias and reference draw 0.759 and 1.081 uA at ff_m40 and ff_125 against 1.7 uA. Table "Current at VDD 1.8 V, running" adds the OTA tail, the cascode-gate bias and the bleed: 7.452 uA at ff_m40 and 6.735 uA at ff_125, counting the architecture's 2.5 uA for the divider, shifter and buffer. Open: plan:sizing:budget, plan:sense_osc:spec:iq.
    * - R2
      - With START low the follower has no load, its phase margin drops to 14 to 19 degrees, and after START the first 64 periods are 6.5 to 10.6 % long.
      - breaks tD
@@ -132,7 +132,7 @@ In the third review the changed architecture ("apuring architecture") and the re
      - The uncascoded bias current moves 0.329 to 0.351 uA over VDD 1.62 to 1.98 V, and VREF with it by 21.5 mV (period +3.40 % and -2.94 %).
      - breaks period_vdd
      - Cascoded bias and reference sources; VREF's own change over 1.62 to 1.98 V at most 3 mV at every corner, the regulator taking the rest of the budget.
-     - The sizing report, tables "VREF change over VDD 1.62 to 1.98 V" and "Targets": at most 0.367 mV (sf_m40) over tt, ss, ff, sf and fs at -40 and 125 °C. The ring's sensitivity at tt is -1.80 /V, so the 1 % row allows 5.5 mV of rail in all, not the plan's 6.4 mV. The sizing report, table "DC line": the loop and VREF together move VREG by at most 3.645 mV (fs_m40) against 6.4 mV; table "Line", which times the ring on the assembled rail, gives at most -0.813 % of period (sf_m40), where the ring's sensitivity is about -2.40 /V. Open for the block: plan:sense_osc:spec:period_vdd.
+     - The sizing report, tables "VREF change over VDD 1.62 to 1.98 V" and "Targets": at most 0.367 mV (sf_m40) over tt, ss, ff, sf and fs at -40 and 125 °C. The ring's sensitivity at tt is -1.80 /V, so the 1 % row allows 5.5 mV of rail in all, not the architecture's 6.4 mV. The sizing report, table "DC line": the loop and VREF together move VREG by at most 3.645 mV (fs_m40) against 6.4 mV; table "Line", which times the ring on the assembled rail, gives at most -0.813 % of period (sf_m40), where the ring's sensitivity is about -2.40 /V. Open for the block: plan:sense_osc:spec:period_vdd.
    * - T3
      - The reference's output resistance of about 1.72 MΩ with 1 pF on VREF reaches 1 % at 9.5 us at ss_m40.
      - risks settle
@@ -152,7 +152,7 @@ In the third review the changed architecture ("apuring architecture") and the re
 5 Findings of the fourth review
 ===============================
 
-In the fourth review the sized rail (the make size run before the VREF filter was added) was assembled from its part schematics outside the project, with kit devices, as the block will wire it: the reference, the regulator, the idle sink and the ring, EN high and START low. Its decks are not part of the project and were not repeated here, and the figures in the second column are that review's. The sizing report named in the last column is the make size run of 2026-12-24 that chose the input pair's length, COUT and the VREF filter (1983 s); a rerun prints the same tables.
+In the fourth review the sized rail (the make size run before the VREF filter was added) was assembled from its part schematics outside the project, with kit devices, as the block will wire it: the reference, the regulator, the idle sink and the ring, EN high and START low. Its decks are not part of the project and were not repeated here, and the figures in the second column are that review's. The sizing report named in the last column is the make size run of 2026-12-24 that chose the input pair's length, COUT and the VREF filter; a rerun prints the same tables.
 
 .. list-table::
    :header-rows: 1
@@ -197,15 +197,15 @@ In the fourth review the sized rail (the make size run before the VREF filter wa
      - A 20 kHz corner with 2.4 MOhm needs 3.33 pF (617 um2), which left nothing of the capacitor line of the area table for the compensation capacitor.
      - degrades area
      - The filter's resistor and capacitor are sized lines of their own, with the corner chosen as the highest that keeps the PSRR target.
-     - The sizing report, table "Area": the compensation and filter capacitors take 463.0 um2 against the plan's 700 um2, and R1 to R3 take 293.6 um2 against 500 um2. Open for the block: plan:sense_osc:spec:area.
+     - The sizing report, table "Area": the compensation and filter capacitors take 463.0 um2 against the area budget's 700 um2 (apuring architecture, section 2.5), and R1 to R3 take 293.6 um2 against 500 um2. Open for the block: plan:sense_osc:spec:area.
 
 6 Choices the sizing made
 =========================
 
 The NAND stage was compared with input A next to VSS (as first drawn) and next to Y. At tt on 1.15 V the five-stage ring at the chosen sizes runs 117.25 ns with A next to VSS and 104.71 ns with A next to Y (sizing report, table "NAND input order"), so the ring schematic uses the A-next-to-Y stage; the sign-off rows nand_threshold_y, ring_period_y and ring_current_y judge that stage.
 
-The reference's resistors were first all res_xhigh_po, 1204 um² in all. ngspice 45 applies no temperature coefficient to that card's behavioural body resistor, so the sizing also ran the reference on ideal resistors with the card's coefficient. The second review quoted the card's coefficient as -2.47e-3 /K. The card gives -1.47e-3 less 5e-7 times the sheet resistance, which is -2.47e-3 at the nominal 2000 ohm per square, and the card check uses that value. With it the core current rose faster than PTAT, the slope fell to -1.02 to -1.05 mV/K and the ring's residual rose to +2.296 °C in the make size run of 2026-12-24 on that design, beyond the specification's 1.5 °C. R3, R4 and R5 are therefore res_high_po, whose coefficient (+0.514e-3 /K) ngspice applies, and the kit's models and the card now agree within 0.15 °C. Their 6197 um of strip take 7286 um² with R1 and R2, against the plan's 3000 um² (plan:sizing:resistor_area).
+The reference's resistors were first all res_xhigh_po, 1204 um² in all. ngspice 45 applies no temperature coefficient to that card's behavioural body resistor, so the sizing also ran the reference on ideal resistors with the card's coefficient. The second review quoted the card's coefficient as -2.47e-3 /K. The card gives -1.47e-3 less 5e-7 times the sheet resistance, which is -2.47e-3 at the nominal 2000 ohm per square, and the card check uses that value. With it the core current rose faster than PTAT, the slope fell to -1.02 to -1.05 mV/K and the ring's residual rose to +2.296 °C in the make size run of 2026-12-24 on that design, beyond the specification's 1.5 °C. R3, R4 and R5 are therefore res_high_po, whose coefficient (+0.514e-3 /K) ngspice applies, and the kit's models and the card now agree within 0.15 °C. Their 6197 um of strip take 7286 um² with R1 and R2, against the architecture's 3000 um² (plan:sizing:resistor_area).
 
-The rail's bow, not its slope, set the residual of the first reference, whose VGS device M20 was nfet_01v8_lvt (W 16 um, L 1 um). That reference bowed 2.13 to 2.98 mV below its chord and the ring's residual was +1.046 to +1.358 °C in the make size run of 2026-12-24 before the change. A DC temperature sweep of the reference netlist at tt, run outside make size (its deck is not committed), split the bow at tt into about 1.8 mV from M20's VGS and 0.8 mV from the core current's own bow. In the same sweeps, a wider lvt M20 (64 um) or a longer one lowered the VGS bow but needed more PTAT drop and so kept 2.7 to 3.3 mV in all. Larger core devices (W 16 um, L 2 um) flattened the bow over process but left tt at -40 °C in the zero-current state. An nfet_01v8 of the same size gave the least bow (1.1 to 1.7 mV), a tighter slope spread and a lower highest VREF, so M20 is now nfet_01v8, and the ring's residual came within the sizing's target. The plan's lvt device for the VGS is thereby replaced.
+The rail's bow, not its slope, set the residual of the first reference, whose VGS device M20 was nfet_01v8_lvt (W 16 um, L 1 um). That reference bowed 2.13 to 2.98 mV below its chord and the ring's residual was +1.046 to +1.358 °C in the make size run of 2026-12-24 before the change. A DC temperature sweep of the reference netlist at tt, run outside make size (its deck is not committed), split the bow at tt into about 1.8 mV from M20's VGS and 0.8 mV from the core current's own bow. In the same sweeps, a wider lvt M20 (64 um) or a longer one lowered the VGS bow but needed more PTAT drop and so kept 2.7 to 3.3 mV in all. Larger core devices (W 16 um, L 2 um) flattened the bow over process but left tt at -40 °C in the zero-current state. An nfet_01v8 of the same size gave the least bow (1.1 to 1.7 mV), a tighter slope spread and a lower highest VREF, so M20 is now nfet_01v8, and the ring's residual came within the sizing's target. The architecture's lvt device for the VGS is thereby replaced.
 
 The reference's choice of R4 and R5 is a damped Newton search. A step that lands in the core's zero-current state (VREF outside 0.8 to 1.5 V) is halved back toward the last good pair, which the standard-threshold M20 needed on the way from the lvt design's lengths. The change to res_high_po was started from lengths found by the same search outside make size, because a damped step covers only 30 % of a length.

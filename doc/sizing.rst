@@ -65,7 +65,7 @@ ss       +0.548          -0.92 mV  +0.692           -1.11 mV
 ff       +0.527          -1.50 mV  +0.683           -1.70 mV
 =======  ==============  ========  ===============  =========
 
-The sizing's target is 0.75 °C, half the specification's 1.5 °C, and it is met both ways. VREF at ff_125 misses its bound by 24 mV, and the resistors take more than the plan's area for them. Both stand as open items of the sizing.
+The sizing's target is 0.75 °C, half the specification's 1.5 °C, and it is met both ways. VREF at ff_125 misses its bound by 24 mV, and the resistors take more than the area budget (apuring architecture, section 2.5) for them. Both stand as open items of the sizing.
 
 4 Regulator
 ===========
@@ -153,7 +153,7 @@ ss_m40   8.115 us         5 us
 fs_m40   6.696 us         5 us
 =======  ===============  =========
 
-Both miss: the filter's capacitor sits behind R3 on VREF's high-impedance node while the reference starts (T3), and the OTA follows the filter node with its 1 us time constant. The start-up mode of the plan (section 2.2, two phases and a timer) is not built yet (plan:sizing:startup_mode).
+Both miss: the filter's capacitor sits behind R3 on VREF's high-impedance node while the reference starts (T3), and the OTA follows the filter node with its 1 us time constant. The start-up mode of the apuring architecture (section 2.2, two phases and a timer) is not built yet (plan:sizing:startup_mode).
 
 The line runs the rail with EN tied to VDD and START rising to VDD's level from the idle state, as 1.8 V logic drives it, and times the ring's own period after 4 us, at 1.62, 1.8 and 1.98 V. A run whose halves differ in mean period by more than 0.05 % is refused as unsettled. The change against the 1.8 V period is given in the table below.
 
@@ -197,7 +197,7 @@ The target is 0.1 %. The DC sink's idle current differs from the running ring's 
 7 Current
 =========
 
-The block's current while running is given in the table below. The divider, shifter and buffer are not designed, so the plan's budget stands in for them.
+The block's current while running is given in the table below. The divider, shifter and buffer are not designed, so the architecture's budget stands in for them.
 
 ===========================  ======  ======
 Part                         ff_m40  ff_125

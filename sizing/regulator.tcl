@@ -47,8 +47,9 @@ namespace eval sizing::regulator {
     # nfet_01v8 W 6 L 2.5 moscap unit at 1.15 V, and its density per cell
     variable moscap [dict create unit_ff 125.0 density_ff_um2 5.4]
 
-    # The plan's area lines (section 2.5) for the compensation and filter
-    # capacitors, and for R1, R2 and the filter's R3, in um2
+    # The area budget's lines (apuring architecture, section 2.5) for the
+    # compensation and filter capacitors, and for R1, R2 and the filter's
+    # R3, in um2
     variable area_budgets [dict create capacitors 700.0 resistors 500.0]
 
     # Capacitor arrays: sizes key prefix, instance and the net on TOP
@@ -1153,7 +1154,7 @@ proc sizing::regulator::misses {report} {
     }
     dict for {line entry} [dict get $report area_lines] {
         if {![dict get $entry pass]} {
-            lappend misses [format "area of the %s: %.1f um2 against the plan's %.0f um2" $line \
+            lappend misses [format "area of the %s: %.1f um2 against the area budget's %.0f um2" $line \
                 [dict get $entry value] [dict get $entry budget]]
         }
     }
@@ -1161,7 +1162,7 @@ proc sizing::regulator::misses {report} {
 }
 
 # The compensation and filter capacitors, and R1 to R3, against the
-# plan's area lines
+# area budget's lines
 proc sizing::regulator::area_lines {area} {
     variable area_budgets
     set capacitors [expr {[dict get $area comp_um2] + [dict get $area filter_um2]}]
@@ -1321,7 +1322,7 @@ directly as in the start-up mode's first phase (no filter): VREG within\
     append text [sizing::table "Area (moscap unit $unit fF, $density fF/um2 of cell)" {part value "um2"} \
         {%s %s %.1f} $rows]
     dict for {line entry} [dict get $report area_lines] {
-        append text [format "  %s %.1f um2, at most the plan's %.0f um2: %s\n" $line \
+        append text [format "  %s %.1f um2, at most the area budget's %.0f um2: %s\n" $line \
             [dict get $entry value] [dict get $entry budget] [verdict [dict get $entry pass]]]
     }
 

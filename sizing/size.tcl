@@ -361,7 +361,7 @@ set parts [list \
     [list "cascode gate bias" "regulator operating point" \
         [dict get $regulator_current ff_m40 bias] [dict get $regulator_current ff_125 bias]] \
     [list bleed "idle load, match run" [dict get $bleed ff_m40] [dict get $bleed ff_125]] \
-    [list "divider, shifter and buffer" "plan's budget, not designed" \
+    [list "divider, shifter and buffer" "architecture's budget, not designed" \
         [dict get $targets shifter_ua] [dict get $targets shifter_ua]]]
 set rows {}
 set totals {0.0 0.0}
