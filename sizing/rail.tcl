@@ -366,15 +366,11 @@ proc sizing::rail::bench {supply enable start {level 1.8}} {
     return $text
 }
 
-proc sizing::rail::enable {mode vdd} {
-    return [list $mode $vdd]
-}
-
 # Seed: the supply ramped by optran, every node printed
 proc sizing::rail::seed_deck {paths process temperature vdd mode start variant} {
     set deck [header "assembled rail seed, $process $temperature C, VDD $vdd V, EN $mode" \
         $paths $process $temperature $variant]
-    append deck [bench "dc $vdd" [enable $mode $vdd] $start]
+    append deck [bench "dc $vdd" [list $mode $vdd] $start]
     append deck [sizing::regulator::prologue 1]
     append deck "op\nprint all\n.endc\n.end\n"
     return $deck
@@ -410,7 +406,7 @@ proc sizing::rail::ac_deck {paths process temperature vdd mode seed variant} {
     lassign $sweep from to points
     set deck [header "assembled rail .ac, $process $temperature C, VDD $vdd V, EN $mode" \
         $paths $process $temperature $variant]
-    append deck [bench "dc $vdd ac 1" [enable $mode $vdd] low] $seed
+    append deck [bench "dc $vdd ac 1" [list $mode $vdd] low] $seed
     append deck [sizing::regulator::prologue]
     append deck [op_lines]
     append deck "ac dec $points $from $to\nlet psrr_db = -db(v(vreg))\nwrdata psrr.txt psrr_db\n"
@@ -426,7 +422,7 @@ proc sizing::rail::ripple_deck {paths process temperature vdd seed} {
     set period [expr {1.0 / $frequency}]
     set deck [header "assembled rail, $amplitude V ripple at $frequency Hz on VDD,\
 $process $temperature C" $paths $process $temperature kit]
-    append deck [bench "dc $vdd sin($vdd $amplitude $frequency)" [enable tied $vdd] low] $seed
+    append deck [bench "dc $vdd sin($vdd $amplitude $frequency)" [list tied $vdd] low] $seed
     append deck [sizing::regulator::prologue]
     append deck [op_lines]
     set step [expr {$period / 1000.0}]
@@ -440,7 +436,7 @@ proc sizing::rail::startup_deck {paths process temperature vdd seed} {
     variable startup_stop_us
     set deck [header "assembled rail start-up, $process $temperature C, VDD $vdd V" \
         $paths $process $temperature kit]
-    append deck [bench "dc $vdd" [enable pulse $vdd] low] $seed
+    append deck [bench "dc $vdd" [list pulse $vdd] low] $seed
     append deck [sizing::regulator::prologue]
     append deck [format "tran 5n %gu 0 20n\n" $startup_stop_us]
     append deck "wrdata vreg.txt v(vreg)\n.endc\n.end\n"
@@ -455,7 +451,7 @@ proc sizing::rail::line_deck {paths process temperature vdd seed} {
     set deck [header "assembled rail running, $process $temperature C, VDD $vdd V" \
         $paths $process $temperature kit]
     append deck ".options method=gear reltol=1e-4\n"
-    append deck [bench "dc $vdd" [enable tied $vdd] rise $vdd] $seed
+    append deck [bench "dc $vdd" [list tied $vdd] rise $vdd] $seed
     append deck [sizing::regulator::prologue]
     append deck [op_lines]
     append deck [format "tran 0.5n %gu 0 0.5n\n" $line_stop_us]
