@@ -561,4 +561,4 @@ The wrappers in xschem/signoff place one twin or stage for each sign-off instanc
 9.4 Twins in the sensing oscillator
 -----------------------------------
 
-The sensing oscillator's schematics place the twins where the layout will draw the library's cells. xschem/sense_osc/ring.sch places the ring twin at the stage count and NAND order of sizing/sizes.tcl. xschem/sense_osc/regulator.sch places the OTA's input pair as ``matched_pair.tcl(nfet_01v8,1,abab)`` with w 2 and l 1 (two fingers a side, interdigitated), its load as ``mirror.tcl(pfet_01v8_lvt,1,2)`` with w 2 and l 4 (four fingers a side), the compensation capacitor as ``moscap_array.tcl(3,4)``, COUT as ``moscap_array.tcl`` and the VREF filter's capacitor as a third ``moscap_array.tcl``, the arrays at w 6 and l 2.5; the row and column counts come from sizing/sizes.tcl. The ring schematic's START buffer is two inv_stage twins (W 0.42 and 0.84 um, L 1 um) on VREG. The regulator's sizing reads the pair and load devices on one finger each and counts every finger and gate, dummies included, in the area. Section 4 of the sensing oscillator sizing datasheet gives the figures of the make size run with the twins placed and how they moved. The reference schematic keeps bare kit transistors where its mirrors differ from what apuring::mirror draws (a degenerated output, cascoded inputs, fingers under 1.08 um); that stands open as plan:sense_osc:reference_twins.
+The sensing oscillator's schematics place the twins where the layout will draw the library's cells. xschem/sense_osc/ring.sch places the ring twin at the stage count and NAND order of sizing/sizes.tcl. xschem/sense_osc/regulator.sch places the OTA's input pair as ``matched_pair.tcl(nfet_01v8,1,abab)`` with w 2 and l 1 (two fingers a side, interdigitated), its load as ``mirror.tcl(pfet_01v8_lvt,1,2)`` with w 2 and l 4 (four fingers a side), the compensation capacitor as ``moscap_array.tcl(3,4)``, COUT as ``moscap_array.tcl`` and the VREF filter's capacitor as a third ``moscap_array.tcl``, the arrays at w 6 and l 2.5; the row and column counts come from sizing/sizes.tcl. The start-up timer's two capacitors (``moscap_array.tcl(2,5)`` and ``moscap_array.tcl(2,3)``) and the boost's fade capacitor (``moscap_array.tcl(1,1)``) are arrays of the same cell. The ring schematic's START buffer is two inv_stage twins (W 0.42 and 0.84 um, L 1 um) on VREG. The regulator's sizing reads the pair and load devices on one finger each and counts every finger and gate, dummies included, in the area. Section 4 of the sensing oscillator sizing datasheet gives the figures of the make size run with the twins placed and how they moved. The reference schematic keeps bare kit transistors where its mirrors differ from what apuring::mirror draws (a degenerated output, cascoded inputs, fingers under 1.08 um); that stands open as plan:sense_osc:reference_twins.

@@ -5,7 +5,7 @@ apuring design review results
 1 Review
 ========
 
-Before design work, concrete failing cases were worked through the sensing oscillator's architecture ("apuring architecture", sections 2 to 4), starting from the requirements and the architecture alone: headroom, range, stability and start-up at the worst corner, with real loads and parasitics. Ten findings (R1 to R10) remained after merging, and the architecture was then changed without easing any limit. A second round raised four more cases (S1 to S4), each checked here by the shortest simulation that would show it. A third round, on the architecture changed after the second, raised five findings (T1 to T5), entered in section 4. A fourth round assembled the sized parts and raised seven (U1 to U7), entered in section 5.
+Before design work, concrete failing cases were worked through the sensing oscillator's architecture ("apuring architecture", sections 2 to 4), starting from the requirements and the architecture alone: headroom, range, stability and start-up at the worst corner, with real loads and parasitics. Ten findings (R1 to R10) remained after merging, and the architecture was then changed without easing any limit. A second round raised four more cases (S1 to S4), each checked here by the shortest simulation that would show it. A third round, on the architecture changed after the second, raised five findings (T1 to T5), entered in section 4. A fourth round assembled the sized parts and raised seven (U1 to U7), entered in section 5. A fifth round, on the plan changed for the rail's start-up mode, raised eleven (V1 to V11), entered in section 6.
 
 The figures quoted for R1 to R10 come from the short ngspice runs of that first round, which are not part of the project and were not repeated here. Each finding below names the test or run that covers it. The sizing report is the output of ``make size``; the figures quoted from it here come from its run of 2026-12-24, and a rerun prints the same tables. Where that test does not exist yet, the row of signoff/pending that stands for it is named instead, and the finding stays open until the test lands.
 
@@ -27,12 +27,12 @@ The table lists each finding with its severity (breaks: a binding row or CI fail
      - A minimum cross-coupled shifter with buffer draws 7 to 8 uA at ff_m40 and 278 MHz, and a ring of about 5 ns draws 8 to 14 uA, so the block totals 16.8 to 20.4 uA against 15 uA.
      - breaks iq
      - A slow ring of about 20 ns at tt from few stages with long channels, an optional divide-by-two before the shifter, and every part budgeted as C·VDD·f from a simulated cell at ff_m40 and ff_125.
-     - The sizing report, tables "Ring candidates", "Chosen ring" and "Targets": five stages at L 4.0 um, 104.7 ns at tt on 1.15 V, draw 3.08 uA at ff_m40 on the reference's 1.215 V against the ring's 4 uA share, and the bias and reference draw 0.759 and 1.081 uA at ff_m40 and ff_125 against 1.7 uA. Table "Current at VDD 1.8 V, running" adds the OTA tail, the cascode-gate bias and the bleed: 7.452 uA at ff_m40 and 6.735 uA at ff_125, counting the architecture's 2.5 uA for the divider, shifter and buffer. Open: plan:sizing:budget, plan:sense_osc:spec:iq.
+     - The sizing report, tables "Ring candidates", "Chosen ring" and "Targets": five stages at L 4.0 um, 104.7 ns at tt on 1.15 V, draw 3.08 uA at ff_m40 on the reference's 1.215 V against the ring's 4 uA share, and the bias and reference draw 0.759 and 1.081 uA at ff_m40 and ff_125 against 1.7 uA. Table "Current at VDD 1.8 V, running" adds the OTA tail, the cascode-gate bias and the bleed: 7.212 uA at ff_m40 and 6.387 uA at ff_125, counting the architecture's 2.5 uA for the divider, shifter and buffer. Open: plan:sizing:budget, plan:sense_osc:spec:iq.
    * - R2
      - With START low the follower has no load, its phase margin drops to 14 to 19 degrees, and after START the first 64 periods are 6.5 to 10.6 % long.
      - breaks tD
      - An idle load on VREG while START is low and a standing bleed. Timed benches start from the idle operating point. Own rows retrigger (0.1 %) and phase_margin (45 degrees).
-     - The sizing report, table "Loop broken at the OTA's VREG input": the least phase margin is 58.4 degrees (ff_125, 0.3 uA load) over tt, ss and ff at -40 and 125 °C, with the bleed alone and with twice the ring's current. The idle load is a DC sink with a standing bleed (table "Idle load against the running ring", 0.255 to 0.398 uA of bleed), chosen because it meets the retrigger target (T4). Open: plan:sense_osc:spec:retrigger, plan:sense_osc:spec:phase_margin.
+     - The sizing report, table "Loop broken at the OTA's VREG input": the least phase margin is 55.1 degrees (ff_125, 0.3 uA load) over tt, ss and ff at -40 and 125 °C, with the bleed alone and with twice the ring's current. The idle load is a DC sink with a standing bleed (table "Idle load against the running ring", 0.255 to 0.398 uA of bleed), chosen because it meets the retrigger target (T4). Open: plan:sense_osc:spec:retrigger, plan:sense_osc:spec:phase_margin.
    * - R3
      - The native follower conducts 0.14 to 0.48 mA with gate and source at VSS, so pulling VREG low in power-down shorts the supply.
      - breaks disabled mode
@@ -57,7 +57,7 @@ The table lists each finding with its severity (breaks: a binding row or CI fail
      - At ss_m40 a 0.66 uA tail slews a 2 pF gate by 1.5 V in 4.5 us, leaving 0.7 us of the 5 us for bias and reference.
      - risks settle
      - A tail of at least 2 uA at -40 °C, or a start-up switch that precharges the gate, with start-up measured from EN.
-     - The sizing report, table "OTA tail at -40 C": the tail is 0.870 uA at ss_m40 and VDD 1.62 V, under the 2 uA of the fix, and no switch precharges the gate. A transient of reference and regulator from EN at ss_m40, VDD 1.62 V, START low and a 0.3 uA load, with the OTA on VREF directly as the start-up mode's first phase will have it, reaches 1 % of VREG at 3.733 us; with the VREF filter in the path the assembled rail takes 8.115 us (U3). A larger tail mirrored from NBIAS stopped the reference from starting (plan:sizing:nbias_load). Open: plan:sizing:tail_r7, plan:sense_osc:spec:settle.
+     - The start-up mode's first phase precharges the follower gate to an lvt threshold below VREF (M48 to M50 in the regulator schematic), so the tail (0.575 uA at ss_m40 and VDD 1.62 V, 16 fingers, table "OTA tail at -40 C") no longer slews it from VSS. The sizing report, table "OTA tail at -40 C": the regulator with the start-up mode, from EN at ss_m40, VDD 1.62 V, START low and a 0.3 uA load, reaches 1 % of VREG at 1.925 us; table "Start-up from EN rising out of the disabled state": the assembled rail at every corner at VDD 1.62 and 1.98 V takes at most 2.936 us (doc/sizing.rst, section 6). A larger tail mirrored from NBIAS stopped the reference from starting (plan:sizing:nbias_load). Open for the block: plan:sense_osc:spec:settle.
    * - R8
      - pfet_01v8_lvt has no model below L 0.35 um, so the L 0.15 um fault stops ngspice and cannot fail the residual row.
      - breaks CI as planned
@@ -102,7 +102,7 @@ Each case was run as the shortest simulation that shows it, with ngspice 45 and 
      - The undivided lvt stack on an ideal 0.5 uA is 1.593 V at ss_m40, 1.348 V at tt and 1.046 V at ff_125 (case3/stack_*.sp). A nine-stage lvt ring on a fixed rail at ff_125 has its zero temperature coefficient at 0.735 V (case3/ring_ff_fine.sp). VREG of at most 1.30 V at ss_m40 needs a ratio of at most 0.816, and 0.2 V above that point at ff_125 needs at least 0.894, so no ratio serves both. A pfet mirror feeding the stack at ss_m40 and VDD 1.62 V has 0.098 V across it and loses 31 % of its current, and the stack moves 69 mV over the supply range (case3/headroom_ss.sp).
      - holds
      - The reference's spread from ss_m40 to ff_125 stays within 1.30 V over (the ring's zero-coefficient supply at ff_125 plus 0.2 V), 1.39 for this ring, and its source stays saturated at ss_m40 and VDD 1.62 V. A diode with a res_xhigh_po drop met both limits in ngspice (case3/alt_*.sp), but res_xhigh_po showed no temperature coefficient there (case3/res_tc.sp) although its model card gives -2.47e-3 /K. With the card's coefficient on an ideal resistor the drop reaches 1.312 V at ss_m40, so a reference using res_xhigh_po is also checked with that coefficient, or uses res_high_po, whose coefficient ngspice applies.
-     - The reference is no longer a divided stack (T1). The sizing report, table "Targets": the highest VREF is 1.2858 V at fs_m40 (met), VREF at ff_125 is 0.9983 V against the ring's zero-coefficient rail of 0.822 V plus 0.2 V (missed by 24 mV), and the least VDS margin at VDD 1.62 V is 0.0541 V at fs_m40 and 0.0781 V at ff_125 (M10 at both). R3, R4 and R5, which set the core current and the PTAT drop, are res_high_po, whose coefficient ngspice applies. R1 and R2 stay res_xhigh_po and only set cascode gates, and the card check runs them as ideal resistors with tc1 = -2.47e-3 /K (the card's -1.47e-3 less 5e-7 times the 2000 ohm sheet) and tc2 = 2.7e-6, which moves the slopes by at most 0.02 mV/K. Open: plan:sizing:vref_window, plan:sizing:resistor_area, plan:sense_osc:reference.
+     - The reference is no longer a divided stack (T1). The sizing report, table "Targets": the highest VREF is 1.2858 V at fs_m40 (met), VREF at ff_125 is 0.9982 V against the ring's zero-coefficient rail of 0.822 V plus 0.2 V (missed by 24 mV), and the least VDS margin at VDD 1.62 V is 0.0541 V at fs_m40 and 0.0781 V at ff_125 (M10 at both). R3, R4 and R5, which set the core current and the PTAT drop, are res_high_po, whose coefficient ngspice applies. R1 and R2 stay res_xhigh_po and only set cascode gates, and the card check runs them as ideal resistors with tc1 = -2.47e-3 /K (the card's -1.47e-3 less 5e-7 times the 2000 ohm sheet) and tc2 = 2.7e-6, which moves the slopes by at most 0.02 mV/K. Open: plan:sizing:vref_window, plan:sizing:resistor_area, plan:sense_osc:reference.
    * - S4
      - The locked corners are all at VDD 1.8 V. With an ideal amplifier holding VREG at 1.15 V and an ideal cascode gate (case4/follower_ss.sp), the nvt cascode and follower both stay saturated at ss_m40 and 1.62 V (0.231 V and 0.239 V at a 1.45 V cascode gate), and the cascoded rejection falls from 41.7 dB to 37.8 dB. At ff_125 and 1.62 V (case4/follower_ff.sp) a follower without a cascode gives 19.5 dB, under the 20 dB limit, and the only cascode gate that serves both corners (1.30 V) leaves the ff_125 cascode 0.086 V.
      - partly holds
@@ -132,7 +132,7 @@ In the third review the changed architecture ("apuring architecture") and the re
      - The uncascoded bias current moves 0.329 to 0.351 uA over VDD 1.62 to 1.98 V, and VREF with it by 21.5 mV (period +3.40 % and -2.94 %).
      - breaks period_vdd
      - Cascoded bias and reference sources; VREF's own change over 1.62 to 1.98 V at most 3 mV at every corner, the regulator taking the rest of the budget.
-     - The sizing report, tables "VREF change over VDD 1.62 to 1.98 V" and "Targets": at most 0.367 mV (sf_m40) over tt, ss, ff, sf and fs at -40 and 125 °C. The ring's sensitivity at tt is -1.80 /V, so the 1 % row allows 5.5 mV of rail in all, not the architecture's 6.4 mV. The sizing report, table "DC line": the loop and VREF together move VREG by at most 3.645 mV (fs_m40) against 6.4 mV; table "Line", which times the ring on the assembled rail, gives at most -0.813 % of period (sf_m40), where the ring's sensitivity is about -2.40 /V. Open for the block: plan:sense_osc:spec:period_vdd.
+     - The sizing report, tables "VREF change over VDD 1.62 to 1.98 V" and "Targets": at most 0.370 mV (sf_m40) over tt, ss, ff, sf and fs at -40 and 125 °C. The ring's sensitivity at tt is -1.80 /V, so the 1 % row allows 5.5 mV of rail in all, not the architecture's 6.4 mV. The sizing report, table "DC line": the loop and VREF together move VREG by at most 3.764 mV (ss_m40) against 6.4 mV; table "Line", which times the ring on the assembled rail, gives at most -0.862 % of period (sf_m40), where the ring's sensitivity is about -2.41 /V. Open for the block: plan:sense_osc:spec:period_vdd.
    * - T3
      - The reference's output resistance of about 1.72 MΩ with 1 pF on VREF reaches 1 % at 9.5 us at ss_m40.
      - risks settle
@@ -142,7 +142,7 @@ In the third review the changed architecture ("apuring architecture") and the re
      - An idle sink scaled by the PTAT bias gives 4.36 uA at ff_m40 where the ring draws 6.66 uA; the first 32 periods are off by +0.76 % at ff_m40 and -0.49 % at ss_125.
      - breaks retrigger
      - The idle load is a replica ring with a replica of the divider's load, running on VREG while START is low.
-     - The sizing report, table "Retrigger": with the regulator, reference and ring from EN, 6 us of idle settling and START rising, the first 32 periods against periods 200 to 231 are off by at most -0.0343 % with the replica ring and -0.0667 % with the DC sink, at ff_m40, tt, ss_125 and ff_125. The DC sink meets the target at ff_m40, tt and ss_125, so it is the idle load, although its idle current differs from the running ring's by +17.24 % to -16.58 % (plan:sizing:sink_tracking). Open: plan:sense_osc:spec:retrigger.
+     - The sizing report, table "Retrigger": with the regulator, reference and ring from EN, 6 us of idle settling and START rising, the first 32 periods against periods 200 to 231 are off by at most -0.0449 % with the replica ring and -0.0947 % with the DC sink, at ff_m40, tt, ss_125 and ff_125. The DC sink meets the target at ff_m40, tt and ss_125, so it is the idle load, although its idle current differs from the running ring's by +17.24 % to -16.58 % (plan:sizing:sink_tracking). Open: plan:sense_osc:spec:retrigger.
    * - T5
      - With a replica ring, START 1 ns after the operating point gave -6.3 % at ff_m40 and -4.9 % at tt; after 6 us of idle settling, -0.003 %, +0.018 % and -0.001 %.
      - breaks every timed bench as planned
@@ -152,7 +152,7 @@ In the third review the changed architecture ("apuring architecture") and the re
 5 Findings of the fourth review
 ===============================
 
-In the fourth review the sized rail (the make size run before the VREF filter was added) was assembled from its part schematics outside the project, with kit devices, as the block will wire it: the reference, the regulator, the idle sink and the ring, EN high and START low. Its decks are not part of the project and were not repeated here, and the figures in the second column are that review's. The sizing report named in the last column is the make size run of 2026-12-24 that chose the input pair's length, COUT and the VREF filter; a rerun prints the same tables.
+In the fourth review the sized rail (the make size run before the VREF filter was added) was assembled from its part schematics outside the project, with kit devices, as the block will wire it: the reference, the regulator, the idle sink and the ring, EN high and START low. Its decks are not part of the project and were not repeated here, and the figures in the second column are that review's. The sizing report named in the last column is the make size run of 2026-12-24 that chose the start-up timer; a rerun prints the same tables.
 
 .. list-table::
    :header-rows: 1
@@ -167,39 +167,109 @@ In the fourth review the sized rail (the make size run before the VREF filter wa
      - The reference, regulator and idle sink, .ac from VDD to VREG: the least PSRR from DC to 10 MHz is 1.4 to 8.5 dB near 2.2 to 2.5 MHz at every corner, against 20 dB. VREF itself rejects VDD by only 11 to 13 dB at 1 MHz, and the loop copies it onto VREG up to its crossover. The sizing's floor table held the follower and cascode gates at their operating point and left VREF out.
      - breaks psrr
      - A low-pass filter between VREF and the OTA: R3 in res_xhigh_po and a MOS-capacitor array twin to VSS, inside the regulator schematic. make size chooses COUT as the fewest rows of 15 that keep 26 dB and 30 dB at 1 kHz, and then the filter's corner as the highest that keeps them, each with the least area for its corner; the PSRR figure is the assembled .ac's least from 1 Hz to 10 MHz.
-     - The sizing report, tables "COUT candidates" and "VREF filter candidates": 7 rows (13.12 pF) and a 160 kHz corner (R3 135 um, 0.996 MOhm, and 2 by 4 units, 1.00 pF). Table "PSRR, .ac from VDD to VREG" (runs rail/psrr), tt at 27 °C and every process at -40 and 125 °C, VDD 1.62, 1.8 and 1.98 V, EN tied and quiet: least 26.05 dB (fs_m40, VDD 1.62 V, EN tied, 0.89 MHz), least at 1 kHz 34.26 dB. Table "PSRR cross-check" (run rail/ripple): a 10 mV ripple at 1 MHz on VDD gives 28.88 dB at tt against 28.88 dB from the .ac. tests/rail.test, psrr-transient, repeats that comparison on the committed sizes in CI. Open for the block: plan:sense_osc:spec:psrr.
+     - The sizing report, tables "COUT candidates" and "VREF filter candidates": 7 rows (13.12 pF) and a 160 kHz corner (R3 135 um, 0.996 MOhm, and 2 by 4 units, 1.00 pF). Table "PSRR, .ac from VDD to VREG" (runs rail/psrr), tt at 27 °C and every process at -40 and 125 °C, VDD 1.62, 1.8 and 1.98 V, EN tied and quiet: least 26.42 dB (fs_m40, VDD 1.62 V, EN tied, 0.22 MHz), least at 1 kHz 34.57 dB. Table "PSRR cross-check" (run rail/ripple): a 10 mV ripple at 1 MHz on VDD gives 31.64 dB at tt against 31.64 dB from the .ac. tests/rail.test, psrr-transient, repeats that comparison on the committed sizes in CI. Open for the block: plan:sense_osc:spec:psrr.
    * - U2
      - The sized ring on a fixed rail with START at 1.62 and 1.98 V against 1.80 V: +0.205 % and -0.138 % of period at ss_m40, with the sign of the VREG term.
      - degrades period_vdd
      - START passes two inverters on VREG (inv_stage twins, W 0.42 and 0.84 um, L 1 um) in the ring schematic, so the NAND's START input swings between VSS and VREG. At L 0.35 um the buffer leaked 0.56 uA at ff, 125 °C with START low (an operating point on a 1.0 V rail), and 0.02 uA at L 1 um.
-     - The sizing report, table "Line" (runs rail/running_*): the assembled rail, EN tied to VDD and START rising to VDD's level from the idle state, mean period after 4 us at VDD 1.62, 1.8 and 1.98 V. With the input pair at L 1 um the worst change was -1.099 % (sf_m40), beyond the specification's 1 %, because the OTA's offset follows VDD through the drains of the VREF input device and the load's output device; make size now chooses the pair's length (table "OTA input pair length candidates"), 3 um, and the worst change is -0.813 % (sf_m40) against the sizing's 0.9 %. Open for the block: plan:sense_osc:spec:period_vdd.
+     - The sizing report, table "Line" (runs rail/running_*): the assembled rail, EN tied to VDD and START rising to VDD's level from the idle state, mean period after 4 us at VDD 1.62, 1.8 and 1.98 V. With the input pair at L 1 um the worst change was -1.129 % (sf_m40, candidates' runs), beyond the specification's 1 %, because the OTA's offset follows VDD through the drains of the VREF input device and the load's output device; make size now chooses the pair's length (table "OTA input pair length candidates"), 3 um, and the worst change is -0.862 % (sf_m40) against the sizing's 0.9 % (plan:sizing:tail_choice). Open for the block: plan:sense_osc:spec:period_vdd.
    * - U3
      - Reference, regulator, idle sink and ring from EN at ss_m40 and VDD 1.62 V, START low: VREG last leaves its 1 % band at 4.47 us, half a microsecond from the limit.
      - degrades settle
      - A start-up mode that precharges the follower gate at EN; the sizing holds the assembled start-up to 4 us.
-     - Not built. The sizing report, table "Start-up, every part connected, filter in place, no start-up mode": 8.115 us at ss_m40 and 6.696 us at fs_m40 with VDD 1.62 V, against 5 us. Open: plan:sizing:startup_mode.
+     - The sizing report, table "Start-up from EN rising out of the disabled state" (runs rail/startup), every part connected, START low, every corner at VDD 1.62 and 1.98 V, kit and card resistors: at most 2.616 us (ff_125, card, VDD 1.98 V) and 2.074 us at ss_m40, and 2.936 us with the offset source (ff_125), against the sizing's 4.0 us. Before the start-up mode the same rail took 8.115 us at ss_m40 with VDD 1.62 V. Open for the block: plan:sense_osc:spec:settle.
    * - U4
      - Precharging the filter from VREG hands the OTA's offset (3 sigma 14.7 mV at ff_125, VDD 1.62 V) to the rail, decaying with the filter's time constant.
      - breaks settle
      - Two phases of a start-up timer: C_f precharged from VREG while the OTA reads VREF, then joined to VREF through a switch across R_f while the OTA reads the filter node.
-     - Not built. Open: plan:sizing:startup_mode.
+     - The sizing report, table "OTA offset" (runs rail/tables_offset, 30 mismatch samples at ff_125 and fs_m40, VDD 1.62 V): +6.321 mV mean and 3.789 mV sigma at ff_125, -2.905 and 3.287 mV at fs_m40. The start-up table's plus and minus rows put 11.367 mV (3 sigma at ff_125) in series with the OTA's VREF input at both corners: the step at the first phase change reaches -13.887 mV (fs_m40), and VREG is within 1 % at 2.936 us at worst and within 0.395 mV of its rail at 5 us.
    * - U5
      - The first conversion 5 us after EN runs on the handover's tail: about 0.6 % of period with the systematic offset at ff_125.
      - breaks retrigger
      - The two phases of U4, and VREG's error at 5 us held to 0.556 mV.
-     - Not built. Open: plan:sizing:startup_mode.
+     - The sizing report, table "Start-up from EN rising out of the disabled state": VREG's error at 5 us after EN against its settled rail is at most 0.5477 mV (sf_m40, VDD 1.62 V, kit resistors) over every corner, both supplies, both kinds of resistor and the offset rows, against 0.556 mV; table "EN again": at most 0.4894 mV. The margin is 8 uV (plan:sizing:tail_choice). Open for the block: plan:sense_osc:spec:retrigger.
    * - U6
      - ngspice gives a res_xhigh_po strip the same value at -40, 27 and 125 °C, while the card's coefficients give 1.178 and 0.784 times; the filter's corner is 1.28 times higher at 125 °C.
      - degrades psrr and settle
      - The filter's figures are also run with every res_xhigh_po an ideal resistor carrying the card's coefficients.
-     - The sizing report, tables "COUT candidates" and "VREF filter candidates", which choose on the kit's and the card's runs together, and table "PSRR with every res_xhigh_po an ideal resistor carrying the card's coefficients" (runs rail/card): least 26.96 dB (ff_m40, VDD 1.62 V, EN tied, 7.9 MHz), 34.25 dB at 1 kHz. The timer's resistor does not exist yet: plan:sizing:startup_mode.
+     - The sizing report, tables "COUT candidates" and "VREF filter candidates", which choose on the kit's and the card's runs together, and table "PSRR with every res_xhigh_po an ideal resistor carrying the card's coefficients" (runs rail/card): least 26.52 dB (ff_m40, VDD 1.62 V, EN tied, 7.1 MHz), 34.50 dB at 1 kHz. The timer's R4 and R5 are res_xhigh_po and run with the card's coefficients in the card rows of table "Start-up from EN rising out of the disabled state": the second phase ends between 2.148 us (fs_125) and 4.402 us (sf_m40) from EN, against 2.782 to 3.773 us on the kit's resistors, and every target is met. The resistors' process corners are not run (plan:sizing:resistor_corners).
    * - U7
      - A 20 kHz corner with 2.4 MOhm needs 3.33 pF (617 um2), which left nothing of the capacitor line of the area table for the compensation capacitor.
      - degrades area
      - The filter's resistor and capacitor are sized lines of their own, with the corner chosen as the highest that keeps the PSRR target.
      - The sizing report, table "Area": the compensation and filter capacitors take 463.0 um2 against the area budget's 700 um2 (apuring architecture, section 2.5), and R1 to R3 take 293.6 um2 against 500 um2. Open for the block: plan:sense_osc:spec:area.
 
-6 Choices the sizing made
+6 Findings of the fifth review
+==============================
+
+The start-up mode changed the plan (apuring architecture, section 2.2), so the requirements ("Sensing oscillator brief") and the changed plan, with a short description of the scheme as drawn, went to one fresh review that had no part in either. It worked short ngspice probes with kit devices, some with ideal stand-ins for parts that the plan does not size, and reasoned the rest; its decks are not part of the project and were not repeated here. Findings V1 and V5 were then run on the assembled schematics outside make size (decks not committed), on the netlists of the make size run of 2026-12-24 before M47 was narrowed and the R2 bypass moved to t1, with those two changes applied by hand. The table lists each finding with what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - EN tied to VDD, or high before VDD rises: the timer's reset pfet never conducts, so the timer starts in its end state and the rail comes up on the filter's slow path.
+     - degrades settle
+     - Not fixed. A timer whose capacitor charges from VSS (the state every capacitor has after power-up) would run on power-up too.
+     - The assembled rail with EN tied to VDD and VDD ramped from 0 to 1.62 V never entered the first phase. VREG came within 1 % of its settled value 5.4 us after a 1 us ramp at ff_125 and 9.8 us at ss_m40, 10.1 us at sf_m40; after a 10 us ramp 9.2 us at ss_m40 and 10.1 us at sf_m40. The specification times start-up from EN, so this case has no row of its own. Open: plan:sizing:startup_power_up.
+   * - V2
+     - The offset charge on C_f drains through VREF's output resistance, so a linear model (1.7 MOhm, 0.2 pF on VREF) left 1.1 to 5 mV at 5 us.
+     - breaks retrigger
+     - None beyond the scheme: the first-conversion error is a figure of make size at every corner.
+     - The sizing report, table "Start-up from EN rising out of the disabled state": VREG's error at 5 us after EN against the settled rail, at every corner at VDD 1.62 and 1.98 V, kit and card resistors, and with the offset source: at most 0.5477 mV (U5).
+   * - V3
+     - The timer's RC ramp crosses a plain inverter's threshold at about 0.5 mV/ns, so 20 to 50 mV of 100 MHz ripple on VDD toggled t1 5 to 15 times in the review's probe (assumed sizes).
+     - risks settle
+     - Not fixed. A Schmitt trigger or a latch set by the timer and cleared by EN.
+     - Not run on the drawn timer. Open: plan:sizing:startup_timer_noise, plan:sense_osc:aggressor.
+   * - V4
+     - The kit's resistor corners move res_xhigh_po by about 15 % and the MIM capacitors too; hh at -40 °C with the card's coefficient puts the timer's end near 3 us and ll at 125 °C shortens the second phase to about 0.66 us (reasoned).
+     - risks settle
+     - The timer's phase times are a column of make size's start-up table at every corner, so their spread is known; the resistor corners are not run.
+     - Open: plan:sizing:resistor_corners.
+   * - V5
+     - EN low for less than the timer's reset time: the reset pfet does not bring the timer's capacitor back to VDD, while M23 empties VREF within nanoseconds, so the reference restarts under a shortened first phase.
+     - degrades settle
+     - Not fixed. A wider reset pfet, or a least EN-low time in the datasheet.
+     - EN low for 10 ns in the first phase, VDD 1.62 V: VREG came within 1 % of its settled value 8.11 us (ss_m40) and 8.77 us (sf_m40) after EN rose again, against the 4 us of the EN-again table; 1.11 to 2.00 us at ff_125, fs_m40 and tt. With EN low for 50 ns every one of those five corners took at most 2.40 us. The make size table "EN again" holds EN low for 1 us. Open: plan:sizing:startup_en_glitch.
+   * - V6
+     - ngspice applies no coefficient to res_xhigh_po; if the reference used it, VREF and the core current would be off by -22 to +17 % over temperature.
+     - risks residual
+     - The reference's R3 to R5 are res_high_po, whose coefficient ngspice applies (section 7 of this document), and every res_xhigh_po of the reference and the regulator, the timer's R4 and R5 too, is run again as an ideal resistor with the card's coefficients.
+     - The sizing report, the card rows of tables "Start-up from EN rising out of the disabled state" and "EN again", and table "Ring on the reference" for the residual with the card's coefficient.
+   * - V7
+     - The 8 um kick pfet leaks up to 0.51 uA at ff, 125 °C and 1.98 V with 1.48 V across it (review's probe of one device), which would bend VREF's temperature curve.
+     - risks residual
+     - None: the drawn kick has VREF on its gate and pgate on its source, so it does not sit off with 1.48 V across it.
+     - The sizing report, table "Targets" of the reference, rerun with the 8 um kick: VREF at ff_125 moved from 0.9983 to 0.9982 V, the worst line from 0.367 to 0.370 mV and the residual by at most 0.001 °C against the run with the 1 um kick.
+   * - V8
+     - A conversion started before the rail settles, or a reference that starts late, runs across the phase changes; nothing tells the user when the rail is ready.
+     - risks retrigger
+     - The specification's first conversion starts 5 us after EN; the datasheet will state that START before then is not specified.
+     - Open: plan:sense_osc:datasheet, plan:sense_osc:spec:retrigger.
+   * - V9
+     - As the tail boost's switch turns off, its source node couples through the L 4 um device's gate capacitance onto VREF; the review estimated about 2 mV at the filter node (reasoned).
+     - risks settle
+     - None beyond the scheme.
+     - The error at 5 us in the sizing report's table "Start-up from EN rising out of the disabled state" holds every such step.
+   * - V10
+     - Charge injection of the switch across R_f: 0.03 to 0.57 mV in the review's probe with ideal capacitors, at worst at sf, 125 °C and 1.98 V.
+     - risks retrigger
+     - M47, the pfet of that switch, is W 0.42 um, not 1 um. With the R2 bypass moved to t1 it brought the worst first-conversion error of the failing points of the previous make size run from +0.941 to +0.427 mV (card ff_m40, VDD 1.98 V).
+     - The sizing report, table "Start-up from EN rising out of the disabled state", step at the second phase change and error at 5 us at every corner.
+   * - V11
+     - The start-up parts' current with EN low, and rows the targets leave out: a ready output, recovery after a brown-out, break-before-make between S_pre and S_join.
+     - risks disabled
+     - None yet.
+     - An operating point of the assembled rail with EN low at VDD 1.98 V, on the same netlists as V1 and V5, drew 0.520 uA at ff_125, 0.355 uA at fs_125 and 0.003 uA at tt at 27 °C, against the 1 uA of the disabled row; VREG floats at 0.39 to 0.49 V because the native follower conducts with its gate at VSS. Open: plan:sense_osc:spec:disabled. A brown-out with EN high is the power-up case of V1. S_pre and S_join are driven from t1 and t1_b through buffers and were not checked for overlap.
+
+7 Choices the sizing made
 =========================
 
 The NAND stage was compared with input A next to VSS (as first drawn) and next to Y. At tt on 1.15 V the five-stage ring at the chosen sizes runs 117.25 ns with A next to VSS and 104.71 ns with A next to Y (sizing report, table "NAND input order"), so the ring schematic uses the A-next-to-Y stage; the sign-off rows nand_threshold_y, ring_period_y and ring_current_y judge that stage.

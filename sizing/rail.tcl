@@ -12,6 +12,7 @@ source [file join [file dirname [file normalize [info script]]] spice.tcl]
 source [file join [file dirname [file normalize [info script]]] reference.tcl]
 source [file join [file dirname [file normalize [info script]]] regulator.tcl]
 source [file join [file dirname [file normalize [info script]]] idle.tcl]
+source [file join [file dirname [file normalize [info script]]] startup.tcl]
 
 namespace eval sizing::rail {
     variable folder [file join $sizing::root xschem sense_osc]
@@ -30,8 +31,35 @@ namespace eval sizing::rail {
         psrr_1k_db  30.0 \
         cross_db    2.0  \
         settle_us   5.0  \
+        startup_us  4.0  \
+        error_mv    0.556 \
         line_pct    0.9  \
     ]
+
+    # The first conversion raises START this long after EN, us; VREG's
+    # error then is the first conversion's figure
+    variable conversion_us 5.0
+
+    # Start-up tables: supplies, and the corners of the offset runs,
+    # each with an offset source of plus and minus offset_sigmas of the
+    # OTA's offset in series with its VREF input
+    variable startup_supplies {1.62 1.98}
+    variable offset_corners {ff_125 fs_m40}
+    variable offset_vdd 1.62
+    variable offset_sigmas 3.0
+
+    # Mismatch samples of the OTA's offset at each offset corner, with
+    # seeds 1 to offset_samples
+    variable offset_samples 30
+
+    # EN low for this long and high again, us, in each phase and after
+    # the timer has ended, at these corners with VDD 1.62 V
+    variable again_low_us 1.0
+    variable again_corners {sf_m40 ff_125}
+
+    # Timer candidates: the two RC stages' resistor lengths, um, in the
+    # order tried
+    variable timer_candidates {{280 200} {310 220} {250 180} {280 170}}
 
     # The .ac sweep, 20 points a decade from 1 Hz, which stands for DC
     # (the rejection is flat below 100 Hz), to 10 MHz
@@ -53,7 +81,7 @@ namespace eval sizing::rail {
     variable cout_columns   15
 
     # Start-up and line transients, us
-    variable startup_stop_us 40.0
+    variable startup_stop_us 12.0
     variable line_settle_us  4.0
     variable line_stop_us    9.0
     variable line_least_periods 10
@@ -331,8 +359,10 @@ proc sizing::rail::header {title paths process temperature variant} {
         set cells [list card_reference card_regulator idle_sink ring]
     } elseif {$variant eq "kit"} {
         set cells [list reference regulator idle_sink ring]
+    } elseif {$variant in {plus minus}} {
+        set cells [list reference ${variant}_regulator idle_sink ring]
     } else {
-        error "variant is kit or card, not \"$variant\""
+        error "variant is kit, card, plus or minus, not \"$variant\""
     }
     foreach cell $cells {
         append text ".include [list [dict get $paths $cell]]\n"
@@ -352,7 +382,8 @@ proc sizing::rail::bench {supply enable start {level 1.8}} {
         quiet   {append text "ven en 0 [lindex $enable 1]\n"}
         low     {append text "ven en 0 0\n"}
         pulse   {append text "ven en 0 pulse(0 [lindex $enable 1] 100n 1n 1n 1 2)\n"}
-        default {error "EN is tied, quiet, low or pulse, not \"$enable\""}
+        wave    {append text "ven en 0 pwl([lindex $enable 1])\n"}
+        default {error "EN is tied, quiet, low, pulse or wave, not \"$enable\""}
     }
     switch -- $start {
         low     {append text "vst start 0 0\n"}
@@ -366,12 +397,13 @@ proc sizing::rail::bench {supply enable start {level 1.8}} {
     return $text
 }
 
-# Seed: the supply ramped by optran, every node printed
-proc sizing::rail::seed_deck {paths process temperature vdd mode start variant} {
+# Seed: a plain operating point, or the supply ramped by optran, every
+# node printed
+proc sizing::rail::seed_deck {paths process temperature vdd mode start variant {ramp 1}} {
     set deck [header "assembled rail seed, $process $temperature C, VDD $vdd V, EN $mode" \
         $paths $process $temperature $variant]
     append deck [bench "dc $vdd" [list $mode $vdd] $start]
-    append deck [sizing::regulator::prologue 1]
+    append deck [sizing::regulator::prologue $ramp]
     append deck "op\nprint all\n.endc\n.end\n"
     return $deck
 }
@@ -397,6 +429,7 @@ proc sizing::rail::op_lines {} {
             append text "print ${prefix}_$figure\n"
         }
     }
+    append text [sizing::regulator::timer_lines]
     return $text
 }
 
@@ -431,16 +464,71 @@ $process $temperature C" $paths $process $temperature kit]
     return $deck
 }
 
-# EN rising from the disabled state, START low; VREG written
-proc sizing::rail::startup_deck {paths process temperature vdd seed} {
+# EN rising at 100 ns from the disabled state, or the wave given, START
+# low; VREG and the start-up timer's outputs written
+proc sizing::rail::startup_deck {paths process temperature vdd seed {variant kit} {enable {}}} {
     variable startup_stop_us
-    set deck [header "assembled rail start-up, $process $temperature C, VDD $vdd V" \
-        $paths $process $temperature kit]
-    append deck [bench "dc $vdd" [list pulse $vdd] low] $seed
+    set deck [header "assembled rail start-up, $process $temperature C, VDD $vdd V, $variant" \
+        $paths $process $temperature $variant]
+    if {$enable eq ""} {
+        set enable [list pulse $vdd]
+        set stop $startup_stop_us
+    } else {
+        set stop [expr {[lindex $enable 2] * 1e6 + $startup_stop_us}]
+        set enable [lrange $enable 0 1]
+    }
+    append deck [bench "dc $vdd" $enable low] $seed
     append deck [sizing::regulator::prologue]
-    append deck [format "tran 5n %gu 0 20n\n" $startup_stop_us]
-    append deck "wrdata vreg.txt v(vreg)\n.endc\n.end\n"
+    append deck [format "tran 5n %gu 0 20n\n" $stop]
+    append deck "wrdata startup.txt v(vreg) v(x2.t1) v(x2.t2)\n.endc\n.end\n"
     return $deck
+}
+
+# EN's wave of an EN-again run: high at 100 ns, low at fall for low_us,
+# high again, as {wave pwl-points rise-time}
+proc sizing::rail::again_wave {vdd fall low_us} {
+    set rise [expr {$fall + $low_us * 1e-6}]
+    set points [format "0 0 100n 0 101n %s %.4gs %s %.4gs 0 %.4gs 0 %.4gs %s" $vdd \
+        $fall $vdd [expr {$fall + 1e-9}] $rise [expr {$rise + 1e-9}] $vdd]
+    return [list wave $points [expr {$rise + 1e-9}]]
+}
+
+# Mismatch sample of the OTA's offset: the rail's operating point with
+# the kit's mismatch models and a seed, VREG less the filter node
+proc sizing::rail::offset_deck {paths process temperature vdd seed sample} {
+    set deck "* assembled rail, OTA offset sample $sample, $process $temperature C, VDD $vdd V\n"
+    append deck ".lib [sizing::kit] ${process}_mm\n"
+    foreach cell {reference regulator idle_sink ring} {
+        append deck ".include [list [dict get $paths $cell]]\n"
+    }
+    append deck ".option rshunt=1e14 temp=$temperature seed=$sample\n"
+    append deck [bench "dc $vdd" [list quiet $vdd] low] $seed
+    append deck [sizing::regulator::prologue]
+    append deck "op\nlet offset_v = v(vreg) - v(x2.vfilt)\nprint offset_v\n"
+    append deck [sizing::regulator::timer_lines]
+    append deck ".endc\n.end\n"
+    return $deck
+}
+
+# Mean and sample standard deviation of a list
+proc sizing::rail::spread {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        error "a spread needs two or more samples, not $count"
+    }
+    set sum 0.0
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "sample \"$value\" is not a number"
+        }
+        set sum [expr {$sum + $value}]
+    }
+    set mean [expr {$sum / $count}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    return [list $mean [expr {sqrt($squares / ($count - 1))}]]
 }
 
 # EN tied to VDD; the operating point is the idle state with START low,
@@ -466,7 +554,7 @@ proc sizing::rail::line_deck {paths process temperature vdd seed} {
 # Operating-point figures of a log, shown to be the intended state
 proc sizing::rail::op_figures {log what} {
     set names {vref_op vreg_op filter_op core_ua tail_ua follower_ua
-        follower_gm follower_gmbs follower_gds cascode_gm cascode_gmbs cascode_gds}
+        follower_gm follower_gmbs follower_gds cascode_gm cascode_gmbs cascode_gds t1_v t2_v vdd_v}
     set figures {}
     foreach name $names {
         dict set figures $name [sizing::value $log $name]
@@ -492,6 +580,7 @@ proc sizing::rail::check_state {figures what} {
         dict set currents $name [dict get $figures $key]
     }
     sizing::regulator::check_currents $currents $what 1e6
+    sizing::regulator::check_timer $figures $what
 }
 
 # Least rejection from DC to 10 MHz and the rejection at 1 kHz of an .ac
@@ -518,20 +607,56 @@ proc sizing::rail::psrr_figures {folder log temperature what} {
 proc sizing::rail::seeds {paths points} {
     set runs {}
     set keys {}
+    set states {}
     foreach point $points {
         lassign $point tag process temperature vdd mode start variant
         set key [seed_key $point]
         dict set keys $tag $key
         if {[lsearch -exact $runs rail/seed/$key] < 0} {
-            lappend runs rail/seed/$key [seed_deck $paths $process $temperature $vdd $mode $start $variant]
+            lappend runs rail/seed/$key [seed_deck $paths $process $temperature $vdd $mode $start $variant 0]
+            dict set states $key [list $process $temperature $vdd $mode $start $variant]
         }
     }
     set logs [sizing::run_all $runs]
+
+    # A plain operating point can land in the zero-current state, and
+    # optran can land on a non-physical one or take very long, so optran
+    # runs only for an enabled seed whose plain point is wrong. The state
+    # checks of every later run still judge the result.
+    set retries {}
+    dict for {key state} $states {
+        if {![seed_ok [dict get $logs rail/seed/$key] [string match *_on $key]]} {
+            lappend retries rail/seed_ramp/$key [seed_deck $paths {*}$state 1]
+        }
+    }
+    if {[llength $retries] > 0} {
+        dict for {name log} [sizing::run_all $retries] {
+            if {[seed_ok $log 1]} {
+                dict set logs rail/seed/[file tail $name] $log
+            }
+        }
+    }
+
     set result {}
     dict for {tag key} $keys {
         dict set result $tag [sizing::regulator::nodesets [dict get $logs rail/seed/$key]]
     }
     return $result
+}
+
+# A seed log holds an enabled state: VREF in its window and VREG
+# tracking it. A disabled seed needs neither.
+proc sizing::rail::seed_ok {log enabled} {
+    if {!$enabled} {
+        return 1
+    }
+    foreach node {vref vreg} {
+        if {![regexp -line "^\\s*$node\\s*=\\s*($sizing::number)\\s*\$" $log -> value]} {
+            return 0
+        }
+        set $node $value
+    }
+    return [expr {![catch {sizing::regulator::check_point $vref $vreg seed}]}]
 }
 
 # The DC state of a point: its variant, corner, supply, START and
@@ -610,6 +735,200 @@ proc sizing::rail::psrr_summary {figures} {
 }
 
 # ---------------------------------------------------------------------------
+# Start-up
+# ---------------------------------------------------------------------------
+
+# Start-up points, {tag process temperature vdd variant}, of a variant at
+# corners and supplies
+proc sizing::rail::startup_points {variant corners supplies} {
+    set points {}
+    foreach name $corners {
+        lassign [sizing::regulator::split_corner $name] process temperature
+        foreach vdd $supplies {
+            lappend points [list ${variant}_${name}_$vdd $process $temperature $vdd $variant]
+        }
+    }
+    return $points
+}
+
+# Seed points of the disabled state of start-up points
+proc sizing::rail::disabled_points {points} {
+    set result {}
+    foreach point $points {
+        lassign $point tag process temperature vdd variant
+        lappend result [list disabled_$tag $process $temperature $vdd low low $variant]
+    }
+    return $result
+}
+
+# Every start-up point run from the disabled state, each against the
+# settled rail of targets (by tag), as a dict of tag to figures with a
+# verdict. enable gives an EN wave by tag, when EN does not simply rise.
+proc sizing::rail::startup_runs {label paths points seeds targets {enable {}}} {
+    variable limits
+    variable conversion_us
+    set runs {}
+    set froms {}
+    foreach point $points {
+        lassign $point tag process temperature vdd variant
+        set wave [expr {[dict exists $enable $tag] ? [dict get $enable $tag] : ""}]
+        dict set froms $tag [expr {$wave eq "" ? 100e-9 : [lindex $wave 2]}]
+        lappend runs rail/$label/$tag [startup_deck $paths $process $temperature $vdd \
+            [dict get $seeds disabled_$tag] $variant $wave]
+    }
+    set logs [sizing::run_all $runs]
+    set result {}
+    foreach point $points {
+        lassign $point tag process temperature vdd variant
+        sizing::check_temperatures [dict get $logs rail/$label/$tag] [list $temperature]
+        lassign [sizing::startup::read_waves [file join $sizing::build rail $label $tag startup.txt] 3] \
+            times columns
+        lassign $columns vreg t1 t2
+        set entry [sizing::startup::figures $times $vreg $t1 $t2 $vdd [dict get $targets $tag] 0.01 \
+            [dict get $froms $tag] [expr {$conversion_us * 1e-6}]]
+        dict set entry pass [startup_pass $entry]
+        dict set result $tag $entry
+    }
+    return $result
+}
+
+# A start-up entry meets its targets: settled, its 1 % time within
+# startup_us and its first-conversion error within error_mv either sign
+proc sizing::rail::startup_pass {entry} {
+    variable limits
+    foreach key {settled settle_us error_mv} {
+        if {![dict exists $entry $key]} {
+            error "start-up entry has no $key"
+        }
+    }
+    if {![dict get $entry settled]} {
+        return 0
+    }
+    return [expr {[sizing::regulator::pass [dict get $entry settle_us] [dict get $limits startup_us] max]
+        && [sizing::regulator::pass [expr {abs([dict get $entry error_mv])}] \
+            [dict get $limits error_mv] max]}]
+}
+
+# The settled rail of each start-up point from operating-point figures
+# of the same variant, corner and supply, by tag
+proc sizing::rail::startup_targets {points figures mode} {
+    set targets {}
+    foreach point $points {
+        lassign $point tag process temperature vdd variant
+        set key ${variant}_[sizing::regulator::corner $process $temperature]_${vdd}_$mode
+        if {![dict exists $figures $key vreg_op]} {
+            error "no settled rail for $tag: no operating point $key"
+        }
+        dict set targets $tag [dict get $figures $key vreg_op]
+    }
+    return $targets
+}
+
+# The OTA's offset at each offset corner from mismatch samples: mean and
+# standard deviation, V, with the samples
+proc sizing::rail::offset_spread {label paths seeds} {
+    variable offset_corners
+    variable offset_vdd
+    variable offset_samples
+    set runs {}
+    foreach name $offset_corners {
+        lassign [sizing::regulator::split_corner $name] process temperature
+        for {set sample 1} {$sample <= $offset_samples} {incr sample} {
+            lappend runs rail/$label/${name}_$sample [offset_deck $paths $process $temperature \
+                $offset_vdd [dict get $seeds kit_${name}_${offset_vdd}_tied] $sample]
+        }
+    }
+    set logs [sizing::run_all $runs]
+    set result {}
+    foreach name $offset_corners {
+        lassign [sizing::regulator::split_corner $name] process temperature
+        set values {}
+        for {set sample 1} {$sample <= $offset_samples} {incr sample} {
+            set log [dict get $logs rail/$label/${name}_$sample]
+            sizing::check_temperatures $log [list $temperature]
+            set timer {}
+            foreach key {t1_v t2_v vdd_v} {
+                dict set timer $key [sizing::value $log $key]
+            }
+            sizing::regulator::check_timer $timer "offset sample $sample at $name"
+            lappend values [sizing::value $log offset_v]
+        }
+        lassign [spread $values] mean sigma
+        dict set result $name [dict create mean $mean sigma $sigma samples $values]
+    }
+    return $result
+}
+
+# The offset netlists, plus and minus offset_sigmas of the larger sigma
+# of the offset corners, added to the paths
+proc sizing::rail::offset_paths {paths spread} {
+    variable offset_sigmas
+    set sigma 0.0
+    dict for {name entry} $spread {
+        set sigma [expr {max($sigma, [dict get $entry sigma])}]
+    }
+    set vos [expr {$offset_sigmas * $sigma}]
+    set directory [file dirname [dict get $paths regulator]]
+    dict set paths plus_regulator [sizing::regulator::offset_netlist [dict get $paths regulator] \
+        regulator_plus.spice $vos]
+    dict set paths minus_regulator [sizing::regulator::offset_netlist [dict get $paths regulator] \
+        regulator_minus.spice [expr {-$vos}]]
+    dict set paths offset_v $vos
+    return $paths
+}
+
+# The start-up set of one set of netlists: every corner at the start-up
+# supplies, kit and card, and the offset corners with plus and minus
+# the offset. figures holds the kit and card operating points (EN tied
+# or quiet, mode names which); offsets the offset variants' ones.
+proc sizing::rail::startup_set {label paths seeds figures mode offset_figures offset_mode} {
+    variable startup_supplies
+    variable offset_corners
+    variable offset_vdd
+    set kit [startup_points kit [corners] $startup_supplies]
+    set card [startup_points card [lrange [corners] 1 end] $startup_supplies]
+    set offset [concat [startup_points plus $offset_corners [list $offset_vdd]] \
+        [startup_points minus $offset_corners [list $offset_vdd]]]
+    set targets [dict merge [startup_targets [concat $kit $card] $figures $mode] \
+        [startup_targets $offset $offset_figures $offset_mode]]
+    set entries [startup_runs $label $paths [concat $kit $card $offset] $seeds $targets]
+    set pass 1
+    dict for {tag entry} $entries {
+        set pass [expr {$pass && [dict get $entry pass]}]
+    }
+    return [dict create entries $entries pass $pass]
+}
+
+# Disabled-state seed points of the start-up set and the offset
+# operating points
+proc sizing::rail::startup_seed_points {offset} {
+    variable startup_supplies
+    variable offset_corners
+    variable offset_vdd
+    if {!$offset} {
+        return [disabled_points [concat [startup_points kit [corners] $startup_supplies] \
+            [startup_points card [lrange [corners] 1 end] $startup_supplies]]]
+    }
+    set points {}
+    foreach variant {plus minus} {
+        set points [concat $points [disabled_points [startup_points $variant $offset_corners \
+            [list $offset_vdd]]]]
+    }
+    return $points
+}
+
+# Operating points of the offset variants, EN quiet
+proc sizing::rail::offset_points {} {
+    variable offset_corners
+    variable offset_vdd
+    set points {}
+    foreach variant {plus minus} {
+        set points [concat $points [psrr_points $variant $offset_corners [list $offset_vdd] quiet]]
+    }
+    return $points
+}
+
+# ---------------------------------------------------------------------------
 # Choice of COUT and the filter
 # ---------------------------------------------------------------------------
 
@@ -640,11 +959,40 @@ proc sizing::rail::first_passing {candidates entries} {
     return [list [lindex $candidates end] 0]
 }
 
+# The candidate whose entries miss least often, the first in order on a
+# tie: the best of a set where none passes
+proc sizing::rail::fewest_misses {candidates results} {
+    if {[llength $candidates] == 0} {
+        error "no candidates"
+    }
+    set best ""
+    foreach candidate $candidates {
+        if {![dict exists $results $candidate entries]} {
+            error "candidate $candidate has no entries"
+        }
+        set misses 0
+        dict for {tag entry} [dict get $results $candidate entries] {
+            if {![dict exists $entry pass]} {
+                error "entry $tag of $candidate has no verdict"
+            }
+            if {![dict get $entry pass]} {
+                incr misses
+            }
+        }
+        if {$best eq "" || $misses < $least} {
+            set best $candidate
+            set least $misses
+        }
+    }
+    return $best
+}
+
 # COUT first, as the fewest rows that keep the targets with the filter
 # at its lowest candidate corner, where VREF's ripple is least; then the
 # highest filter corner that keeps them with that COUT. The DC state
 # does not depend on either, so one set of seeds serves every candidate.
 proc sizing::rail::choose {sizes} {
+    variable timer_candidates
     variable filter_corners
     variable cout_rows
     variable cout_columns
@@ -699,14 +1047,102 @@ proc sizing::rail::choose {sizes} {
         set candidate [dict merge $sizes [filter_sizes $filter]]
         set label filter_[expr {round($corner / 1e3)}]k
         set figures [psrr_runs $label [netlists $label $candidate] $points $seeds]
+        dict set filter_figures $corner $figures
         dict set filters $corner [dict merge $filter [psrr_summary $figures]]
     }
     lassign [first_passing $filter_corners $filters] chosen filter_met
     set sizes [dict merge $sizes [filter_sizes [dict get $filters $chosen]]]
+
+    # The start-up timer last: its stages' lengths, the first candidate
+    # whose start-up set meets every target. The settled rails are the
+    # operating points of the chosen filter's runs, which the timer, in
+    # its end state there, does not move.
+    lassign [startup_base timer_seed $sizes $seeds] paths seeds spread offset_figures
+    set timers {}
+    set labels {}
+    foreach candidate $timer_candidates {
+        lassign $candidate first second
+        set label timer_${first}_$second
+        lappend labels $label
+        set candidate_sizes [dict merge $sizes [dict create regulator_timer1_length $first \
+            regulator_timer2_length $second]]
+        set candidate_paths [offset_paths [netlists $label $candidate_sizes] $spread]
+        set result [startup_set $label $candidate_paths $seeds [dict get $filter_figures $chosen] tied \
+            $offset_figures quiet]
+        dict set timers $label [dict merge $result [dict create first $first second $second]]
+        if {[dict get $result pass]} {
+            break
+        }
+    }
+    lassign [first_passing $labels $timers] timer timer_met
+    if {!$timer_met} {
+        set timer [fewest_misses $labels $timers]
+    }
+    set sizes [dict merge $sizes [dict create regulator_timer1_length [dict get $timers $timer first] \
+        regulator_timer2_length [dict get $timers $timer second]]]
     return [dict create sizes $sizes pairs $pairs pair_length $chosen_length pair_met $pair_met \
         cout $cout cout_rows $chosen_rows cout_met $cout_met \
         filters $filters filter $chosen filter_met $filter_met \
-        text "[format_pairs $pairs $chosen_length][format_choice $cout $chosen_rows $filters $chosen]"]
+        timers $timers timer $timer timer_met $timer_met \
+        text "[format_pairs $pairs $chosen_length][format_choice $cout $chosen_rows $filters $chosen][format_timers $timers $timer $spread]"]
+}
+
+# Netlists of the start-up base, the disabled-state seeds, the OTA's
+# offset spread, and the offset variants' seeds and operating points:
+# {paths seeds spread offset-figures}, seeds merged into those given
+proc sizing::rail::startup_base {label sizes seeds} {
+    set paths [netlists $label $sizes]
+    set seeds [dict merge $seeds [sizing::rail::seeds $paths [startup_seed_points 0]]]
+    set spread [offset_spread ${label}_offset $paths $seeds]
+    set paths [offset_paths $paths $spread]
+    set offset [offset_points]
+    set seeds [dict merge $seeds [sizing::rail::seeds $paths [concat $offset [startup_seed_points 1]]]]
+    set offset_figures [psrr_runs ${label}_ops $paths $offset $seeds]
+    return [list $paths $seeds $spread $offset_figures]
+}
+
+proc sizing::rail::format_spread {spread} {
+    set text ""
+    set rows {}
+    dict for {name entry} $spread {
+        lappend rows [list $name [llength [dict get $entry samples]] [expr {[dict get $entry mean] * 1e3}] \
+            [expr {[dict get $entry sigma] * 1e3}]]
+    }
+    append text [sizing::table "OTA offset, VREG less the filter node, from mismatch samples (kit mismatch\
+models, seeds 1 to $sizing::rail::offset_samples, EN quiet, VDD $sizing::rail::offset_vdd V, runs\
+rail/*_offset)" {corner samples "mean mV" "sigma mV"} {%s %d %+.3f %.3f} $rows]
+    return "$text\n"
+}
+
+proc sizing::rail::format_timers {timers chosen spread} {
+    variable limits
+    variable offset_sigmas
+    set text [format_spread $spread]
+    set rows {}
+    dict for {name entry} $timers {
+        set worst_settle 0.0
+        set worst_error 0.0
+        set misses 0
+        dict for {tag figures} [dict get $entry entries] {
+            if {[dict get $figures settled]} {
+                set worst_settle [expr {max($worst_settle, [dict get $figures settle_us])}]
+            }
+            if {abs([dict get $figures error_mv]) > abs($worst_error)} {
+                set worst_error [dict get $figures error_mv]
+            }
+            if {![dict get $figures pass]} {
+                incr misses
+            }
+        }
+        lappend rows [list [dict get $entry first] [dict get $entry second] $worst_settle $worst_error \
+            $misses [sizing::regulator::verdict [dict get $entry pass]]]
+    }
+    append text [sizing::table "Start-up timer candidates, tried in order until one meets every target:\
+R4 and R5 lengths, worst 1 % time and first-conversion error over the start-up set (every corner at\
+VDD 1.62 and 1.98 V, kit and card resistors, and the offset runs)" \
+        {"R4 um" "R5 um" "worst 1 % us" "worst error mV" misses verdict} {%s %s %.3f %+.3f %d %s} $rows]
+    append text "  chosen: R4 [dict get $timers $chosen first] um, R5 [dict get $timers $chosen second] um\n\n"
+    return $text
 }
 
 proc sizing::rail::format_pairs {pairs chosen} {
@@ -778,13 +1214,8 @@ proc sizing::rail::tables {sizes} {
     # from the disabled state and its settled rail, and the running ring
     set kit_points [psrr_points kit]
     set card_points [psrr_points card [lrange [corners] 1 end]]
-    set startup_corners {ss_m40 fs_m40}
     set line_corners [lrange [corners] 1 end]
     set points [concat $kit_points $card_points]
-    foreach name $startup_corners {
-        lassign [sizing::regulator::split_corner $name] process temperature
-        lappend points [list disabled_$name $process $temperature 1.62 low low kit]
-    }
     foreach name $line_corners {
         lassign [sizing::regulator::split_corner $name] process temperature
         foreach vdd $supplies {
@@ -796,16 +1227,18 @@ proc sizing::rail::tables {sizes} {
     set kit [psrr_runs psrr $paths $kit_points $seeds]
     set card [psrr_runs card $paths $card_points $seeds]
 
+    # Start-up: the start-up set against the settled rails of the PSRR
+    # runs with EN quiet, then EN low for a while and high again in each
+    # phase and after the timer's end
+    lassign [startup_base tables $sizes $seeds] paths seeds spread offset_figures
+    set startup [startup_set startup $paths $seeds [dict merge $kit $card] quiet $offset_figures quiet]
+    set again [again_set $paths $seeds $kit [dict get $startup entries]]
+
     set runs {}
     lassign [sizing::regulator::split_corner [dict get $ripple corner]] ripple_process ripple_temperature
     set ripple_tag kit_[dict get $ripple corner]_[dict get $ripple vdd]_[dict get $ripple mode]
     lappend runs rail/ripple [ripple_deck $paths $ripple_process $ripple_temperature [dict get $ripple vdd] \
         [dict get $seeds $ripple_tag]]
-    foreach name $startup_corners {
-        lassign [sizing::regulator::split_corner $name] process temperature
-        lappend runs rail/startup_$name [startup_deck $paths $process $temperature 1.62 \
-            [dict get $seeds disabled_$name]]
-    }
     set runs [concat $runs [line_decks "" $paths $line_corners $seeds]]
     set logs [sizing::run_all $runs]
 
@@ -826,37 +1259,44 @@ proc sizing::rail::tables {sizes} {
         transient_db $transient_db ac_db $ac_db difference_db [expr {$transient_db - $ac_db}] \
         pass [expr {abs($transient_db - $ac_db) <= [dict get $limits cross_db]}]]
 
-    # Start-up from EN against the settled rail of the same corner with
-    # EN quiet, the filter in place and no start-up mode
-    set startup {}
-    foreach name $startup_corners {
-        lassign [sizing::regulator::split_corner $name] process temperature
-        sizing::check_temperatures [dict get $logs rail/startup_$name] [list $temperature]
-        set target [dict get $kit kit_${name}_1.62_quiet vreg_op]
-        lassign [sizing::reference::read_trace [file join $sizing::build rail startup_$name vreg.txt]] \
-            times values
-        if {[catch {sizing::reference::settling $times $values $target 0.01 100e-9} settle]} {
-            set entry [dict create settled 0 settle_us "" target $target \
-                end_v [lindex $values end] pass 0]
-        } else {
-            set settle [expr {$settle * 1e6}]
-            set entry [dict create settled 1 settle_us $settle target $target \
-                end_v [lindex $values end] \
-                pass [sizing::regulator::pass $settle [dict get $limits settle_us] max]]
-        }
-        dict set startup $name $entry
-    }
-
     # Line: VREG and the period over VDD with START following VDD
     set line [line_rows "" $line_corners $logs]
     set line_summary [line_summary $line]
 
     set report [dict create sizes $sizes paths $paths kit $kit card $card \
         kit_summary [psrr_summary $kit] card_summary [psrr_summary $card] \
-        cross $cross startup $startup line $line line_summary $line_summary]
+        cross $cross startup $startup again $again spread $spread offset_v [dict get $paths offset_v] \
+        line $line line_summary $line_summary]
     dict set report misses [misses $report]
     dict set report text [format_tables $report]
     return $report
+}
+
+# EN again: at each again corner with VDD 1.62 V, EN falls for again_low_us
+# in the first phase, in the second and after the timer's end, as timed
+# by that corner's start-up entry, and rises again; figures from the
+# second rise
+proc sizing::rail::again_set {paths seeds kit entries} {
+    variable again_corners
+    variable again_low_us
+    set points {}
+    set waves {}
+    set targets {}
+    foreach name $again_corners {
+        lassign [sizing::regulator::split_corner $name] process temperature
+        set entry [dict get $entries kit_${name}_1.62]
+        set t1 [expr {[dict get $entry t1_us] * 1e-6 + 100e-9}]
+        set t2 [expr {[dict get $entry t2_us] * 1e-6 + 100e-9}]
+        foreach {phase fall} [list first [expr {$t1 / 2.0}] second [expr {($t1 + $t2) / 2.0}] \
+                end [expr {$t2 + 1e-6}]] {
+            set tag again_${name}_$phase
+            lappend points [list $tag $process $temperature 1.62 kit]
+            dict set waves $tag [again_wave 1.62 $fall $again_low_us]
+            dict set targets $tag [dict get $kit kit_${name}_1.62_quiet vreg_op]
+            dict set seeds disabled_$tag [dict get $seeds disabled_kit_${name}_1.62]
+        }
+    }
+    return [startup_runs again $paths $points $seeds $targets $waves]
 }
 
 # ---------------------------------------------------------------------------
@@ -942,15 +1382,19 @@ against %.0f and %.0f dB" $label [dict get $entry least_db] [dict get $entry lea
         lappend misses [format "PSRR cross-check: transient %.2f dB against .ac %.2f dB" \
             [dict get $report cross transient_db] [dict get $report cross ac_db]]
     }
-    dict for {name entry} [dict get $report startup] {
-        if {![dict get $entry pass]} {
-            if {[dict get $entry settled]} {
-                lappend misses [format "assembled start-up at %s, VDD 1.62 V, filter and no start-up\
-mode: %.3f us against %.1f us" $name [dict get $entry settle_us] [dict get $limits settle_us]]
+    foreach {key label} {startup "start-up" again "EN again"} {
+        set entries [expr {$key eq "startup" ? [dict get $report startup entries] : [dict get $report again]}]
+        dict for {tag entry} $entries {
+            if {[dict get $entry pass]} {
+                continue
+            }
+            if {![dict get $entry settled]} {
+                lappend misses [format "%s %s: VREG %.4f V is still outside 1 %% of %.4f V at the end of\
+the run" $label $tag [dict get $entry end_v] [dict get $entry target]]
             } else {
-                lappend misses [format "assembled start-up at %s, VDD 1.62 V, filter and no start-up\
-mode: VREG %.4f V is still outside 1 %% of %.4f V at %.0f us" $name [dict get $entry end_v] \
-                    [dict get $entry target] $sizing::rail::startup_stop_us]
+                lappend misses [format "%s %s: 1 %% at %.3f us (at most %.1f us), error at the first\
+conversion %+.3f mV (at most %.3f mV)" $label $tag [dict get $entry settle_us] \
+                    [dict get $limits startup_us] [dict get $entry error_mv] [dict get $limits error_mv]]
             }
         }
     }
@@ -986,6 +1430,36 @@ proc sizing::rail::format_psrr {title figures summary} {
     return $text
 }
 
+proc sizing::rail::format_startup {title entries} {
+    variable limits
+    set rows {}
+    dict for {tag entry} $entries {
+        lappend rows [list $tag [dict get $entry target] [dict get $entry t1_us] [dict get $entry t2_us] \
+            [dict get $entry step_1_mv] [dict get $entry step_2_mv] \
+            [expr {[dict get $entry settled] ? [format %.3f [dict get $entry settle_us]] : "outside"}] \
+            [dict get $entry error_mv] [sizing::regulator::verdict [dict get $entry pass]]]
+    }
+    set text [sizing::table $title {run "settled V" "t1 us" "t2 us" "step 1 mV" "step 2 mV" "1 % us"
+        "error mV" verdict} {%s %.4f %.3f %.3f %+.3f %+.3f %s %+.4f %s} $rows]
+    set settles {}
+    set errors {}
+    dict for {tag entry} $entries {
+        if {[dict get $entry settled]} {
+            dict set settles $tag [dict get $entry settle_us]
+        }
+        dict set errors $tag [dict get $entry error_mv]
+    }
+    if {[dict size $settles] > 0} {
+        set worst [sizing::extreme max $settles]
+        append text [format "  worst 1 %% time %.3f us at %s, at most %.1f us;" [dict get $settles $worst] \
+            $worst [dict get $limits startup_us]]
+    }
+    lassign [sizing::startup::largest $errors] tag value
+    append text [format " largest first-conversion error %+.4f mV at %s, at most %.3f mV\n\n" $value $tag \
+        [dict get $limits error_mv]]
+    return $text
+}
+
 proc sizing::rail::format_tables {report} {
     variable limits
     variable ripple
@@ -1014,19 +1488,16 @@ ripple at %.0f MHz gives %.4f mV on VREG, %.2f dB, against %.2f dB from the .ac,
         [dict get $cross transient_db] [dict get $cross ac_db] [dict get $cross difference_db] \
         [dict get $limits cross_db] [sizing::regulator::verdict [dict get $cross pass]]]
 
-    set rows {}
-    dict for {name entry} [dict get $report startup] {
-        lappend rows [list $name [dict get $entry target] \
-            [expr {[dict get $entry settled] ? [format %.3f [dict get $entry settle_us]] \
-                : "not within [format %.0f $sizing::rail::startup_stop_us]"}] \
-            [sizing::regulator::verdict [dict get $entry pass]]]
-    }
-    append text [sizing::table "Start-up, every part connected, filter in place, no start-up mode, START low,\
-VDD 1.62 V (runs rail/startup_*): VREG 1 % time from EN against the settled rail" \
-        {corner "settled V" "1 % us" verdict} {%s %.4f %s %s} $rows]
-    append text "  printed; the start-up mode of the next change is to bring it within\
-[dict get $limits settle_us] us\n\n"
-
+    append text [format_spread [dict get $report spread]]
+    append text [format_startup "Start-up from EN rising out of the disabled state, every part connected,\
+START low (runs rail/startup): phase ends t1 and t2 and VREG's step at each from EN, 1 % time against the\
+settled rail with EN quiet, and VREG's error at the first conversion, [format %.1f $sizing::rail::conversion_us]\
+us after EN; card rows carry res_xhigh_po's card coefficients, plus and minus rows an offset source of\
+[format %+.3f [expr {[dict get $report offset_v] * 1e3}]] mV ([format %.0f $sizing::rail::offset_sigmas]\
+sigma of the OTA's offset) in series with the OTA's VREF input" [dict get $report startup entries]]
+    append text [format_startup "EN again: EN low for [format %.1f $sizing::rail::again_low_us] us and high\
+again in the first phase, in the second and after the timer's end, VDD 1.62 V (runs rail/again): figures from\
+the second rise" [dict get $report again]]
     set rows {}
     dict for {name row} [dict get $report line] {
         lappend rows [list $name [dict get $row 1.62 vreg] [dict get $row 1.98 vreg] \

@@ -52,15 +52,27 @@ namespace eval sizing::regulator {
     # R3, in um2
     variable area_budgets [dict create capacitors 700.0 resistors 500.0]
 
+    # The start-up mode's resistors and capacitor arrays, which the
+    # architecture's area table does not list
+    variable startup_resistors {XR4 XR5 XR6}
+    variable startup_arrays {xtm1 xtm2 xboost}
+
     # Capacitor arrays: sizes key prefix, instance and the net on TOP
     variable arrays {
         comp   {key regulator_comp instance xcomp top comp}
         cout   {key regulator_cout instance xcout top VREG}
-        filter {key regulator_filter instance xfilt top vfilt}
+        filter {key regulator_filter instance xfilt top cf}
     }
 
     # Settled VREG must lie this close to VREF, and VREF in the window
     variable tracking_v 0.05
+
+    # Offset of the offset netlist being written, V
+    variable offset_vos 0.0
+
+    # In the enabled state the start-up timer's outputs are above this
+    # fraction of VDD
+    variable timer_high 0.9
     variable window {0.8 1.5}
 
     # An operating point whose reference core, OTA tail or follower
@@ -232,6 +244,34 @@ proc sizing::regulator::check_currents {figures what {scale 1.0}} {
     }
 }
 
+# The start-up timer's outputs and VDD, printed
+proc sizing::regulator::timer_lines {} {
+    set text ""
+    foreach {name node} {t1_v x2.t1 t2_v x2.t2 vdd_v vdd} {
+        append text "let $name = v($node)\nprint $name\n"
+    }
+    return $text
+}
+
+# An operating point of the enabled rail must have the start-up timer in
+# its end state: both outputs high
+proc sizing::regulator::check_timer {figures what} {
+    variable timer_high
+    foreach name {t1_v t2_v vdd_v} {
+        if {![dict exists $figures $name]} {
+            error "$what: no $name"
+        }
+    }
+    set vdd [dict get $figures vdd_v]
+    foreach name {t1_v t2_v} {
+        if {[dict get $figures $name] < $timer_high * $vdd} {
+            error "$what: the start-up timer's [string range $name 0 1] is\
+                [format %.3f [dict get $figures $name]] V at VDD [format %.3f $vdd] V,\
+                not in its end state"
+        }
+    }
+}
+
 # ---------------------------------------------------------------------------
 # Netlists
 # ---------------------------------------------------------------------------
@@ -245,7 +285,6 @@ proc sizing::regulator::netlists {name sizes} {
     check_sizes [dict get $paths regulator] $sizes
     check_fingers [dict get $paths regulator]
     dict set paths loop [loop_netlist [dict get $paths regulator]]
-    dict set paths direct [direct_netlist [dict get $paths regulator]]
     return $paths
 }
 
@@ -311,6 +350,8 @@ proc sizing::regulator::check_sizes {path sizes} {
         regulator_shift_length {^XR1 .* L=%s } \
         regulator_zero_length  {^XR2 .* L=%s } \
         regulator_filter_length {^XR3 .* L=%s } \
+        regulator_timer1_length {^XR4 .* L=%s } \
+        regulator_timer2_length {^XR5 .* L=%s } \
         regulator_pair_length  {^xpair .* l=%s$}]
     foreach {key pattern} $checks {
         if {![dict exists $sizes $key]} {
@@ -456,33 +497,27 @@ proc sizing::regulator::to_sense {kind cells line} {
     return [list [replace_net $line $index VREG SENSE] sense]
 }
 
-# The regulator with the OTA's VREF input, GA of the input pair, on VREF
-# itself instead of the filter node, and the filter resistor R3's VREF
-# end on VREG, so that the filter array charges from VREG and does not
-# load VREF: the first phase of the start-up mode, with ideal wiring in
-# place of its switches
-proc sizing::regulator::direct_netlist {path} {
-    return [write_rewritten $path regulator_direct.spice [rewrite $path sizing::regulator::to_vref] \
-        {input "no VREF input, a matched pair's GA on vfilt," filter "no filter resistor XR3 on VREF"}]
+# The regulator with an offset source of vos volts in series with the
+# OTA's VREF input: GA of the input pair moves from the filter node to a
+# node of its own, which the source holds vos above the filter node
+proc sizing::regulator::offset_netlist {path name vos} {
+    variable offset_vos
+    set offset_vos $vos
+    return [write_rewritten $path $name [rewrite $path sizing::regulator::to_offset] \
+        {offset "no VREF input, a matched pair's GA on vfilt,"}]
 }
 
-proc sizing::regulator::to_vref {kind cells line} {
+proc sizing::regulator::to_offset {kind cells line} {
+    variable offset_vos
     if {$kind eq "header"} {
         return [list $line ""]
     }
-    set device [instance [netlist::words $line]]
-    if {[dict get $device name] eq "XR3"} {
-        set index [lsearch -exact [lrange [dict get $device nets] 0 1] VREF]
-        if {$index >= 0} {
-            return [list [replace_net $line $index VREF VREG] filter]
-        }
-        return [list $line ""]
-    }
-    set index [pair_port $cells $device GA vfilt]
+    set index [pair_port $cells [instance [netlist::words $line]] GA vfilt]
     if {$index < 0} {
         return [list $line ""]
     }
-    return [list [replace_net $line $index vfilt VREF] input]
+    return [list "Vos vos_in vfilt dc [format %.6g $offset_vos]\n[replace_net $line $index vfilt vos_in]" \
+        offset]
 }
 
 # ---------------------------------------------------------------------------
@@ -596,13 +631,15 @@ proc sizing::regulator::op_deck {paths process temperature vdd load seed} {
             sink_id M18 nfet_01v8} {
         append deck "let $name = abs([handle $device $model]\[id\])\nprint $name\n"
     }
+    append deck [timer_lines]
     append deck "let supply_ua = -i(vdd) * 1e6\nprint supply_ua\n.endc\n.end\n"
     return $deck
 }
 
-# The core, tail and follower currents of an operating point, printed
+# The core, tail and follower currents of an operating point and the
+# start-up timer's outputs against VDD, printed
 proc sizing::regulator::current_lines {} {
-    set text ""
+    set text [timer_lines]
     foreach {name handle} [list core_id @m.x1.xm10.msky130_fd_pr__nfet_01v8 \
             tail_id [handle M6 nfet_01v8] follower_id [handle M17 nfet_03v3_nvt]] {
         append text "let $name = abs($handle\[id\])\nprint $name\n"
@@ -636,8 +673,8 @@ proc sizing::regulator::loop_deck {paths process temperature load seed} {
 # operating point. The settled rail comes from an operating point with
 # EN high in a deck of its own.
 proc sizing::regulator::startup_deck {paths process temperature vdd load seed} {
-    set deck [header "regulator start-up, OTA on VREF directly, $process $temperature C, VDD $vdd V" \
-        $paths $process $temperature direct]
+    set deck [header "regulator start-up with its start-up mode, $process $temperature C, VDD $vdd V" \
+        $paths $process $temperature]
     append deck "vdd vdd 0 $vdd\nven en 0 pulse(0 $vdd 100n 1n 1n 1 2)\n"
     append deck "x1 vdd 0 en vref nbias ncasc reference\n"
     append deck "x2 vdd 0 en vref nbias ncasc vreg regulator\n"
@@ -690,7 +727,7 @@ proc sizing::regulator::op_figures {log temperature what} {
     set names {vref_op vreg_op gate_op cg_op mid_op tail_op fold_op
         follower_gm follower_gmbs follower_gds follower_id
         cascode_gm cascode_gmbs cascode_gds cascode_id
-        tail_id bias_id source_id sink_id core_id supply_ua}
+        tail_id bias_id source_id sink_id core_id supply_ua t1_v t2_v vdd_v}
     foreach {device model role} $sources {
         lappend names margin_[string tolower $device]
     }
@@ -700,6 +737,7 @@ proc sizing::regulator::op_figures {log temperature what} {
     }
     check_point [dict get $figures vref_op] [dict get $figures vreg_op] $what
     check_currents $figures $what
+    check_timer $figures $what
     if {[dict get $figures supply_ua] < [dict get $figures follower_id] * 1e6} {
         error "$what: supply current [format %.3f [dict get $figures supply_ua]] uA is below the\
             follower's, not a DC solution"
@@ -720,6 +758,11 @@ proc sizing::regulator::loop_figures {log temperature what} {
         dict set currents $name [sizing::value $log $name]
     }
     check_currents $currents $what
+    set timer {}
+    foreach name {t1_v t2_v vdd_v} {
+        dict set timer $name [sizing::value $log $name]
+    }
+    check_timer $timer $what
     return [dict create margin_deg [sizing::value $log margin_deg] \
         crossover_hz [sizing::value $log crossover] gain_db [sizing::value $log gain_db]]
 }
@@ -1028,7 +1071,7 @@ proc sizing::regulator::format_choice {rows chosen} {
             [expr {$settle eq "" ? "no start" : [format %.3f $settle]}]]
     }
     set text [sizing::table "OTA tail candidates: tail at ss_m40 (VDD 1.62 V) and ff_125 (VDD 1.8 V),\
-VREG 1 % time from EN at ss_m40, VDD 1.62 V, bleed load, OTA on VREF directly (no filter)" \
+VREG 1 % time from EN at ss_m40, VDD 1.62 V, bleed load, start-up mode in place" \
         {fingers "ss_m40 uA" "ff_125 uA" "1 % us"} {%s %.3f %.3f %s} $lines]
     append text "  chosen: $chosen fingers\n\n"
     return $text
@@ -1062,6 +1105,8 @@ proc sizing::regulator::size {sizes {highest fs_m40} {between {}}} {
 # gates are those of all its fingers, dummies included.
 proc sizing::regulator::area {paths sizes} {
     variable arrays
+    variable startup_resistors
+    variable startup_arrays
     set path [dict get $paths regulator]
     set cells [cells [sizing::read_text $path]]
     if {![dict exists $cells regulator]} {
@@ -1097,7 +1142,33 @@ proc sizing::regulator::area {paths sizes} {
         dict set resistors $name [dict create length $length \
             resistance [sizing::reference::resistance $length] area [sizing::reference::area $length]]
     }
-    set capacitors [lmap part [dict keys $arrays] {dict get $arrays $part instance}]
+    # The start-up mode's resistors and capacitor arrays, read from the
+    # netlist: the timer stages, the R2 bypass and the boost's fade
+    set startup_units 0
+    foreach words [dict get $cells regulator lines] {
+        set device [instance $words]
+        set name [dict get $device name]
+        if {$name in $startup_resistors} {
+            if {![dict exists $device parameters l]} {
+                error "$name has no length in $path"
+            }
+            set length [dict get $device parameters l]
+            dict set resistors [string range $name 1 end] [dict create length $length \
+                resistance [sizing::reference::resistance $length] area [sizing::reference::area $length]]
+        } elseif {$name in $startup_arrays} {
+            if {![regexp {^moscap_array_tcl_(\d+)_(\d+)$} [dict get $device model] -> rows columns]} {
+                error "$name is not a MOS-capacitor array in $path"
+            }
+            incr startup_units [expr {$rows * $columns}]
+        }
+    }
+    foreach name $startup_resistors {
+        if {![dict exists $resistors [string range $name 1 end]]} {
+            error "no start-up resistor $name in $path"
+        }
+    }
+    lassign [moscap $startup_units] startup_pf startup_um2
+    set capacitors [concat [lmap part [dict keys $arrays] {dict get $arrays $part instance}] $startup_arrays]
     set devices 0.0
     dict for {name value} $gates {
         if {$name ni $capacitors} {
@@ -1106,7 +1177,7 @@ proc sizing::regulator::area {paths sizes} {
     }
     return [dict create gates $gates devices_um2 $devices cout_pf $cout_pf cout_um2 $cout_um2 \
         comp_pf $comp_pf comp_um2 $comp_um2 filter_pf $filter_pf filter_um2 $filter_um2 \
-        resistors $resistors]
+        startup_pf $startup_pf startup_um2 $startup_um2 resistors $resistors]
 }
 
 # Gate area in um2 of a kit transistor, its L, W and m numbers or
@@ -1179,6 +1250,15 @@ proc sizing::regulator::area_lines {area} {
         set budget [dict get $area_budgets $key]
         dict set result $line [dict create value $value budget $budget pass [pass $value $budget max]]
     }
+    set startup [dict get $area startup_um2]
+    foreach name {R4 R5 R6} {
+        if {![dict exists $area resistors $name]} {
+            error "no resistor $name in the area"
+        }
+        set startup [expr {$startup + [dict get $area resistors $name area]}]
+    }
+    dict set result "start-up mode's R4 to R6 and timer and boost arrays" \
+        [dict create value $startup budget "" pass 1]
     return $result
 }
 
@@ -1291,9 +1371,8 @@ running load (dB)" {corner "VDD V" follower "with cascode"} {%s %s %.2f %.2f} $r
 %.3f us, plus VREF's %.3f us is %.3f us: %s\n" [dict get $startup gate_pf] [dict get $startup tail_ua] \
         [dict get $startup slew_us] $sizing::regulator::reference_settle_us [dict get $startup sum_us] \
         [verdict [dict get $startup sum_pass]]]
-    append text [format "  transient ss_m40, VDD 1.62 V, %.2f uA load, START low (no ring), OTA on VREF\
-directly as in the start-up mode's first phase (no filter): VREG within\
-1 %% of %.4f V at %.3f us from EN, at most %.1f us: %s\n\n" [expr {[dict get $loads bleed] * 1e6}] \
+    append text [format "  transient ss_m40, VDD 1.62 V, %.2f uA load, START low (no ring), start-up\
+mode in place: VREG within 1 %% of %.4f V at %.3f us from EN, at most %.1f us: %s\n\n" [expr {[dict get $loads bleed] * 1e6}] \
         [dict get $startup target] [dict get $startup settle_us] [dict get $limits settle_us] \
         [verdict [dict get $startup pass]]]
 
@@ -1312,6 +1391,7 @@ directly as in the start-up mode's first phase (no filter): VREG within\
         [list COUT [format "%.2f pF" [dict get $area cout_pf]] [dict get $area cout_um2]] \
         [list compensation [format "%.2f pF" [dict get $area comp_pf]] [dict get $area comp_um2]] \
         [list "VREF filter C" [format "%.2f pF" [dict get $area filter_pf]] [dict get $area filter_um2]] \
+        [list "timer and boost C" [format "%.2f pF" [dict get $area startup_pf]] [dict get $area startup_um2]] \
         [list "transistor gates" "" [dict get $area devices_um2]]]
     dict for {name entry} [dict get $area resistors] {
         lappend rows [list $name [format "%.0f kOhm" [expr {[dict get $entry resistance] / 1e3}]] \
@@ -1322,6 +1402,11 @@ directly as in the start-up mode's first phase (no filter): VREG within\
     append text [sizing::table "Area (moscap unit $unit fF, $density fF/um2 of cell)" {part value "um2"} \
         {%s %s %.1f} $rows]
     dict for {line entry} [dict get $report area_lines] {
+        if {[dict get $entry budget] eq ""} {
+            append text [format "  %s %.1f um2, a line the architecture's area table does not have;\
+it comes out of the tile's margin\n" $line [dict get $entry value]]
+            continue
+        }
         append text [format "  %s %.1f um2, at most the area budget's %.0f um2: %s\n" $line \
             [dict get $entry value] [dict get $entry budget] [verdict [dict get $entry pass]]]
     }

@@ -20,7 +20,9 @@ set sizes(regulator_filter_length)  135
 set sizes(regulator_filter_rows)    2
 set sizes(regulator_pair_length)    3
 set sizes(regulator_shift_length)   70
-set sizes(regulator_tail_fingers)   24
+set sizes(regulator_tail_fingers)   16
+set sizes(regulator_timer1_length)  280
+set sizes(regulator_timer2_length)  200
 set sizes(regulator_zero_length)    55
 set sizes(ring_length)              4
 set sizes(ring_nand_order)          y

@@ -16,6 +16,7 @@ lappend suites sizing.test [list tclsh tests/sizing.test]
 lappend suites reference.test [list tclsh tests/reference.test]
 lappend suites regulator.test [list tclsh tests/regulator.test]
 lappend suites rail.test [list tclsh tests/rail.test]
+lappend suites startup.test [list tclsh tests/startup.test]
 lappend suites idle.test [list tclsh tests/idle.test]
 lappend suites twins.test [list tclsh tests/twins.test]
 

@@ -211,7 +211,7 @@ test summary-empty "no entries fail" -body {
 
 proc state {args} {
     return [dict merge {vref_op 1.15 vreg_op 1.152 filter_op 1.15 core_ua 0.155 tail_ua 0.94
-        follower_ua 2.3} $args]
+        follower_ua 2.3 t1_v 1.8 t2_v 1.8 vdd_v 1.8} $args]
 }
 
 test state-good "the enabled state passes" -body {
@@ -234,6 +234,17 @@ test state-window "a VREF under the window fails" -body {
     sizing::rail::check_state [state vref_op 0.79 vreg_op 0.79 filter_op 0.79] "made up"
 } -returnCodes error -match glob -result {made up: VREF 0.7900 V is outside*}
 
+test state-timer "a timer output just under 90 % of VDD is not the end state, just over is" -body {
+    list [catch {sizing::rail::check_state [state t1_v 1.619] "made up"} message] \
+        [string match "made up: the start-up timer's t1 is 1.619 V*not in its end state" $message] \
+        [catch {sizing::rail::check_state [state t2_v 1.619] "made up"}] \
+        [catch {sizing::rail::check_state [state t1_v 1.621 t2_v 1.621] "made up"}]
+} -result {1 1 1 0}
+
+test state-timer-missing "an operating point without the timer's outputs fails" -body {
+    sizing::rail::check_state [dict remove [state] t2_v] "made up"
+} -returnCodes error -result {made up: no t2_v}
+
 test state-filter "a filter node 6 mV from VREF fails, 4 mV passes" -body {
     list [catch {sizing::rail::check_state [state filter_op 1.156] "made up"}] \
          [catch {sizing::rail::check_state [state filter_op 1.154] "made up"}]
@@ -242,7 +253,7 @@ test state-filter "a filter node 6 mV from VREF fails, 4 mV passes" -body {
 proc op_log {args} {
     set names [dict merge {vref_op 1.15 vreg_op 1.152 filter_op 1.15 core_ua 0.155 tail_ua 0.94
         follower_ua 2.3 follower_gm 6e-5 follower_gmbs 1.2e-5 follower_gds 1.2e-5
-        cascode_gm 1.1e-4 cascode_gmbs 2e-5 cascode_gds 2e-6} $args]
+        cascode_gm 1.1e-4 cascode_gmbs 2e-5 cascode_gds 2e-6 t1_v 1.8 t2_v 1.8 vdd_v 1.8} $args]
     set log ""
     dict for {name value} $names {
         append log "$name = $value\n"
@@ -359,6 +370,33 @@ test first-passing-missing "a candidate without a verdict fails" -body {
     sizing::rail::first_passing {1 2} {1 {pass 0}}
 } -returnCodes error -result {candidate 2 has no verdict}
 
+test fewest-misses-orders "the candidate with the fewest misses, either order" -body {
+    set results {a {entries {p {pass 0} q {pass 0}}} b {entries {p {pass 1} q {pass 0}}}}
+    list [sizing::rail::fewest_misses {a b} $results] [sizing::rail::fewest_misses {b a} $results]
+} -result {b b}
+
+test fewest-misses-tie "a tie goes to the first in order" -body {
+    set results {a {entries {p {pass 0}}} b {entries {p {pass 0}}}}
+    list [sizing::rail::fewest_misses {a b} $results] [sizing::rail::fewest_misses {b a} $results]
+} -result {a b}
+
+test fewest-misses-missing "an entry without a verdict fails" -body {
+    sizing::rail::fewest_misses {a} {a {entries {p {settled 1}}}}
+} -returnCodes error -result {entry p of a has no verdict}
+
+test seed-ok-enabled "an enabled seed tracks VREF, a non-physical one does not" -body {
+    list [sizing::rail::seed_ok "vref = 1.025430e+00\nvreg = 1.029376e+00\n" 1] \
+        [sizing::rail::seed_ok "vref = 1.025430e+00\nvreg = 3.784786e-05\n" 1] \
+        [sizing::rail::seed_ok "vref = 1.025430e+00\nvreg = 1.075500e+00\n" 1] \
+        [sizing::rail::seed_ok "vref = 1.025430e+00\nvreg = 1.075400e+00\n" 1]
+} -result {1 0 0 1}
+
+test seed-ok-garbled "a seed without VREG or with a garbled value is not a state" -body {
+    list [sizing::rail::seed_ok "vref = 1.025430e+00\n" 1] \
+        [sizing::rail::seed_ok "vref = 1.025430e+00\nvreg = 1.0x\n" 1] \
+        [sizing::rail::seed_ok "" 0]
+} -result {0 0 1}
+
 # ---------------------------------------------------------------------------
 # Points, seeds and decks
 # ---------------------------------------------------------------------------
@@ -403,7 +441,7 @@ test bench-start "a START mode that does not exist fails" -body {
 
 test bench-bad "an EN mode that does not exist fails" -body {
     sizing::rail::bench "dc 1.8" {floating 1.8} low
-} -returnCodes error -match glob -result {EN is tied, quiet, low or pulse*}
+} -returnCodes error -match glob -result {EN is tied, quiet, low, pulse or wave*}
 
 test deck-ac "the .ac deck: one thread, the sweep to 10 MHz, rejection as -dB" -body {
     set deck [sizing::rail::ac_deck $paths ss -40 1.62 tied ".nodeset v(vref)=1.27\n" kit]
@@ -420,7 +458,7 @@ test deck-card "the card variant includes the card netlists" -body {
 
 test deck-variant "a variant that does not exist fails" -body {
     sizing::rail::ac_deck $paths tt 27 1.8 tied "" ideal
-} -returnCodes error -match glob -result {variant is kit or card*}
+} -returnCodes error -match glob -result {variant is kit, card, plus or minus*}
 
 test deck-line "the line deck raises START to VDD's level from the idle state" -body {
     set deck [sizing::rail::line_deck $paths tt 27 1.98 ""]
@@ -465,11 +503,17 @@ test deck-ripple "the ripple deck: 10 mV at 1 MHz on VDD, EN tied" -body {
 # Misses
 # ---------------------------------------------------------------------------
 
+proc start_entry {args} {
+    return [dict merge [dict create pass 1 settled 1 settle_us 3.0 target 1.27 end_v 1.27 error_mv 0.1 \
+        t1_us 2.5 t2_us 3.5 step_1_mv 5.0 step_2_mv -2.0] $args]
+}
+
 proc report {args} {
     set passing [dict create pass 1 least_db 28.0 least_tag a least_hz 1e6 at_1k_db 35.0 at_1k_tag a]
     return [dict merge [dict create kit_summary $passing card_summary $passing \
         cross [dict create pass 1 transient_db 28.0 ac_db 28.0] \
-        startup [dict create ss_m40 [dict create pass 1 settled 1 settle_us 3.0 target 1.27 end_v 1.27]] \
+        startup [dict create entries [dict create kit_ss_m40_1.62 [start_entry]] pass 1] \
+        again [dict create again_ss_m40_first [start_entry]] \
         line_summary [dict create pass 1 value -0.5 corner ss_m40]] $args]
 }
 
@@ -481,14 +525,18 @@ test misses-each "each failed table is listed with its best figure" -body {
     set failing [dict create pass 0 least_db 25.5 least_tag kit_fs_m40_1.62_tied least_hz 1e6 \
         at_1k_db 33.2 at_1k_tag kit_fs_m40_1.62_tied]
     set misses [sizing::rail::misses [report kit_summary $failing \
-        startup [dict create ss_m40 [dict create pass 0 settled 0 settle_us "" target 1.27 end_v 1.2] \
-            fs_m40 [dict create pass 0 settled 1 settle_us 6.6 target 1.28 end_v 1.28]] \
+        startup [dict create pass 0 entries [dict create \
+            kit_ss_m40_1.62 [start_entry pass 0 settled 0 settle_us "" end_v 1.2] \
+            kit_fs_m40_1.62 [start_entry pass 0 settle_us 4.1 target 1.28 end_v 1.28]]] \
+        again [dict create again_sf_m40_end [start_entry pass 0 error_mv -0.6]] \
         line_summary [dict create pass 0 value -0.933 corner ss_m40]]]
     list [llength $misses] [string match "assembled PSRR: least 25.50 dB at kit_fs_m40_1.62_tied*" [lindex $misses 0]] \
-        [string match "*VREG 1.2000 V is still outside*" [lindex $misses 1]] \
-        [string match "*fs_m40*6.600 us against 5.0 us" [lindex $misses 2]] \
-        [string match "*-0.933 % at ss_m40 against 0.9 %" [lindex $misses 3]]
-} -result {4 1 1 1 1}
+        [string match "start-up kit_ss_m40_1.62: VREG 1.2000 V is still outside*" [lindex $misses 1]] \
+        [string match "start-up kit_fs_m40_1.62: 1 % at 4.100 us (at most 4.0 us)*" [lindex $misses 2]] \
+        [string match "EN again again_sf_m40_end:*error at the first conversion -0.600 mV (at most 0.556 mV)" \
+            [lindex $misses 3]] \
+        [string match "*-0.933 % at ss_m40 against 0.9 %" [lindex $misses 4]]
+} -result {5 1 1 1 1 1}
 
 # ---------------------------------------------------------------------------
 # The .ac against a second simulation

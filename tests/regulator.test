@@ -198,7 +198,8 @@ proc op_log {args} {
     set names {vref_op 1.15 vreg_op 1.152 gate_op 1.11 cg_op 1.16 mid_op 1.29 tail_op 0.5
         fold_op 1.27 follower_gm 6e-5 follower_gmbs 1.2e-5 follower_gds 1.2e-5 follower_id 3.32e-6
         cascode_gm 1.1e-4 cascode_gmbs 2e-5 cascode_gds 2e-6 cascode_id 3.32e-6
-        tail_id 9e-7 bias_id 5e-8 source_id 5e-8 sink_id 5e-8 core_id 1.5e-7 supply_ua 5.0}
+        tail_id 9e-7 bias_id 5e-8 source_id 5e-8 sink_id 5e-8 core_id 1.5e-7 supply_ua 5.0
+        t1_v 1.8 t2_v 1.8 vdd_v 1.8}
     foreach {device model role} $sizing::regulator::sources {
         lappend names margin_[string tolower $device] 0.1
     }
@@ -264,6 +265,7 @@ test loop-log "phase margin, crossover and gain from a made-up log" -body {
     set log "Doing analysis at TEMP = 125.000000\nDoing analysis at TEMP = 125.000000\n"
     append log "vref_op = 0.9933\nvreg_op = 0.999\ncrossover = 3.5e5\ngain_db = 33.7\nmargin_deg = 59.4\n"
     append log "core_id = 1.8e-7\ntail_id = 1.05e-6\nfollower_id = 3.3e-6\n"
+    append log "t1_v = 1.8\nt2_v = 1.8\nvdd_v = 1.8\n"
     sizing::regulator::loop_figures $log 125 "made up"
 } -result {margin_deg 59.4 crossover_hz 350000.0 gain_db 33.7}
 
@@ -331,7 +333,12 @@ proc twin_netlist {args} {
         "xpair fold gate vfilt VREG tail VSS matched_pair_tcl_nfet_01v8_1_abab w=2 l=1" \
         "xcomp comp VSS $comp_cell w=6 l=2.5" "xcout VREG VSS $cout_cell w=6 l=2.5" \
         "XR3 vfilt VREF VSS sky130_fd_pr__res_xhigh_po_0p35 L=135 mult=1 m=1" \
-        "xfilt vfilt VSS $filter_cell w=6 l=2.5" \
+        "xfilt cf VSS $filter_cell w=6 l=2.5" \
+        "XR4 ra tm1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=280 mult=1 m=1" \
+        "XR5 rb tm2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=200 mult=1 m=1" \
+        "XR6 bypass gate VSS sky130_fd_pr__res_xhigh_po_0p35 L=13.5 mult=1 m=1" \
+        "xtm1 tm1 VSS moscap_array_tcl_2_5 w=6 l=2.5" "xtm2 tm2 VSS moscap_array_tcl_2_3 w=6 l=2.5" \
+        "xboost boost VSS moscap_array_tcl_1_1 w=6 l=2.5" \
         "XM6 tail_mid NBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=12 nf=24 ad='0.29'\n+ mult=1 m=1" \
         "XM16 VDD cg mid VSS sky130_fd_pr__nfet_03v3_nvt L=0.5 W=10 nf=1 ad='0.29'\n+ mult=1 m=1" \
         "XM17 mid gate VREG VSS sky130_fd_pr__nfet_03v3_nvt L=0.5 W=4 nf=1 ad='0.29'\n+ mult=1 m=1" \
@@ -401,30 +408,46 @@ test sizes-filter-array "a filter array of one column too few fails" -body {
     sizing::regulator::check_sizes [write_netlist filter_short [twin_netlist filter {2 1}]] $twin_sizes
 } -returnCodes error -match glob -result "*does not carry regulator_filter_rows and regulator_filter_columns*"
 
-test direct-netlist "the pair's GA moves to VREF and R3's VREF end to VREG, nothing else" -body {
-    set path [write_netlist direct_in [twin_netlist]]
-    set text [sizing::read_text [sizing::regulator::direct_netlist $path]]
+test offset-netlist "an offset source goes in series with the pair's GA, nothing else changes" -body {
+    set path [write_netlist offset_in [twin_netlist]]
+    set text [sizing::read_text [sizing::regulator::offset_netlist $path regulator_plus.spice 0.0075]]
     set before [split [string map {"\n+" " "} [sizing::read_text $path]] \n]
     set after [split $text \n]
+    set index [lsearch -exact $after "Vos vos_in vfilt dc 0.0075"]
+    set after [lreplace $after $index $index]
     set changed {}
     foreach a $before b $after {
         if {$a ne $b} {
             lappend changed $b
         }
     }
-    set changed
-} -result {{xpair fold gate VREF VREG tail VSS matched_pair_tcl_nfet_01v8_1_abab w=2 l=1}\
-{XR3 vfilt VREG VSS sky130_fd_pr__res_xhigh_po_0p35 L=135 mult=1 m=1}}
+    list [expr {$index >= 0}] $changed
+} -result {1 {{xpair fold gate vos_in VREG tail VSS matched_pair_tcl_nfet_01v8_1_abab w=2 l=1}}}
 
-test direct-netlist-resistor "a filter whose R3 is not on VREF fails" -body {
-    sizing::regulator::direct_netlist [write_netlist direct_r3 [string map \
-        {"XR3 vfilt VREF VSS" "XR3 vfilt vref2 VSS"} [twin_netlist]]]
-} -returnCodes error -match glob -result "no filter resistor XR3 on VREF in *"
+test offset-netlist-sign "a negative offset is written with its sign" -body {
+    set path [write_netlist offset_minus [twin_netlist]]
+    regexp -line {^Vos vos_in vfilt dc -0.0075$} \
+        [sizing::read_text [sizing::regulator::offset_netlist $path regulator_minus.spice -0.0075]]
+} -result 1
 
-test direct-netlist-none "a pair whose GA is not on the filter node fails" -body {
-    sizing::regulator::direct_netlist [write_netlist direct_none [string map \
-        {"xpair fold gate vfilt" "xpair fold gate VREF"} [twin_netlist]]]
+test offset-netlist-none "a pair whose GA is not on the filter node fails" -body {
+    sizing::regulator::offset_netlist [write_netlist offset_none [string map \
+        {"xpair fold gate vfilt" "xpair fold gate VREF"} [twin_netlist]]] regulator_plus.spice 0.0075
 } -returnCodes error -match glob -result "no VREF input, a matched pair's GA on vfilt, in *"
+
+test timer-end "the timer's outputs at 90 % of VDD are the end state, under it not" -body {
+    list [catch {sizing::regulator::check_timer {t1_v 1.62 t2_v 1.62 vdd_v 1.8} "made up"}] \
+        [catch {sizing::regulator::check_timer {t1_v 1.619 t2_v 1.8 vdd_v 1.8} "made up"}] \
+        [catch {sizing::regulator::check_timer {t1_v 1.8 t2_v 1.619 vdd_v 1.8} "made up"}]
+} -result {0 1 1}
+
+test timer-missing "an operating point without VDD fails" -body {
+    sizing::regulator::check_timer {t1_v 1.8 t2_v 1.8} "made up"
+} -returnCodes error -result {made up: no vdd_v}
+
+test op-timer "an operating point log whose timer has not ended fails" -body {
+    sizing::regulator::op_figures [op_log t2_v 0.2] 27 "made up"
+} -returnCodes error -match glob -result {made up: the start-up timer's t2 is 0.200 V*}
 
 test sizes-arrays "rows and columns reach both arrays" -body {
     sizing::regulator::check_sizes [write_netlist sizes [twin_netlist]] $twin_sizes
@@ -449,6 +472,23 @@ test area-twins "gate area counts every finger, dummies too, and no array" -body
         [near [dict get $area cout_pf] 0.375] [near [dict get $area comp_um2] [expr {250.0 / 5.4}] 1e-9]
 } -result {12.0 48.0 45.0 1 1 1}
 
+test area-startup "the start-up mode's resistors and arrays have a line of their own" -body {
+    set area [sizing::regulator::area [dict create regulator [write_netlist area [twin_netlist]]] $twin_sizes]
+    set lines [sizing::regulator::area_lines $area]
+    set resistors [expr {[sizing::reference::area 280] + [sizing::reference::area 200] \
+        + [sizing::reference::area 13.5]}]
+    list [dict get $area resistors R4 length] [dict get $area resistors R6 length] \
+        [near [dict get $area startup_pf] [expr {17 * 0.125}]] \
+        [near [dict get $area startup_um2] [expr {17 * 125.0 / 5.4}] 1e-9] \
+        [near [dict get $lines "start-up mode's R4 to R6 and timer and boost arrays" value] \
+            [expr {$resistors + 17 * 125.0 / 5.4}] 1e-9]
+} -result {280 13.5 1 1 1}
+
+test area-startup-missing "a regulator without its R2 bypass fails" -body {
+    sizing::regulator::area [dict create regulator [write_netlist area_nor6 [string map \
+        {"XR6 bypass gate" "XR9 bypass gate"} [twin_netlist]]]] $twin_sizes
+} -returnCodes error -match glob -result {no start-up resistor XR6 in *}
+
 test area-filter "the filter's array and R3 have lines of their own" -body {
     set area [sizing::regulator::area [dict create regulator [write_netlist area [twin_netlist]]] $twin_sizes]
     list [near [dict get $area filter_pf] 0.5] [near [dict get $area filter_um2] [expr {500.0 / 5.4}] 1e-9] \
@@ -457,8 +497,9 @@ test area-filter "the filter's array and R3 have lines of their own" -body {
 } -result {1 1 135 1}
 
 proc area_of {comp filter r1 r2 r3} {
-    return [dict create comp_um2 $comp filter_um2 $filter resistors [dict create \
-        R1 [dict create area $r1] R2 [dict create area $r2] R3 [dict create area $r3]]]
+    return [dict create comp_um2 $comp filter_um2 $filter startup_um2 10.0 resistors [dict create \
+        R1 [dict create area $r1] R2 [dict create area $r2] R3 [dict create area $r3] \
+        R4 [dict create area 1.0] R5 [dict create area 1.0] R6 [dict create area 1.0]]]
 }
 
 test area-lines-past "capacitors just past 700 um2 and resistors just past 500 um2 miss" -body {

@@ -23,6 +23,14 @@ T {R4 and R5 are the two knobs: sizing/reference.tcl chooses them.
 R3 to R5 are res_high_po, whose temperature coefficient ngspice
 applies, because the core current and the PTAT drop follow them.
 R1 and R2 only set cascode gates and stay res_xhigh_po.} 1040 290 0 0 0.2 0.2 {}
+T {M15 is wide so that the kick still pulls pgate down at sf, -40 C,
+where its VSG is near the threshold; VREF above pgate turns it off.
+C4 across R4 makes the VGS multiplier's divider a compensated one:
+R4 C4 equals R5 times M20's gate capacitance, so that the tap follows
+VREF at once during start-up and VREF does not overshoot toward VDD
+while M20's gate charges through R4 and R5.
+M23 discharges VREF while EN is low, so that a new EN finds the
+kick's gate at VSS, as at the first start.} 540 360 0 0 0.2 0.2 {}
 C {iopin.sym} -880 -420 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -880 -390 0 1 {name=p2 lab=VSS}
 C {ipin.sym} -880 -360 0 0 {name=p3 lab=EN}
@@ -167,7 +175,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 320 360 0 0 {name=R3 L=473 model=res_high_
 C {lab_pin.sym} 320 330 0 1 {name=l63 lab=degen}
 C {lab_pin.sym} 320 390 0 1 {name=l64 lab=VSS}
 C {lab_pin.sym} 300 360 0 0 {name=l65 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=M15 W=1 L=0.5 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=M15 W=8 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -247,3 +255,15 @@ C {lab_pin.sym} 1420 210 0 1 {name=l100 lab=sink_mid}
 C {lab_pin.sym} 1380 240 0 0 {name=l101 lab=NBIAS}
 C {lab_pin.sym} 1420 270 0 1 {name=l102 lab=VSS}
 C {lab_pin.sym} 1420 240 0 1 {name=l103 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 60 0 0 {name=C4 model=cap_mim_m3_1 W=7.7 L=7.7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 980 30 0 1 {name=l120 lab=VREF}
+C {lab_pin.sym} 980 90 0 1 {name=l121 lab=tap}
+C {sky130_fd_pr/nfet_01v8.sym} 860 60 0 0 {name=M23 W=0.42 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 880 30 0 1 {name=l122 lab=VREF}
+C {lab_pin.sym} 840 60 0 0 {name=l123 lab=en_b}
+C {lab_pin.sym} 880 90 0 1 {name=l124 lab=VSS}
+C {lab_pin.sym} 880 60 0 1 {name=l125 lab=VSS}
