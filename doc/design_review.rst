@@ -57,7 +57,7 @@ The table lists each finding with its severity (breaks: a binding row or CI fail
      - At ss_m40 a 0.66 uA tail slews a 2 pF gate by 1.5 V in 4.5 us, leaving 0.7 us of the 5 us for bias and reference.
      - risks settle
      - A tail of at least 2 uA at -40 °C, or a start-up switch that precharges the gate, with start-up measured from EN.
-     - The start-up mode's first phase precharges the follower gate to an lvt threshold below VREF (M48 to M50 in the regulator schematic), so the tail (0.575 uA at ss_m40 and VDD 1.62 V, 16 fingers, table "OTA tail at -40 C") no longer slews it from VSS. The sizing report, table "OTA tail at -40 C": the regulator with the start-up mode, from EN at ss_m40, VDD 1.62 V, START low and a 0.3 uA load, reaches 1 % of VREG at 1.925 us; table "Start-up from EN rising out of the disabled state": the assembled rail at every corner at VDD 1.62 and 1.98 V takes at most 2.936 us (doc/sizing.rst, section 6). A larger tail mirrored from NBIAS stopped the reference from starting (plan:sizing:nbias_load). Open for the block: plan:sense_osc:spec:settle.
+     - The start-up mode's first phase precharges the follower gate to an lvt threshold below VREF (M48 to M50 in the regulator schematic), so the tail (0.575 uA at ss_m40 and VDD 1.62 V, 16 fingers, table "OTA tail at -40 C") no longer slews it from VSS. The sizing report, table "OTA tail at -40 C": the regulator with the start-up mode, from EN at ss_m40, VDD 1.62 V, START low and a 0.3 uA load, reaches 1 % of VREG at 1.925 us; table "Start-up from EN rising out of the disabled state": the assembled rail at every corner at VDD 1.62 and 1.98 V takes at most 2.936 us (sensing oscillator sizing datasheet, section 6). A larger tail mirrored from NBIAS stopped the reference from starting (plan:sizing:nbias_load). Open for the block: plan:sense_osc:spec:settle.
    * - R8
      - pfet_01v8_lvt has no model below L 0.35 um, so the L 0.15 um fault stops ngspice and cannot fail the residual row.
      - breaks CI as planned
