@@ -202,7 +202,7 @@ In the fourth review the sized rail (the make size run before the VREF filter wa
 6 Findings of the fifth review
 ==============================
 
-The start-up mode changed the plan (apuring architecture, section 2.2), so the requirements ("Sensing oscillator brief") and the changed plan, with a short description of the scheme as drawn, went to one fresh review that had no part in either. It worked short ngspice probes with kit devices, some with ideal stand-ins for parts that the plan does not size, and reasoned the rest; its decks are not part of the project and were not repeated here. Findings V1 and V5 were then run on the assembled schematics outside make size (decks not committed), on the netlists of the make size run of 2026-12-24 before M47 was narrowed and the R2 bypass moved to t1, with those two changes applied by hand. The table lists each finding with what covers it.
+The start-up mode changed the plan (apuring architecture, section 2.2), so the requirements and the changed plan, with a short description of the scheme as drawn, went to one fresh review that had no part in either. It worked short ngspice probes with kit devices, some with ideal stand-ins for parts that the plan does not size, and reasoned the rest; its decks are not part of the project and were not repeated here. Findings V1 and V5 were then run on the assembled schematics outside make size (decks not committed), on the netlists of the make size run of 2026-12-24 before M47 was narrowed and the R2 bypass moved to t1, with those two changes applied by hand. The table lists each finding with what covers it.
 
 .. list-table::
    :header-rows: 1
@@ -267,7 +267,7 @@ The start-up mode changed the plan (apuring architecture, section 2.2), so the r
      - The start-up parts' current with EN low, and rows the targets leave out: a ready output, recovery after a brown-out, break-before-make between S_pre and S_join.
      - risks disabled
      - None yet.
-     - An operating point of the assembled rail with EN low at VDD 1.98 V, on the same netlists as V1 and V5, drew 0.520 uA at ff_125, 0.355 uA at fs_125 and 0.003 uA at tt at 27 °C, against the 1 uA of the disabled row; VREG floats at 0.39 to 0.49 V because the native follower conducts with its gate at VSS. Open: plan:sense_osc:spec:disabled. A brown-out with EN high is the power-up case of V1. S_pre and S_join are driven from t1 and t1_b through buffers and were not checked for overlap.
+     - An operating point of the assembled rail with EN low at VDD 1.98 V, on the same netlists as V1 and V5, drew 0.520 uA at ff_125, 0.355 uA at fs_125 and 0.003 uA at tt at 27 °C, against the 1 uA of the disabled row; VREG floats at 0.39 to 0.49 V because the native follower conducts with its gate at VSS. Open: plan:sense_osc:spec:disabled. A brown-out with EN high is the power-up case of V1. S_pre and S_join are driven from t1 and t1_b through buffers and were not checked for overlap (plan:sizing:startup_switch_overlap).
 
 7 Choices the sizing made
 =========================

@@ -30,7 +30,6 @@ namespace eval sizing::rail {
         psrr_db     26.0 \
         psrr_1k_db  30.0 \
         cross_db    2.0  \
-        settle_us   5.0  \
         startup_us  4.0  \
         error_mv    0.556 \
         line_pct    0.9  \
@@ -781,7 +780,7 @@ proc sizing::rail::startup_runs {label paths points seeds targets {enable {}}} {
     foreach point $points {
         lassign $point tag process temperature vdd variant
         sizing::check_temperatures [dict get $logs rail/$label/$tag] [list $temperature]
-        lassign [sizing::startup::read_waves [file join $sizing::build rail $label $tag startup.txt] 3] \
+        lassign [sizing::read_waves [file join $sizing::build rail $label $tag startup.txt] 3] \
             times columns
         lassign $columns vreg t1 t2
         set entry [sizing::startup::figures $times $vreg $t1 $t2 $vdd [dict get $targets $tag] 0.01 \
@@ -846,11 +845,8 @@ proc sizing::rail::offset_spread {label paths seeds} {
         for {set sample 1} {$sample <= $offset_samples} {incr sample} {
             set log [dict get $logs rail/$label/${name}_$sample]
             sizing::check_temperatures $log [list $temperature]
-            set timer {}
-            foreach key {t1_v t2_v vdd_v} {
-                dict set timer $key [sizing::value $log $key]
-            }
-            sizing::regulator::check_timer $timer "offset sample $sample at $name"
+            sizing::regulator::check_timer [sizing::regulator::timer_figures $log] \
+                "offset sample $sample at $name"
             lappend values [sizing::value $log offset_v]
         }
         lassign [spread $values] mean sigma
@@ -970,21 +966,27 @@ proc sizing::rail::fewest_misses {candidates results} {
         if {![dict exists $results $candidate entries]} {
             error "candidate $candidate has no entries"
         }
-        set misses 0
-        dict for {tag entry} [dict get $results $candidate entries] {
-            if {![dict exists $entry pass]} {
-                error "entry $tag of $candidate has no verdict"
-            }
-            if {![dict get $entry pass]} {
-                incr misses
-            }
-        }
+        set misses [miss_count [dict get $results $candidate entries] $candidate]
         if {$best eq "" || $misses < $least} {
             set best $candidate
             set least $misses
         }
     }
     return $best
+}
+
+# Entries of a start-up set that miss their targets
+proc sizing::rail::miss_count {entries what} {
+    set misses 0
+    dict for {tag entry} $entries {
+        if {![dict exists $entry pass]} {
+            error "entry $tag of $what has no verdict"
+        }
+        if {![dict get $entry pass]} {
+            incr misses
+        }
+    }
+    return $misses
 }
 
 # COUT first, as the fewest rows that keep the targets with the filter
@@ -1122,7 +1124,6 @@ proc sizing::rail::format_timers {timers chosen spread} {
     dict for {name entry} $timers {
         set worst_settle 0.0
         set worst_error 0.0
-        set misses 0
         dict for {tag figures} [dict get $entry entries] {
             if {[dict get $figures settled]} {
                 set worst_settle [expr {max($worst_settle, [dict get $figures settle_us])}]
@@ -1130,12 +1131,9 @@ proc sizing::rail::format_timers {timers chosen spread} {
             if {abs([dict get $figures error_mv]) > abs($worst_error)} {
                 set worst_error [dict get $figures error_mv]
             }
-            if {![dict get $figures pass]} {
-                incr misses
-            }
         }
         lappend rows [list [dict get $entry first] [dict get $entry second] $worst_settle $worst_error \
-            $misses [sizing::regulator::verdict [dict get $entry pass]]]
+            [miss_count [dict get $entry entries] $name] [sizing::regulator::verdict [dict get $entry pass]]]
     }
     append text [sizing::table "Start-up timer candidates, tried in order until one meets every target:\
 R4 and R5 lengths, worst 1 % time and first-conversion error over the start-up set (every corner at\
@@ -1382,8 +1380,8 @@ against %.0f and %.0f dB" $label [dict get $entry least_db] [dict get $entry lea
         lappend misses [format "PSRR cross-check: transient %.2f dB against .ac %.2f dB" \
             [dict get $report cross transient_db] [dict get $report cross ac_db]]
     }
-    foreach {key label} {startup "start-up" again "EN again"} {
-        set entries [expr {$key eq "startup" ? [dict get $report startup entries] : [dict get $report again]}]
+    foreach {label entries} [list "start-up" [dict get $report startup entries] \
+            "EN again" [dict get $report again]] {
         dict for {tag entry} $entries {
             if {[dict get $entry pass]} {
                 continue

@@ -775,23 +775,8 @@ proc sizing::reference::current_table {sweeps temperatures limits run} {
 
 # Time and value columns of an ngspice wrdata file
 proc sizing::reference::read_trace {path} {
-    set times {}
-    set values {}
-    foreach line [split [sizing::read_text $path] \n] {
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        if {[llength $line] != 2 || ![string is double -strict [lindex $line 0]]
-                || ![string is double -strict [lindex $line 1]]} {
-            error "garbled line \"$line\" in $path"
-        }
-        lappend times [lindex $line 0]
-        lappend values [lindex $line 1]
-    }
-    if {[llength $times] < 2} {
-        error "no trace in $path"
-    }
-    return [list $times $values]
+    lassign [sizing::read_waves $path 1] times columns
+    return [list $times [lindex $columns 0]]
 }
 
 # ---------------------------------------------------------------------------

@@ -253,6 +253,15 @@ proc sizing::regulator::timer_lines {} {
     return $text
 }
 
+# The start-up timer's outputs and VDD from a log of timer_lines
+proc sizing::regulator::timer_figures {log} {
+    set figures {}
+    foreach name {t1_v t2_v vdd_v} {
+        dict set figures $name [sizing::value $log $name]
+    }
+    return $figures
+}
+
 # An operating point of the enabled rail must have the start-up timer in
 # its end state: both outputs high
 proc sizing::regulator::check_timer {figures what} {
@@ -758,11 +767,7 @@ proc sizing::regulator::loop_figures {log temperature what} {
         dict set currents $name [sizing::value $log $name]
     }
     check_currents $currents $what
-    set timer {}
-    foreach name {t1_v t2_v vdd_v} {
-        dict set timer $name [sizing::value $log $name]
-    }
-    check_timer $timer $what
+    check_timer [timer_figures $log] $what
     return [dict create margin_deg [sizing::value $log margin_deg] \
         crossover_hz [sizing::value $log crossover] gain_db [sizing::value $log gain_db]]
 }

@@ -684,22 +684,12 @@ proc sizing::ring::best_slope {rows} {
             set order [lsort -real -indices $xs]
             set xs [lmap i $order {lindex $xs $i}]
             set ys [lmap i $order {lindex $ys $i}]
-            set largest [expr {max($largest, abs([interpolate $xs $ys $slope]))}]
+            set largest [expr {max($largest, abs([sizing::interpolate $xs $ys $slope]))}]
         }
         dict set worst [format %.2f $slope] $largest
     }
     set best [sizing::extreme min $worst]
     return [list $best [dict get $worst $best]]
-}
-
-proc sizing::ring::interpolate {xs ys x} {
-    foreach x0 [lrange $xs 0 end-1] x1 [lrange $xs 1 end] \
-            y0 [lrange $ys 0 end-1] y1 [lrange $ys 1 end] {
-        if {$x >= $x0 - 1e-9 && $x <= $x1 + 1e-9} {
-            return [expr {$y0 + double($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
-        }
-    }
-    error "$x is outside $xs"
 }
 
 # Rail at which the ring's period stops depending on temperature at ff

@@ -19,6 +19,34 @@ proc sizing::read_text {path} {
     return $text
 }
 
+# Times and columns of a wrdata file of count vectors, each written as a
+# time and a value
+proc sizing::read_waves {path count} {
+    set times {}
+    set columns [lrepeat $count {}]
+    foreach line [split [sizing::read_text $path] \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {[llength $line] != 2 * $count} {
+            error "garbled line \"$line\" in $path: [llength $line] numbers, not [expr {2 * $count}]"
+        }
+        foreach word $line {
+            if {![string is double -strict $word]} {
+                error "garbled line \"$line\" in $path"
+            }
+        }
+        lappend times [lindex $line 0]
+        for {set i 0} {$i < $count} {incr i} {
+            lset columns $i [concat [lindex $columns $i] [list [lindex $line [expr {2 * $i + 1}]]]]
+        }
+    }
+    if {[llength $times] < 2} {
+        error "no trace in $path"
+    }
+    return [list $times $columns]
+}
+
 proc sizing::write_text {path text} {
     file mkdir [file dirname $path]
     set handle [open $path w]
@@ -300,6 +328,26 @@ proc sizing::bow {temperatures values} {
         }
     }
     return $worst
+}
+
+# Linear interpolation of ys against xs at x inside the range, with a
+# tolerance of 1e-9 of the range at its ends
+proc sizing::interpolate {xs ys x} {
+    if {[llength $xs] != [llength $ys] || [llength $xs] < 2} {
+        error "interpolation needs two or more matching points"
+    }
+    set tolerance [expr {1e-9 * abs([lindex $xs end] - [lindex $xs 0])}]
+    foreach x0 [lrange $xs 0 end-1] x1 [lrange $xs 1 end] \
+            y0 [lrange $ys 0 end-1] y1 [lrange $ys 1 end] {
+        if {$x < $x0 - $tolerance || $x > $x1 + $tolerance} {
+            continue
+        }
+        if {$x1 == $x0} {
+            return $y0
+        }
+        return [expr {$y0 + double($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+    }
+    error "$x is outside $xs"
 }
 
 # Zero crossing by linear interpolation of y against x

@@ -16,58 +16,6 @@ namespace eval sizing::startup {
     variable step_before 20e-9
 }
 
-# Times and columns of a wrdata file of count vectors, each written as a
-# time and a value
-proc sizing::startup::read_waves {path count} {
-    set times {}
-    set columns [lrepeat $count {}]
-    foreach line [split [sizing::read_text $path] \n] {
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        if {[llength $line] != 2 * $count} {
-            error "garbled line \"$line\" in $path: [llength $line] numbers, not [expr {2 * $count}]"
-        }
-        foreach word $line {
-            if {![string is double -strict $word]} {
-                error "garbled line \"$line\" in $path"
-            }
-        }
-        lappend times [lindex $line 0]
-        for {set i 0} {$i < $count} {incr i} {
-            lset columns $i [concat [lindex $columns $i] [list [lindex $line [expr {2 * $i + 1}]]]]
-        }
-    }
-    if {[llength $times] < 2} {
-        error "no wave in $path"
-    }
-    return [list $times $columns]
-}
-
-# Linear interpolation of a trace at a time inside it
-proc sizing::startup::value_at {times values time} {
-    if {[llength $times] != [llength $values] || [llength $times] < 2} {
-        error "value_at needs two or more matching samples"
-    }
-    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
-        error "time $time s is outside the trace, [lindex $times 0] to [lindex $times end] s"
-    }
-    set previous_time [lindex $times 0]
-    set previous_value [lindex $values 0]
-    foreach t $times v $values {
-        if {$t >= $time} {
-            if {$t == $previous_time} {
-                return $v
-            }
-            return [expr {$previous_value + ($v - $previous_value) * ($time - $previous_time)
-                / ($t - $previous_time)}]
-        }
-        set previous_time $t
-        set previous_value $v
-    }
-    return [lindex $values end]
-}
-
 # First time after from at which a logic trace rises through threshold,
 # interpolated; an error when it never does, or when it starts above it
 proc sizing::startup::rise_time {times values threshold from} {
@@ -100,7 +48,7 @@ proc sizing::startup::rise_time {times values threshold from} {
 proc sizing::startup::phase_step {times values edge} {
     variable step_window
     variable step_before
-    set before [value_at $times $values [expr {$edge - $step_before}]]
+    set before [sizing::interpolate $times $values [expr {$edge - $step_before}]]
     set end [expr {$edge + $step_window}]
     if {$end > [lindex $times end]} {
         error "the trace ends before the window after the phase change at $edge s"
@@ -132,7 +80,7 @@ proc sizing::startup::settle_time {times values target band from} {
 
 # VREG's error at a time against the settled rail, V
 proc sizing::startup::error_at {times values target time} {
-    return [expr {[value_at $times $values $time] - $target}]
+    return [expr {[sizing::interpolate $times $values $time] - $target}]
 }
 
 # Every figure of one start-up wave: VREG, t1 and t2 against VDD, EN

@@ -384,6 +384,18 @@ test fewest-misses-missing "an entry without a verdict fails" -body {
     sizing::rail::fewest_misses {a} {a {entries {p {settled 1}}}}
 } -returnCodes error -result {entry p of a has no verdict}
 
+test format-timers "the candidates' table counts misses and takes the worst figures" -body {
+    set timers {timer_280_200 {first 280 second 200 pass 0 entries {
+        a {settled 1 settle_us 2.0 error_mv -0.3 pass 1}
+        b {settled 0 settle_us "" error_mv 0.7 pass 0}
+        c {settled 1 settle_us 2.5 error_mv 0.1 pass 1}}}}
+    sizing::rail::format_timers $timers timer_280_200 {ff_125 {mean 0.006 sigma 0.003 samples {0.005 0.007}}}
+} -match glob -result "*ff_125*2*+6.000*3.000*280*200*2.500*+0.700*1*MISS*chosen: R4 280 um, R5 200 um*"
+
+test miss-count-missing "an entry without a verdict fails the count" -body {
+    sizing::rail::miss_count {a {pass 1} b {settled 1}} timer_x
+} -returnCodes error -result {entry b of timer_x has no verdict}
+
 test seed-ok-enabled "an enabled seed tracks VREF, a non-physical one does not" -body {
     list [sizing::rail::seed_ok "vref = 1.025430e+00\nvreg = 1.029376e+00\n" 1] \
         [sizing::rail::seed_ok "vref = 1.025430e+00\nvreg = 3.784786e-05\n" 1] \

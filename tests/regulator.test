@@ -441,6 +441,11 @@ test timer-end "the timer's outputs at 90 % of VDD are the end state, under it n
         [catch {sizing::regulator::check_timer {t1_v 1.8 t2_v 1.619 vdd_v 1.8} "made up"}]
 } -result {0 1 1}
 
+test timer-figures "the timer's outputs and VDD are read from a log; a missing one fails" -body {
+    list [sizing::regulator::timer_figures "t1_v = 1.79\nt2_v = 1.78\nvdd_v = 1.8\n"] \
+        [catch {sizing::regulator::timer_figures "t1_v = 1.79\nvdd_v = 1.8\n"}]
+} -result {{t1_v 1.79 t2_v 1.78 vdd_v 1.8} 1}
+
 test timer-missing "an operating point without VDD fails" -body {
     sizing::regulator::check_timer {t1_v 1.8 t2_v 1.8} "made up"
 } -returnCodes error -result {made up: no vdd_v}

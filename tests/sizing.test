@@ -157,7 +157,7 @@ test crossing-rising "zero crossing of a rising curve" -body {
 } -result 1
 
 test crossing-integers "integer points interpolate in floating point" -body {
-    list [sizing::crossing {0 1} {-1 1}] [sizing::ring::interpolate {0 2} {0 1} 1] \
+    list [sizing::crossing {0 1} {-1 1}] [sizing::interpolate {0 2} {0 1} 1] \
         [sizing::ring::error_pct 11 10]
 } -result {0.5 0.5 10.0}
 

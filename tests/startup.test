@@ -35,25 +35,25 @@ proc logic {times edge vdd} {
 
 test waves-read "three vectors of a wrdata file" -body {
     set path [makeFile " 0 1.0 0 0.0 0 0.0\n 1e-6 1.1 1e-6 1.8 1e-6 0.0\n\n" waves.txt]
-    sizing::startup::read_waves $path 3
+    sizing::read_waves $path 3
 } -result {{0 1e-6} {{1.0 1.1} {0.0 1.8} {0.0 0.0}}}
 
 test waves-count "a line of two vectors where three are asked fails" -body {
     set path [makeFile " 0 1.0 0 0.0\n 1e-6 1.1 1e-6 1.8\n" waves2.txt]
-    sizing::startup::read_waves $path 3
+    sizing::read_waves $path 3
 } -returnCodes error -match glob -result {garbled line*4 numbers, not 6}
 
 test waves-garbled "a value with a unit fails" -body {
     set path [makeFile " 0 1.0 0 0.0 0 0.0\n 1e-6 1.1V 1e-6 1.8 1e-6 0.0\n" waves3.txt]
-    sizing::startup::read_waves $path 3
+    sizing::read_waves $path 3
 } -returnCodes error -match glob -result {garbled line*}
 
 test waves-empty "an empty file fails" -body {
-    sizing::startup::read_waves [makeFile "" waves4.txt] 3
-} -returnCodes error -match glob -result {no wave in*}
+    sizing::read_waves [makeFile "" waves4.txt] 3
+} -returnCodes error -match glob -result {no trace in*}
 
 test waves-missing "a missing file fails" -body {
-    sizing::startup::read_waves [file join [temporaryDirectory] no_such_wave.txt] 3
+    sizing::read_waves [file join [temporaryDirectory] no_such_wave.txt] 3
 } -returnCodes error -match glob -result {*no_such_wave.txt*}
 
 # ---------------------------------------------------------------------------
@@ -61,12 +61,20 @@ test waves-missing "a missing file fails" -body {
 # ---------------------------------------------------------------------------
 
 test value-at "a value between samples is interpolated" -body {
-    sizing::startup::value_at {0 1 2} {0.0 1.0 3.0} 1.5
+    sizing::interpolate {0 1 2} {0.0 1.0 3.0} 1.5
 } -result 2.0
 
+test interpolate-repeated "a repeated sample time does not divide by zero" -body {
+    sizing::interpolate {1 1 2} {1.0 1.0 3.0} 1.0
+} -result 1.0
+
+test interpolate-mismatched "times and values of different lengths fail" -body {
+    sizing::interpolate {0 1 2} {0.0 1.0} 0.5
+} -returnCodes error -match glob -result {interpolation needs*}
+
 test value-at-outside "a time past the trace fails" -body {
-    sizing::startup::value_at {0 1 2} {0.0 1.0 3.0} 2.01
-} -returnCodes error -match glob -result {time 2.01 s is outside the trace*}
+    sizing::interpolate {0 1 2} {0.0 1.0 3.0} 2.01
+} -returnCodes error -match glob -result {2.01 is outside*}
 
 test rise-time "the first rise through the threshold, interpolated" -body {
     sizing::startup::rise_time {0 1 2 3 4} {0.0 0.0 0.4 1.2 1.8} 0.8 0
@@ -279,7 +287,7 @@ test settle-ngspice "an RC step simulated by ngspice settles to 1 % at 4.6 time 
     append deck ".control\nset num_threads=1\ntran 5n 12u 0 5n\nwrdata startup.txt v(out) v(t1) v(t2)\n"
     append deck ".endc\n.end\n"
     sizing::run startup/rc $deck
-    lassign [sizing::startup::read_waves [file join $sizing::build startup rc startup.txt] 3] times columns
+    lassign [sizing::read_waves [file join $sizing::build startup rc startup.txt] 3] times columns
     lassign $columns vreg t1 t2
     set entry [sizing::startup::figures $times $vreg $t1 $t2 1.8 1.2 0.01 100e-9 5e-6]
     list [near [dict get $entry settle_us] 4.605 0.02] [near [dict get $entry t1_us] 2.0 0.01] \
