@@ -217,7 +217,7 @@ The start-up mode changed the plan (apuring architecture, section 2.2), so the r
      - EN tied to VDD, or high before VDD rises: the timer's reset pfet never conducts, so the timer starts in its end state and the rail comes up on the filter's slow path.
      - degrades settle
      - Not fixed. A timer whose capacitor charges from VSS (the state every capacitor has after power-up) would run on power-up too.
-     - The assembled rail with EN tied to VDD and VDD ramped from 0 to 1.62 V never entered the first phase. VREG came within 1 % of its settled value 5.4 us after a 1 us ramp at ff_125 and 9.8 us at ss_m40, 10.1 us at sf_m40; after a 10 us ramp 9.2 us at ss_m40 and 10.1 us at sf_m40. The specification times start-up from EN, so this case has no row of its own. Open: plan:sizing:startup_power_up.
+     - The assembled rail with EN tied to VDD and VDD ramped from 0 to 1.62 V never entered the first phase. VREG came within 1 % of its settled value 5.4 us after a 1 us ramp at ff_125 and 9.8 us at ss_m40, 10.1 us at sf_m40; after a 10 us ramp 9.2 us at ss_m40 and 10.1 us at sf_m40. With EN tied the supply's ramp is the enable, so the case fails the settle row. Open: plan:sizing:startup_power_up.
    * - V2
      - The offset charge on C_f drains through VREF's output resistance, so a linear model (1.7 MOhm, 0.2 pF on VREF) left 1.1 to 5 mV at 5 us.
      - breaks retrigger
@@ -234,10 +234,10 @@ The start-up mode changed the plan (apuring architecture, section 2.2), so the r
      - The timer's phase times are a column of make size's start-up table at every corner, so their spread is known; the resistor corners are not run.
      - Open: plan:sizing:resistor_corners.
    * - V5
-     - EN low for less than the timer's reset time: the reset pfet does not bring the timer's capacitor back to VDD, while M23 empties VREF within nanoseconds, so the reference restarts under a shortened first phase.
+     - EN low for less than the timer's reset time: the reset pfet does not bring the timer's capacitor back to VDD, while M23 empties VREF within nanoseconds, so the reference restarts under a shortened first phase, or under none once the timer has ended.
      - degrades settle
-     - Not fixed. A wider reset pfet, or a least EN-low time in the datasheet.
-     - EN low for 10 ns in the first phase, VDD 1.62 V: VREG came within 1 % of its settled value 8.11 us (ss_m40) and 8.77 us (sf_m40) after EN rose again, against the 4 us of the EN-again table; 1.11 to 2.00 us at ff_125, fs_m40 and tt. With EN low for 50 ns every one of those five corners took at most 2.40 us. The make size table "EN again" holds EN low for 1 us. Open: plan:sizing:startup_en_glitch.
+     - Not fixed in the circuit. The sensing oscillator datasheet, section 4, asks for EN low for at least 1 us.
+     - EN low for 10 ns in the first phase, VDD 1.62 V: VREG came within 1 % of its settled value 8.11 us (ss_m40) and 8.77 us (sf_m40) after EN rose again, against the 4 us of the EN-again table; 1.11 to 2.00 us at ff_125, fs_m40 and tt. With EN low for 50 ns in the first phase every one of those five corners took at most 2.40 us. After a settled rail, with the timer at its end, EN-low pulses of 10 to 50 ns fail the settle row at ss, -40 °C, at VDD 1.62 V and 1.8 V, and narrowly at tt, in runs on the block's schematic outside signoff (decks not committed). The make size table "EN again" holds EN low for 1 us. Open: plan:sizing:startup_en_glitch.
    * - V6
      - ngspice applies no coefficient to res_xhigh_po; if the reference used it, VREF and the core current would be off by -22 to +17 % over temperature.
      - risks residual

@@ -49,9 +49,11 @@ No divide-by-two is placed before the shifter. The ring runs at 80 to 182 ns, an
 4 Operation
 ===========
 
-A conversion raises EN, waits for the rail to settle, and then raises START once per measurement. START is driven at VDD levels and passes through two inverters on VREG before the NAND, so the NAND's input swings between VSS and VREG. CLK is high while START is low with EN high, and its first rising edge after START comes one ring period later. With EN low, CLK is low. The ring's period at each corner is given in section 5.
+A conversion raises EN, waits for the rail to settle, and then raises START once per measurement. START must stay low for at least 4 us between conversions, the gap that the retrigger figures of section 5.2 were measured with. The ring takes about half a period after START falls to return to its idle state, and in runs outside signoff a START-low time of a few tens of nanoseconds shortened the next conversion's periods far beyond the retrigger row's limit. START is driven at VDD levels and passes through two inverters on VREG before the NAND, so the NAND's input swings between VSS and VREG. CLK is high while START is low with EN high, and its first rising edge after START comes one ring period later. With EN low, CLK is low. The ring's period at each corner is given in section 5.
 
-With EN and START low the block draws at most 0.47 uA. The reference also has a zero-current solution with EN high. In a transient from EN the start-up kick leaves it at every corner, but a plain operating point at ss, -40 °C and VDD 1.62 V lands there or on an unconverged state between, which the benches avoid as section 6 describes.
+EN must stay low for at least 1 us before it rises again. The sizing ran that time at sf, -40 °C and ff, 125 °C with VDD 1.62 V, in each phase of the start-up timer and after its end, and the rail settled within 2.9 us (sensing oscillator sizing datasheet, section 6, runs rail/again). Shorter EN-low pulses do not reset the timer, and they can fail the settle row (section 6.3).
+
+With EN and START low the block draws at most 0.47 uA at VDD 1.8 V. The reference also has a zero-current solution with EN high. In a transient from EN rising out of the disabled state the start-up kick leaves it at every corner, but a plain operating point at ss, -40 °C and VDD 1.62 V lands there or on an unconverged state between, which the benches avoid as section 6 describes.
 
 5 Figures on the schematic
 ==========================
@@ -124,7 +126,7 @@ The period was compared once with stage delays (tests/residual.test): a chain of
 5.2 Retrigger
 -------------
 
-The retrigger bench raises START three times in one transient and once more 5 us after EN in a second transient from the disabled state. The first START comes from the idle operating point, the second after a stop at 34 rising CLK edges and the third after a stop at 35. A short transient in the same deck first measures the corner's latency and period, and each stop is then placed in CLK's low phase, half a period from the edges. The third run is long enough for periods 200 to 231, which are the steady reference of every start, and the error of a start is the mean of its first 32 periods against that reference. The table gives each start's error in %.
+The retrigger bench raises START three times in one transient, with START low for 4 us between starts, and once more 5 us after EN in a second transient from the disabled state. The first START comes from the idle operating point, the second after a stop at 34 rising CLK edges and the third after a stop at 35. A short transient in the same deck first measures the corner's latency and period, and each stop is then placed in CLK's low phase, half a period from the edges. The third run is long enough for periods 200 to 231, which are the steady reference of every start, and the error of a start is the mean of its first 32 periods against that reference. The table gives each start's error in %.
 
 =========  ========  ========  ========  ================  =========
 Corner     START 1   START 2   START 3   first conversion  steady ns
@@ -200,7 +202,7 @@ The follower gate also sets the cascode's gate through an nvt diode, so a break 
 6.3 Start-up
 ------------
 
-The settled rail is VREG at the enabled operating point with START low. tests/settle.test checks the post script: a 1 us RC step gives 4.605 us (ln 100 time constants), a flat rail, a rail in the zero-current state and a 5 % tail with a 5 us time constant fail, and steps that settle at 5.01 and 4.99 us read as such. The start-up cases at power-up with EN tied and after short EN pulses are not run yet.
+The settled rail is VREG at the enabled operating point with START low. tests/settle.test checks the post script: a 1 us RC step gives 4.605 us (ln 100 time constants), a flat rail, a rail in the zero-current state and a 5 % tail with a 5 us time constant fail, and steps that settle at 5.01 and 4.99 us read as such. The startup bench runs EN rising from the disabled state only. Power-up with EN tied to VDD and short EN-low pulses after the rail has settled fail the settle row, in runs outside signoff (design review, findings V1 and V5). Both cases stand in signoff/pending (plan:sizing:startup_power_up, plan:sizing:startup_en_glitch).
 
 7 Faults
 ========
